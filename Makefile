@@ -17,7 +17,11 @@ SIGNOFF_JOBS ?= 5
 .PHONY: all netlists rtl macro test check symbols schematics stimulus array clean
 all: netlists rtl macro
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/netlist/faintleak_array.spice
+
+# The array with the cells it tiles, for the array's own configuration
+build/netlist/faintleak_array.spice: netlist/faintleak_array.spice build/netlist/ppn10t.spice build/netlist/ppn10t_replica.spice
+	cat $^ > $@
 
 # xschem quits with no netlist where HOME has no .xschem
 build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
