@@ -14,7 +14,7 @@ TESTS := $(wildcard tests/*.test)
 # Every whole-macro run holds about 3.6 GB, so eight at once would not fit in 24 GB
 SIGNOFF_JOBS ?= 5
 
-.PHONY: all netlists rtl macro test check symbols schematics stimulus array clean
+.PHONY: all netlists rtl macro test check symbols schematics stimulus array crossings read_slice_bias clean
 all: netlists rtl macro
 
 netlists: $(NETLISTS) build/netlist/faintleak_array.spice
@@ -46,6 +46,25 @@ check: netlists rtl test
 	@for config in $(CONFIGS); do \
 	    case $$config in *.limits.toml) continue;; esac; \
 	    signoff run $$config -j $(SIGNOFF_JOBS) || exit 1; \
+	done
+
+# Outside CI: each block's shortest bench at the crossings of the specification's
+# ranges, and the read slice at the ends of the ibias range; logs in build/crossings
+CROSSING_CORNERS := ss_hot ff_cold ff_hot_low ff_rc_high ss_rc_low
+CROSSING_BENCHES := hold write standby latch delay_line timing read_slice
+crossings: netlists rtl
+	@mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do \
+	    for corner in $(CROSSING_CORNERS); do \
+	        signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 2>&1 | tee -a build/crossings/$$bench.log; \
+	    done; \
+	done
+
+CORNERS := tt ss_cold ff_hot sf_cold fs_hot
+read_slice_bias: netlists rtl
+	@mkdir -p build/crossings
+	@for corner in $(CORNERS); do \
+	    signoff sim signoff/faintleak.toml read_slice --corner $$corner --at ibias_ua=8,12 2>&1 | tee -a build/crossings/read_slice_bias.log; \
 	done
 
 # Generated sources, committed beside their generators

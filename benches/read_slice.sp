@@ -1,6 +1,6 @@
-* read slice: the replica column and the slowest data column under mismatch, the earliest sense time of each, in delay steps
+* read slice: the replica column and the slowest data column under mismatch on the real sae wire, earliest start of each, in delay steps
 
-.param tdata=3n trep=3n
+.param tstart=4n cb0=0 cb1=1 cb2=0 cb3=0 ibias_ua=10
 vdd vdd 0 {vdd}
 
 * vref: bench source, 1 kOhm, and the macro's 1 pF of MIM
@@ -8,23 +8,17 @@ vvref vdd vref_src 0.25
 rvref vref_src vref 1k
 xcvref vref 0 sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1
 
-* Precharge off at 1 ns, the replica latch cleared to 'fail' before the read, ren at 1.2 ns,
-* and each latch's sae tdata or trep after ren (50% to 50%). Precharge stays off to the end.
-vpre pre_src 0 pwl(0 0 0.95n 0 1.05n {vdd})
+* Precharge off at 2 ns, the replica latch cleared to 'fail' before the read, ren at 2.2 ns.
+* Precharge stays off to the end.
+vpre pre_src 0 pwl(0 0 1.95n 0 2.05n {vdd})
 rpre pre_src pre_n 200
-vclr clr_src 0 pwl(0 {vdd} 0.45n {vdd} 0.55n 0 0.85n 0 0.95n {vdd})
+vclr clr_src 0 pwl(0 {vdd} 1.45n {vdd} 1.55n 0 1.85n 0 1.95n {vdd})
 rclr clr_src clr_n 1k
-vren ren_src 0 pwl(0 0 1.15n 0 1.25n {vdd})
+vren ren_src 0 pwl(0 0 2.15n 0 2.25n {vdd})
 rren ren_src ren 200
-vsae sae_src 0 pwl(0 0 {tdata+1.15n} 0 {tdata+1.25n} {vdd})
-rsae sae_src sae 200
-vsae_rep sae_rep_src 0 pwl(0 0 {trep+1.15n} 0 {trep+1.25n} {vdd})
-rsae_rep sae_rep_src sae_rep 200
 
-* ren runs along 16 row drivers, sae along 16 latches (wire estimates)
+* ren runs along 16 row drivers (wire estimate)
 cren ren 0 20f
-csae sae 0 30f
-csae_rep sae_rep 0 2f
 
 * Row 0 addressed, the write word line closed
 rpa vdd pa 1k
@@ -138,127 +132,207 @@ crbl_rep rbl_rep 0 28.8f
 xpd pre_n rbl vdd precharge
 xpr pre_n rbl_rep vdd precharge
 
-* Latches and their loads
-xsd sae rbl vref vdd dout vdd 0 sense_latch
-xsr sae_rep rbl_rep vref clr_n rep_q vdd 0 sense_latch
-cdout dout 0 10f
-crep rep_q 0 5f
-
-* Delay line at 10 uA: codes 7 and 8 after a first read at code 7, for the step at this corner and sample
-iibias vdd ibias 10u
-* The code changes 8 ns after start falls, because the falling edge takes up to
-* 3.5 ns to reach tap 8 and the new tap would otherwise still be high.
-vstart start_src 0 pwl(0 0 2n 0 2.1n {vdd} 8n {vdd} 8.1n 0 12n 0 12.1n {vdd} 16n {vdd} 16.1n 0
-+ 26n 0 26.1n {vdd} 32n {vdd} 32.1n 0)
+* Delay line at the bench's bias, its code from the registers' outputs
+iibias vdd ibias {ibias_ua * 1u}
+vstart start_src 0 pwl(0 0 {tstart - 50p} 0 {tstart + 50p} {vdd})
 rstart start_src start 1k
-vcode0 code0_src 0 pwl(0 {vdd} 24n {vdd} 24.1n 0)
-vcode1 code1_src 0 pwl(0 {vdd} 24n {vdd} 24.1n 0)
-vcode2 code2_src 0 pwl(0 {vdd} 24n {vdd} 24.1n 0)
-vcode3 code3_src 0 pwl(0 0 24n 0 24.1n {vdd})
+vcode0 code0_src 0 {cb0 * vdd}
+vcode1 code1_src 0 {cb1 * vdd}
+vcode2 code2_src 0 {cb2 * vdd}
+vcode3 code3_src 0 {cb3 * vdd}
 rcode0 code0_src code0 1k
 rcode1 code1_src code1 1k
 rcode2 code2_src code2 1k
 rcode3 code3_src code3 1k
-xdl start code0 code1 code2 code3 ibias sae_line vdd 0 delay_line
-csae_line sae_line 0 100f
+xdl start code0 code1 code2 code3 ibias sae vdd 0 delay_line
 
+* The sae wire as in the core: the data and replica latches and 15 more data
+* latches on their precharged bitlines, and the wire itself (estimate)
+csae sae 0 30f
+xsd sae rbl vref vdd dout vdd 0 sense_latch
+xsr sae rbl_rep vref clr_n rep_q vdd 0 sense_latch
+cdout dout 0 10f
+crep rep_q 0 5f
+xsl1 sae vdd vref vdd q1 vdd 0 sense_latch
+xsl2 sae vdd vref vdd q2 vdd 0 sense_latch
+xsl3 sae vdd vref vdd q3 vdd 0 sense_latch
+xsl4 sae vdd vref vdd q4 vdd 0 sense_latch
+xsl5 sae vdd vref vdd q5 vdd 0 sense_latch
+xsl6 sae vdd vref vdd q6 vdd 0 sense_latch
+xsl7 sae vdd vref vdd q7 vdd 0 sense_latch
+xsl8 sae vdd vref vdd q8 vdd 0 sense_latch
+xsl9 sae vdd vref vdd q9 vdd 0 sense_latch
+xsl10 sae vdd vref vdd q10 vdd 0 sense_latch
+xsl11 sae vdd vref vdd q11 vdd 0 sense_latch
+xsl12 sae vdd vref vdd q12 vdd 0 sense_latch
+xsl13 sae vdd vref vdd q13 vdd 0 sense_latch
+xsl14 sae vdd vref vdd q14 vdd 0 sense_latch
+xsl15 sae vdd vref vdd q15 vdd 0 sense_latch
+cq1 q1 0 10f
+cq2 q2 0 10f
+cq3 q3 0 10f
+cq4 q4 0 10f
+cq5 q5 0 10f
+cq6 q6 0 10f
+cq7 q7 0 10f
+cq8 q8 0 10f
+cq9 q9 0 10f
+cq10 q10 0 10f
+cq11 q11 0 10f
+cq12 q12 0 10f
+cq13 q13 0 10f
+cq14 q14 0 10f
+cq15 q15 0 10f
+
+.options klu
 .control
-save rbl rbl_rep ren sae sae_rep dout rep_q vdd start sae_line
+save rbl rbl_rep ren sae dout rep_q vdd start
 
-* Step of the delay line between codes 7 and 8. Figures are kept in variables, as
-* each run below starts a plot of its own.
-tran 20p 36n
-meas tran vdd_v find v(vdd) at=0.5n
+* Step between codes 1 and 2 and between 2 and 3, each from a start early in a
+* short run with no read. Figures are kept in variables, as each run below
+* starts a plot of its own.
+alterparam tstart = 0.3n
+alterparam cb0 = 1
+alterparam cb1 = 0
+reset
+tran 20p 2.5n
+meas tran vdd_v find v(vdd) at=0.1n
 let half = vdd_v / 2
 let level = vdd_v - 0.25
 set half = $&half
 set level = $&level
-meas tran code7 trig v(start) val=$half rise=2 targ v(sae_line) val=$half rise=2
-meas tran code8 trig v(start) val=$half rise=3 targ v(sae_line) val=$half rise=3
-let step = code8 - code7
-set step = $&step
-
-* Where each bitline crosses vref with both sae out of the way, from ren at 50%
-alterparam tdata = 4n
-alterparam trep = 4n
+meas tran delay1 trig v(start) val=$half rise=1 targ v(sae) val=$half rise=1
+set delay1 = $&delay1
+alterparam cb0 = 1
+alterparam cb1 = 1
 reset
-tran 10p 4n
-meas tran ren_at when v(ren)=$half rise=1
+tran 20p 2.5n
+meas tran delay3 trig v(start) val=$half rise=1 targ v(sae) val=$half rise=1
+set delay3 = $&delay3
+
+* Code 2 from here on: its delay, and where each bitline crosses vref with sae late
+alterparam tstart = 4n
+alterparam cb0 = 0
+alterparam cb1 = 1
+reset
+tran 20p 5.5n
+meas tran delay2 trig v(start) val=$half rise=1 targ v(sae) val=$half rise=1
 meas tran data_at when v(rbl)=$level fall=1
 meas tran replica_at when v(rbl_rep)=$level fall=1
-let low_data = data_at - ren_at - 0.25e-9
-let low_rep = replica_at - ren_at - 0.25e-9
-let high_data = low_data + 0.5e-9
-let high_rep = low_rep + 0.5e-9
-set low_data = $&low_data
-set low_rep = $&low_rep
-set high_data = $&high_data
-set high_rep = $&high_rep
+set delay2 = $&delay2
+let step = delay2 - $delay1
+let step_up = $delay3 - delay2
+if step_up lt step
+  let step = step_up
+end
+if step le 0
+  echo "read_slice: code 1, 2 and 3 do not slow down in turn, so there is no step to divide by"
+  quit 1
+end
+set step = $&step
+let early = data_at - delay2 - 0.15e-9
+let late = data_at - delay2 + 0.15e-9
+if replica_at lt data_at
+  let early = replica_at - delay2 - 0.15e-9
+end
+if replica_at gt data_at
+  let late = replica_at - delay2 + 0.15e-9
+end
+set low_data = $&early
+set high_data = $&late
+set low_rep = $&early
+set high_rep = $&late
 
-* Earliest sae, from ren, at which each latch reads the discharge, both searched
-* at once in a window 0.25 ns either side of the crossing. A latch decides within
-* 0.3 ns of its sae, and each end of the window must give the expected decision.
+* Earliest start at which each latch reads the discharge. Both latches sit on
+* the one sae, so every run tests one start for both: the first two runs check
+* that the window's ends give the expected decisions, and each run after them
+* halves the wider of the two brackets and narrows the other where it can.
 set probe = 0
-while $probe < 9
+while $probe < 24
   if $probe eq 0
-    set t_data = $low_data
-    set t_rep = $low_rep
+    set t = $low_data
   end
   if $probe eq 1
-    set t_data = $high_data
-    set t_rep = $high_rep
+    set t = $high_data
   end
   if $probe gt 1
-    let t = ($low_data + $high_data) / 2
-    set t_data = $&t
-    let t = ($low_rep + $high_rep) / 2
-    set t_rep = $&t
+    let width_data = $high_data - $low_data
+    let width_rep = $high_rep - $low_rep
+    if width_data lt 3e-12
+      if width_rep lt 3e-12
+        break
+      end
+    end
+    if width_data ge width_rep
+      let mid = ($low_data + $high_data) / 2
+    else
+      let mid = ($low_rep + $high_rep) / 2
+    end
+    set t = $&mid
   end
-  let last = ($t_data + $t_rep) / 2 + abs($t_data - $t_rep) / 2 + 1.25e-9 + 0.6e-9
-  set last = $&last
-  alterparam tdata = $t_data
-  alterparam trep = $t_rep
+  alterparam tstart = $t
   reset
+  let last = $t + $delay2 + 1.2e-9
+  set last = $&last
+  tran 20p $last
   let sample = $last - 20e-12
   set sample = $&sample
-  tran 10p $last
   meas tran data_decided find v(dout) at=$sample
   meas tran rep_decided find v(rep_q) at=$sample
+  let data_pass = data_decided lt $half
+  let rep_pass = rep_decided lt $half
   if $probe lt 2
     let wanted = ($probe eq 1)
-    if (data_decided lt $half) ne wanted
+    if data_pass ne wanted
       echo "read_slice: the data latch gives the wrong decision at an end of its search window"
       quit 1
     end
-    if (rep_decided lt $half) ne wanted
+    if rep_pass ne wanted
       echo "read_slice: the replica latch gives the wrong decision at an end of its search window"
       quit 1
     end
   else
-    if data_decided lt $half
-      set high_data = $t_data
-    else
-      set low_data = $t_data
+    if $t gt $low_data
+      if $t lt $high_data
+        if data_pass
+          set high_data = $t
+        else
+          set low_data = $t
+        end
+      end
     end
-    if rep_decided lt $half
-      set high_rep = $t_rep
-    else
-      set low_rep = $t_rep
+    if $t gt $low_rep
+      if $t lt $high_rep
+        if rep_pass
+          set high_rep = $t
+        else
+          set low_rep = $t
+        end
+      end
     end
   end
   let probe = $probe + 1
   set probe = $&probe
 end
+let width_data = $high_data - $low_data
+let width_rep = $high_rep - $low_rep
+if width_data ge 3e-12
+  echo "read_slice: the data latch's search did not close within its runs"
+  quit 1
+end
+if width_rep ge 3e-12
+  echo "read_slice: the replica latch's search did not close within its runs"
+  quit 1
+end
 
+* Positive where the data column needs a later sae than the replica
 let data_ps = 1e12 * ($low_data + $high_data) / 2
 let replica_ps = 1e12 * ($low_rep + $high_rep) / 2
 let step_ps = 1e12 * $step
-if step_ps le 0
-  echo "read_slice: code 8 is not slower than code 7, so there is no step to divide by"
-  quit 1
-end
 let difference_ps = data_ps - replica_ps
 let difference_steps = difference_ps / step_ps
+let runs = $probe
+echo "runs = $&runs"
 echo "data_ps = $&data_ps"
 echo "replica_ps = $&replica_ps"
 echo "step_ps = $&step_ps"
