@@ -14,14 +14,23 @@ TESTS := $(wildcard tests/*.test)
 # Every whole-macro run holds about 3.6 GB, so eight at once would not fit in 24 GB
 SIGNOFF_JOBS ?= 5
 
-.PHONY: all netlists rtl macro test check symbols schematics stimulus array clean
+.PHONY: all netlists rtl macro test check symbols schematics stimulus array layout clean
 all: netlists rtl macro
 
 netlists: $(NETLISTS) build/netlist/faintleak_array.spice
 
-# The array with the cells it tiles, for the array's own configuration
-build/netlist/faintleak_array.spice: netlist/faintleak_array.spice build/netlist/ppn10t.spice build/netlist/ppn10t_replica.spice
+# The array's cells without wire estimates, with the cells it tiles, for the drawn array's LVS
+build/netlist/faintleak_array.spice: netlist/faintleak_array_lvs.spice build/netlist/ppn10t.spice build/netlist/ppn10t_replica.spice
 	cat $^ > $@
+
+# The drawn array, from Magic scripts
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/faintleak_array.mag
+
+build/layout/faintleak_array.mag: layout/ppn10t.tcl layout/faintleak_array.tcl
+	@mkdir -p build
+	$(MAGIC) < layout/faintleak_array.tcl > build/layout.log 2>&1
+	@grep -q '^faintleak_array: ' build/layout.log || { cat build/layout.log; echo "no layout written"; rm -f $@; exit 1; }
 
 # xschem quits with no netlist where HOME has no .xschem
 build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
@@ -42,7 +51,7 @@ macro: netlists rtl
 test:
 	@for test in $(TESTS); do echo "== $$test"; tclsh $$test || exit 1; done
 
-check: netlists rtl test
+check: netlists layout rtl test
 	@for config in $(CONFIGS); do \
 	    case $$config in *.limits.toml) continue;; esac; \
 	    signoff run $$config -j $(SIGNOFF_JOBS) || exit 1; \
