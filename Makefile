@@ -14,7 +14,7 @@ TESTS := $(wildcard tests/*.test)
 # Every whole-macro run holds about 3.6 GB, so eight at once would not fit in 24 GB
 SIGNOFF_JOBS ?= 5
 
-.PHONY: all netlists rtl macro test check symbols schematics stimulus array layout clean
+.PHONY: all netlists rtl macro test check symbols schematics stimulus array layout bitlines picture clean
 all: netlists rtl macro
 
 netlists: $(NETLISTS) build/netlist/faintleak_array.spice
@@ -31,6 +31,14 @@ build/layout/faintleak_array.mag: layout/ppn10t.tcl layout/faintleak_array.tcl
 	@mkdir -p build
 	$(MAGIC) < layout/faintleak_array.tcl > build/layout.log 2>&1
 	@grep -q '^faintleak_array: ' build/layout.log || { cat build/layout.log; echo "no layout written"; rm -f $@; exit 1; }
+
+# Read bitline capacitance of the extracted array, column by column
+bitlines: layout netlists
+	signoff extract signoff/faintleak_array.toml
+	tclsh layout/bitline_cap.tcl build/extracted/faintleak_array.spice
+
+picture: layout
+	$(PYTHON_EXE) layout/picture.py build/layout/faintleak_array.gds $(PDK_ROOT) doc/faintleak_array.png
 
 # xschem quits with no netlist where HOME has no .xschem
 build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc

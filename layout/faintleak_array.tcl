@@ -1,13 +1,12 @@
 # Tiles faintleak_array from the cells that layout/ppn10t.tcl draws (sourced by Magic)
 
 source layout/ppn10t.tcl
-addpath build/layout
 
 set rows 16
 set columns 16
 
-# Straps and columns along x, in nm. Rows are mirrored about every rail, so
-# even rows have vss at their bottom edge and odd rows have vdd there.
+# Straps and columns along x, in nm: the row drivers' strap, 16 data columns,
+# the vss strap and the replica column
 set left_strap 1600
 set middle_strap 1000
 set right_edge 400
@@ -26,6 +25,8 @@ proc spot {x y} {
     box $x $y $x $y
 }
 
+# Rows are mirrored about every rail, so even rows have vss at their bottom
+# edge and odd rows have vdd there
 proc row_y {row y} {
     global height
     if {$row % 2} {
@@ -65,12 +66,9 @@ for {set row 0} {$row < $rows} {incr row} {
 select clear
 
 # Row wiring through the straps: rails, word lines and the wells
-set straps [list 0 $left_strap \
-    [column_x $columns] [expr {[column_x $columns] - $middle_strap}] \
+set gaps [list 0 $left_strap [expr {$replica_x - $middle_strap}] $replica_x \
     [expr {$replica_x + $width}] $array_width]
-foreach {from to} $straps {
-    set from_x [expr {min($from, $to)}]
-    set to_x [expr {max($from, $to)}]
+foreach {from_x to_x} $gaps {
     for {set row 0} {$row < $rows} {incr row} {
         lassign [row_span $row $wl_bottom $wl_top] bottom top
         if {$to_x != $array_width} {
@@ -88,29 +86,28 @@ foreach {from to} $straps {
     }
 }
 
+# A via1 on the rail at a row edge; the outermost rails are half as wide
+proc rail_via {x edge} {
+    global height array_height
+    set bottom [expr {min(max(30, $edge * $height - 130), $array_height - 290)}]
+    rect via1 $x $bottom [expr {$x + 260}] [expr {$bottom + 260}]
+}
+
 # Vertical supply straps on met2, with a via1 on each rail of their own
 proc strap {net x strap_width} {
-    global rows height array_height
+    global rows array_height
     rect m2 $x 0 [expr {$x + $strap_width}] $array_height
-    set via_x [expr {$x + $strap_width / 2 - 130}]
     for {set edge [expr {$net eq "vss" ? 0 : 1}]} {$edge <= $rows} {incr edge 2} {
-        set y [expr {$edge * $height}]
-        set bottom [expr {max(30, $y - 130)}]
-        set bottom [expr {min($bottom, $array_height - 290)}]
-        rect via1 $via_x $bottom [expr {$via_x + 260}] [expr {$bottom + 260}]
+        rail_via [expr {$x + $strap_width / 2 - 130}] $edge
     }
 }
 strap vss 300 500
 strap vdd 1000 500
-strap vss [expr {[column_x $columns] - $middle_strap + 250}] 500
+strap vss [expr {$replica_x - $middle_strap + 250}] 500
 
 # Replica write bitlines: wbl to every vss rail, wblb to every vdd rail
 for {set edge 0} {$edge <= $rows} {incr edge} {
-    set y [expr {$edge * $height}]
-    set bottom [expr {max(30, $y - 130)}]
-    set bottom [expr {min($bottom, $array_height - 290)}]
-    set x [expr {$replica_x + ($edge % 2 ? $wblb_track : $wbl_track)}]
-    rect via1 $x $bottom [expr {$x + 260}] [expr {$bottom + 260}]
+    rail_via [expr {$replica_x + ($edge % 2 ? $wblb_track : $wbl_track)}] $edge
 }
 
 # Ports, in the order of the faintleak_array subcircuit
@@ -140,7 +137,7 @@ pin vdd m2 1250 600 [incr index]
 pin vss m2 550 600 [incr index]
 
 select top cell
-property FIXED_BBOX [list 0 0 [expr {$array_width / 5}] [expr {$array_height / 5}]]
-save build/layout/faintleak_array.mag
-gds write build/layout/faintleak_array.gds
+property FIXED_BBOX [list 0 0 [expr {$array_width / 10}] [expr {$array_height / 10}]]
+save faintleak_array
+gds write faintleak_array
 puts "faintleak_array: [expr {$array_width / 1000.0}] um by [expr {$array_height / 1000.0}] um"

@@ -3,7 +3,7 @@
 # Coordinates are in nm. The cell has vss along its bottom edge and vdd along
 # its top edge, and the array mirrors every other row about them.
 set width 4470
-set height 3915
+set height 3920
 
 proc rect {layer x1 y1 x2 y2} {
     box [format %.3fum [expr {$x1 / 1000.0}]] [format %.3fum [expr {$y1 / 1000.0}]] \
@@ -147,8 +147,12 @@ proc draw_cell {name replica} {
     foreach x [list $wbl_x $q_x $vss_x $qb_x $wblb_x $read_vss_x $rbl_x] {
         contact ndc $x $n_contact
     }
-    contact pdc $wbl_x $p_contact
-    contact pdc $wblb_x $p_contact
+
+    # PMOS drains at the ends of the row, over wbl and wblb; vdd in the middle
+    set q_top_x $wbl_x
+    set qb_top_x $wblb_x
+    contact pdc $q_top_x $p_contact
+    contact pdc $qb_top_x $p_contact
     contact pdc $vss_x $vdd_contact
 
     # Supplies on li
@@ -161,13 +165,13 @@ proc draw_cell {name replica} {
 
     # q: NMOS drain up to level a, across to col3 and up to the PMOS drain
     rect li $q_x $contact_low [expr {$q_x + 170}] [expr {$level_a + 170}]
-    rect li $wbl_x $level_a [expr {$c3 + $gate + 10}] [expr {$level_a + 170}]
-    rect li $wbl_x $level_a [expr {$wbl_x + 170}] [expr {$p_contact + 250}]
+    rect li $q_top_x $level_a [expr {$c3 + $gate + 10}] [expr {$level_a + 170}]
+    rect li $q_top_x $level_a [expr {$q_top_x + 170}] [expr {$p_contact + 250}]
 
     # qb: NMOS drain up to level b, across from col2 to col5 and up to the PMOS drain
     rect li $qb_x $contact_low [expr {$qb_x + 170}] [expr {$level_b + 170}]
     rect li [expr {$c2 - 90}] $level_b [expr {$c5 + 90 + 170 + 80}] [expr {$level_b + 170}]
-    rect li $wblb_x $level_b [expr {$wblb_x + 170}] [expr {$p_contact + 250}]
+    rect li $qb_top_x $level_b [expr {$qb_top_x + 170}] [expr {$p_contact + 250}]
 
     # rwl on met1 over the gap between the rows
     set rwl_x [expr {$c6 + 90}]
@@ -222,11 +226,12 @@ proc draw_cell {name replica} {
     }
 
     select top cell
-    property FIXED_BBOX [list 0 0 [expr {$width / 5}] [expr {$height / 5}]]
-    save build/layout/$name.mag
+    property FIXED_BBOX [list 0 0 [expr {$width / 10}] [expr {$height / 10}]]
+    save $name
 }
 
 file delete -force build/layout
 file mkdir build/layout
+cd build/layout
 draw_cell ppn10t 0
 draw_cell ppn10t_replica 1
