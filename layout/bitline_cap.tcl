@@ -12,13 +12,14 @@ proc spice_value {text} {
     if {![regexp {^([-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?)([a-zA-Z]*)$} $text -> number - - suffix]} {
         error "not a number: $text"
     }
+    set number [scan $number %g]
     set suffix [string tolower $suffix]
     if {[string match meg* $suffix]} {
         return [expr {$number * 1e6}]
     }
     set letter [string index $suffix 0]
     if {$letter eq ""} {
-        return [expr {double($number)}]
+        return $number
     }
     if {![dict exists $scales $letter]} {
         error "not a number: $text"

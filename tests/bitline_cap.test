@@ -29,8 +29,8 @@ test small_offset {replica against the data mean} -body {
 } -result -0.0250
 
 test values {SPICE scale suffixes} -body {
-    list [spice_value 2f] [spice_value 1.5e-15] [spice_value 3meg] [spice_value 4]
-} -result {2e-15 1.5e-15 3000000.0 4.0}
+    list [spice_value 2f] [spice_value 1.5e-15] [spice_value 3meg] [spice_value 4] [spice_value 08p]
+} -result {2e-15 1.5e-15 3000000.0 4.0 8e-12}
 
 # Bad inputs
 test missing_file {a missing netlist fails} -body {
