@@ -126,9 +126,10 @@ xp15 0 0 0 vdd rbl_rep vdd 0 ppn10t_replica
 + v(xr0c9.q)=0 v(xr0c9.qb)={vdd} v(xr0c10.q)=0 v(xr0c10.qb)={vdd} v(xr0c11.q)=0 v(xr0c11.qb)={vdd}
 + v(xr0c12.q)=0 v(xr0c12.qb)={vdd} v(xr0c13.q)=0 v(xr0c13.qb)={vdd} v(xr0c14.q)=0 v(xr0c14.qb)={vdd}
 
-* Read bitlines between static tracks (wire estimates, as in the array)
-crbl rbl 0 28.8f
-crbl_rep rbl_rep 0 28.8f
+* Read bitline wiring as extracted from the drawn array (make bitlines): a data
+* column's 15.78 fF and the replica's 15.41 fF, between static tracks
+crbl rbl 0 15.78f
+crbl_rep rbl_rep 0 15.41f
 xpd pre_n rbl vdd precharge
 xpr pre_n rbl_rep vdd precharge
 
