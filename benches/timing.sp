@@ -45,8 +45,8 @@ Rrst rst_source rst_n 1k
 Xread_register rd_d clk rd rd_n vdd 0 dff
 Xwrite_register wr_d clk wr wr_n vdd 0 dff
 
-Xctrl clk rst_n we re cal_done cal_read rd wr sae rd_d wr_d pre_n pre_rep_n rpulse wpulse start
-+ clr_rep_n sae_rep vdd 0 timing_ctrl
+Xctrl clk rst_n we re cal_done cal_read rd wr sae rd_d wr_d pre_n rpulse wpulse start
++ clr_rep_n vdd 0 timing_ctrl
 
 * Delay line at code 2 and 10 uA
 Ibias vdd ibias 10u
@@ -56,8 +56,8 @@ Rcode2 0 code2 1k
 Rcode3 0 code3 1k
 Xline start code0 code1 code2 code3 ibias sae vdd 0 delay_line
 
-* Loads: 16 data columns' precharge and the replica's, 17 latches on sae, the decoder
-* replica on rpulse and wpulse, one latch on sae_rep and clr_rep_n
+* Loads: 17 precharge devices on pre_n, 17 latches on sae, the decoder replica on
+* rpulse and wpulse, the replica latch on clr_rep_n
 Xprecharge0 pre_n rbl0 vdd precharge
 Xprecharge1 pre_n rbl1 vdd precharge
 Xprecharge2 pre_n rbl2 vdd precharge
@@ -74,7 +74,7 @@ Xprecharge12 pre_n rbl12 vdd precharge
 Xprecharge13 pre_n rbl13 vdd precharge
 Xprecharge14 pre_n rbl14 vdd precharge
 Xprecharge15 pre_n rbl15 vdd precharge
-Xprecharge_replica pre_rep_n rbl_replica vdd precharge
+Xprecharge_replica pre_n rbl_replica vdd precharge
 Cpre_wire pre_n 0 20f
 Crbl0 rbl0 0 35f
 Crbl1 rbl1 0 35f
@@ -96,7 +96,6 @@ Crbl_replica rbl_replica 0 35f
 Csae sae 0 100f
 Crpulse rpulse 0 20f
 Cwpulse wpulse 0 20f
-Csae_rep sae_rep 0 6f
 Cclr_rep clr_rep_n 0 3f
 
 * Power-up with the read latch set
@@ -105,7 +104,7 @@ Cclr_rep clr_rep_n 0 3f
 .options trtol=1
 
 .control
-save clk rst_n rd wr sae pre_n pre_rep_n rpulse wpulse start clr_rep_n sae_rep rd_d wr_d xctrl.pulse vdd
+save clk rst_n rd wr sae pre_n rpulse wpulse start clr_rep_n rd_d wr_d xctrl.pulse vdd
 tran 0.1n 340n 0 2n
 let half = v(vdd)[0] / 2
 let low = v(vdd)[0] / 10
@@ -148,12 +147,10 @@ let rising = v(wpulse) gt half
 let jumps = rising[1,$&last] - rising[0,$&previous]
 let write_pulses = mean(jumps gt 0) * length(jumps)
 
-* Replica column: on in the calibration read, off in the normal one
-meas tran sae_rep_cal max v(sae_rep) from=25n to=40n
-meas tran sae_rep_normal max v(sae_rep) from=45n to=60n
-meas tran pre_rep_cal max v(pre_rep_n) from=25n to=40n
-meas tran pre_rep_normal min v(pre_rep_n) from=45n to=60n
-let replica_errors = (sae_rep_cal lt high) + (sae_rep_normal gt low) + (pre_rep_cal lt high) + (pre_rep_normal lt high)
+* Replica latch cleared in both calibration reads
+meas tran clear_first min v(clr_rep_n) from=5n to=15n
+meas tran clear_second min v(clr_rep_n) from=25n to=35n
+let replica_errors = (clear_first gt low) + (clear_second gt low)
 
 * Resets: the latch set at power-up, and the read at 125 ns
 meas tran pre_powerup find v(pre_n) at=1n

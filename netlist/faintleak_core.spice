@@ -34,7 +34,7 @@ xrd15 din15 clk d15 dn15 vdd vss dff
 * Mode registers and self-timed control
 xrmw wr_d clk wr wr_n vdd vss dff
 xrmr rd_d clk rd rd_n vdd vss dff
-xtc clk rst_n we re cal_done cal_read rd wr sae rd_d wr_d pre_n pre_rep_n rpulse wpulse start clr_rep_n sae_rep
+xtc clk rst_n we re cal_done cal_read rd wr sae rd_d wr_d pre_n rpulse wpulse start clr_rep_n
 + vdd vss timing_ctrl
 
 * Decoding
@@ -121,9 +121,10 @@ xpc12 pre_n rbl12 vdd precharge
 xpc13 pre_n rbl13 vdd precharge
 xpc14 pre_n rbl14 vdd precharge
 xpc15 pre_n rbl15 vdd precharge
-xpcr pre_rep_n rbl_rep vdd precharge
+xpcr pre_n rbl_rep vdd precharge
 
-* Sense latches; data latches are never cleared
+* Sense latches. The replica's sits on sae like the others and is cleared to 'fail'
+* at the start of each read. The data latches are never cleared.
 xsl0 sae rbl0 vref vdd dout0 vdd vss sense_latch
 xsl1 sae rbl1 vref vdd dout1 vdd vss sense_latch
 xsl2 sae rbl2 vref vdd dout2 vdd vss sense_latch
@@ -140,7 +141,7 @@ xsl12 sae rbl12 vref vdd dout12 vdd vss sense_latch
 xsl13 sae rbl13 vref vdd dout13 vdd vss sense_latch
 xsl14 sae rbl14 vref vdd dout14 vdd vss sense_latch
 xsl15 sae rbl15 vref vdd dout15 vdd vss sense_latch
-xslr sae_rep rbl_rep vref clr_rep_n rep_q vdd vss sense_latch
+xslr sae rbl_rep vref clr_rep_n rep_q vdd vss sense_latch
 
 * sae and vref run along 17 columns: wire estimate
 csae sae vss 30f

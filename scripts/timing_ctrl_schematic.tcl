@@ -20,7 +20,7 @@ proc chain {name x y in out count {wp 0.42} {wn 0.42} {length 0.5}} {
 
 begin
 foreach {direction net} {in clk in rst_n in we in re in cal_done in cal_read in rd in wr in sae
-        out rd_d out wr_d out pre_n out pre_rep_n out rpulse out wpulse out start out clr_rep_n out sae_rep
+        out rd_d out wr_d out pre_n out rpulse out wpulse out start out clr_rep_n
         inout vdd inout vss} {
     port $direction $net
 }
@@ -54,7 +54,7 @@ inverter precharge_out 1280 1000 read_qb pre_n 4 2
 inverter precharge_sense 1520 1000 pre_n pre_sense_n 1 0.5
 inverter start_out 1760 1000 pre_sense_n start 2 1
 nor2 rpulse_gate 2000 1000 pre_sense_n sae rpulse 4 1
-note 1200 900 "pre_n drives 16 precharge gates and their wire. rpulse and
+note 1200 900 "pre_n drives 17 precharge gates and their wire. rpulse and
 start are taken from pre_n itself, so precharge is off before they rise."
 
 # Clear a fixed time after sae
@@ -63,13 +63,6 @@ chain sae_settle 240 1500 sae_slow_n sae_late_n 2 1 0.5 0.15
 nand2 read_clear_gate 720 1500 sae_late_n rst_n read_clear 1 1
 note 0 1420 "sae to precharge on is at least twice the sense latch's
 resolution time at ss_cold, so the bitline holds while it decides."
-
-# Replica column, enabled only during calibration
-inverter cal_done_invert 0 2000 cal_done cal_done_n 1 0.5
-nand2 replica_precharge 240 2000 pre_sense_n cal_done_n pre_rep_n 1 1
-passgate replica_enable 480 2000 sae sae_rep cal_done_n cal_done 1 0.5
-nmos Mreplica_off 720 2000 0.5 0.15 sae_rep cal_done vss
-note 480 1900 "A pass gate, not a gate, so the replica latch fires with the data latches."
 
 # Write one-shot, ended by its own delay only
 nand2 write_set_gate 0 2500 pulse wr write_set_n 1 1

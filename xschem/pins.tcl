@@ -9,7 +9,7 @@ set pins {
     row_driver      {pa:in pb:in wen:in ren:in wl:out rwl:out vdd:inout vss:inout}
     write_driver    {d:in wen:in wl_rep:in wbl:out wblb:out vdd:inout vss:inout}
     precharge       {pre_n:in rbl:inout vdd:inout}
-    sense_latch     {sae:in inp:in inn:in clr_n:in q:out vdd:inout vss:inout}
+    sense_latch     {sae:in rbl:in vref:in clr_n:in q:out vdd:inout vss:inout}
     delay_line      {start:in code0:in code1:in code2:in code3:in ibias:inout sae:out vdd:inout vss:inout}
-    timing_ctrl     {clk:in rst_n:in we:in re:in cal_done:in cal_read:in rd:in wr:in sae:in rd_d:out wr_d:out pre_n:out pre_rep_n:out rpulse:out wpulse:out start:out clr_rep_n:out sae_rep:out vdd:inout vss:inout}
+    timing_ctrl     {clk:in rst_n:in we:in re:in cal_done:in cal_read:in rd:in wr:in sae:in rd_d:out wr_d:out pre_n:out rpulse:out wpulse:out start:out clr_rep_n:out vdd:inout vss:inout}
 }
