@@ -151,3 +151,61 @@ finding today, or the step of the work that will.
        0.045 steps at sf_cold to 0.125 at fs_hot (schematic, in ``signoff
        run signoff/faintleak.toml``), and the data column decides earlier
        than the replica on average.
+
+Second review
+-------------
+
+After the first macro worked on the schematic, a second review read its
+netlists and benches and the changed plan. The rows below are those fixed in
+the sense latch and the replica's connection so far. The other findings of
+that review stand in the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3-1
+     - The latch sampled only ``vref``, onto a capacitor matched to the
+       estimated 35 fF bitline, so its threshold moved by about 4 mV for
+       each femtofarad the drawn bitline differs, and a 20 fF bitline read
+       a '1' 50 mV above ``vref`` as '0'.
+     - serious
+     - Both inputs are sampled through identical PMOS switches onto
+       identical 35 fF MIM capacitors (``rbl_s``, ``vref_s``), so the
+       pair's kickback meets the same capacitance on both sides whatever
+       the bitline carries.
+     - ``latch`` bench at all five corners with the bitline at 24.5, 35
+       and 45.5 fF (rows ``latch_offset``, ``latch_zero``, ``latch_one``).
+       The threshold stays between -0.3 mV and +6.3 mV of ``vref`` and
+       every decision is right (schematic, ``signoff sim``). The
+       ``latch_mismatch`` bench gives an offset sigma of 11.9 mV at tt and
+       9.6 mV at ss_cold over 50 samples (row ``latch_offset_mismatch``,
+       at most 15 mV).
+   * - R3-5
+     - With switches and tail on the same ``sae`` edge, the tail drew the
+       pair's channel charge before a PMOS switch near ``vref`` had opened,
+       which made the threshold depend on the bitline again at ff_hot.
+     - serious
+     - The tail and the reset devices run on ``sae_d``, ``sae`` delayed
+       through two inverters, and the latch bench drives ``sae`` from the
+       delay line's output stage into 17 latches and the 30 fF wire.
+     - ``latch`` bench: ``switch_off_mv``, the least height of ``sae``
+       above either input when ``sae_d`` rises through 10%, is 61.8 mV at
+       ff_hot with a 24.5 fF bitline and higher everywhere else.
+   * - R3-7
+     - The replica latch took ``sae`` through a pass gate and sampled
+       45 ps to 65 ps after the data latches at ss_cold, so calibration
+       came out short.
+     - moderate
+     - The replica latch sits on the data latches' ``sae`` and its
+       bitline on their ``pre_n``, on every read. ``timing_ctrl`` no
+       longer has ``sae_rep`` or ``pre_rep_n``.
+     - ``timing`` bench at tt and ss_cold, every row met (row
+       ``replica_control`` now counts calibration reads that
+       ``clr_rep_n`` fails to clear). The ``macro`` bench with this netlist
+       has not been run yet.

@@ -59,8 +59,9 @@ start are taken from pre_n itself, so precharge is off before they rise."
 
 # Clear a fixed time after sae
 chain sae_delay 0 1500 sae sae_slow_n 1 0.42 0.42 0.7
-chain sae_settle 240 1500 sae_slow_n sae_late_n 2 1 0.5 0.15
-nand2 read_clear_gate 720 1500 sae_late_n rst_n read_clear 1 1
+chain sae_hold 240 1500 sae_slow_n sae_held_n 2 0.42 0.42 0.5
+chain sae_settle 720 1500 sae_held_n sae_late_n 2 1 0.5 0.15
+nand2 read_clear_gate 1200 1500 sae_late_n rst_n read_clear 1 1
 note 0 1420 "sae to precharge on is at least twice the sense latch's
 resolution time at ss_cold, so the bitline holds while it decides."
 

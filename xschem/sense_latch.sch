@@ -15,15 +15,17 @@ set the regeneration speed} 1160 80 0 0 0.2 0.2 {}
 T {Reset devices, minimum width. They
 hang on sae_d, so sae carries only
 the switches and one inverter} 1960 80 0 0 0.2 0.2 {}
-T {Sampling switches, identical, 1 um.
-On while sae is low. Wide enough that
-rbl_s lags a falling rbl by tens of ps} -40 1080 0 0 0.2 0.2 {}
+T {Sampling switches, identical, 1 um, on
+while sae is low. rbl_s lags a falling
+rbl by about 0.2 ns at tt, which the
+replica latch shares, so calibration
+takes it up} -40 1080 0 0 0.2 0.2 {}
 T {C1 and C2, 4 um by 4 um (35 fF).
 The pair draws its 7 fC from them
 alike, a 0.2 V common dip that leaves
 the pair on at ss_cold} 360 1080 0 0 0.2 0.2 {}
 T {Two inverters from sae to sae_d. The
-first trips late (weak NMOS), so the tail
+first trips late (NMOS 0.42 um by 0.3 um), so the tail
 starts after sae is near vdd and both
 switches are off, at ff_hot too} 1560 1330 0 0 0.2 0.2 {}
 T {Output buffers. The strong PMOS trips
@@ -112,7 +114,7 @@ C {devices/lab_pin.sym} 1620 1030 0 1 {name=l57 lab=sae_n}
 C {devices/lab_pin.sym} 1580 1000 0 0 {name=l58 lab=sae}
 C {devices/lab_pin.sym} 1620 970 0 1 {name=l59 lab=vdd}
 C {devices/lab_pin.sym} 1620 1000 0 1 {name=l60 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 1250 0 0 {name=M15 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1250 0 0 {name=M15 W=0.42 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 1220 0 1 {name=l61 lab=sae_n}
 C {devices/lab_pin.sym} 1580 1250 0 0 {name=l62 lab=sae}
 C {devices/lab_pin.sym} 1620 1280 0 1 {name=l63 lab=vss}

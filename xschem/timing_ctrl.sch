@@ -356,168 +356,188 @@ C {devices/lab_pin.sym} 20 1570 0 0 {name=l261 lab=sae_slow_n}
 C {devices/lab_pin.sym} -20 1600 0 0 {name=l262 lab=sae}
 C {devices/lab_pin.sym} 20 1630 0 0 {name=l263 lab=vss}
 C {devices/lab_pin.sym} 20 1600 0 0 {name=l264 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 240 1500 0 0 {name=Msae_settle_1_p W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 260 1530 0 0 {name=l265 lab=sae_settle_1}
+C {sky130_fd_pr/pfet_01v8.sym} 240 1500 0 0 {name=Msae_hold_1_p W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 260 1530 0 0 {name=l265 lab=sae_hold_1}
 C {devices/lab_pin.sym} 220 1500 0 0 {name=l266 lab=sae_slow_n}
 C {devices/lab_pin.sym} 260 1470 0 0 {name=l267 lab=vdd}
 C {devices/lab_pin.sym} 260 1500 0 0 {name=l268 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 240 1600 0 0 {name=Msae_settle_1_n W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 260 1570 0 0 {name=l269 lab=sae_settle_1}
+C {sky130_fd_pr/nfet_01v8.sym} 240 1600 0 0 {name=Msae_hold_1_n W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 260 1570 0 0 {name=l269 lab=sae_hold_1}
 C {devices/lab_pin.sym} 220 1600 0 0 {name=l270 lab=sae_slow_n}
 C {devices/lab_pin.sym} 260 1630 0 0 {name=l271 lab=vss}
 C {devices/lab_pin.sym} 260 1600 0 0 {name=l272 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 480 1500 0 0 {name=Msae_settle_2_p W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 500 1530 0 0 {name=l273 lab=sae_late_n}
-C {devices/lab_pin.sym} 460 1500 0 0 {name=l274 lab=sae_settle_1}
+C {sky130_fd_pr/pfet_01v8.sym} 480 1500 0 0 {name=Msae_hold_2_p W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 500 1530 0 0 {name=l273 lab=sae_held_n}
+C {devices/lab_pin.sym} 460 1500 0 0 {name=l274 lab=sae_hold_1}
 C {devices/lab_pin.sym} 500 1470 0 0 {name=l275 lab=vdd}
 C {devices/lab_pin.sym} 500 1500 0 0 {name=l276 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 480 1600 0 0 {name=Msae_settle_2_n W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 500 1570 0 0 {name=l277 lab=sae_late_n}
-C {devices/lab_pin.sym} 460 1600 0 0 {name=l278 lab=sae_settle_1}
+C {sky130_fd_pr/nfet_01v8.sym} 480 1600 0 0 {name=Msae_hold_2_n W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 500 1570 0 0 {name=l277 lab=sae_held_n}
+C {devices/lab_pin.sym} 460 1600 0 0 {name=l278 lab=sae_hold_1}
 C {devices/lab_pin.sym} 500 1630 0 0 {name=l279 lab=vss}
 C {devices/lab_pin.sym} 500 1600 0 0 {name=l280 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 720 1500 0 0 {name=Mread_clear_gate_pa W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 740 1530 0 0 {name=l281 lab=read_clear}
-C {devices/lab_pin.sym} 700 1500 0 0 {name=l282 lab=sae_late_n}
+C {sky130_fd_pr/pfet_01v8.sym} 720 1500 0 0 {name=Msae_settle_1_p W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 740 1530 0 0 {name=l281 lab=sae_settle_1}
+C {devices/lab_pin.sym} 700 1500 0 0 {name=l282 lab=sae_held_n}
 C {devices/lab_pin.sym} 740 1470 0 0 {name=l283 lab=vdd}
 C {devices/lab_pin.sym} 740 1500 0 0 {name=l284 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 800 1500 0 0 {name=Mread_clear_gate_pb W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 1530 0 0 {name=l285 lab=read_clear}
-C {devices/lab_pin.sym} 780 1500 0 0 {name=l286 lab=rst_n}
-C {devices/lab_pin.sym} 820 1470 0 0 {name=l287 lab=vdd}
-C {devices/lab_pin.sym} 820 1500 0 0 {name=l288 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 720 1600 0 0 {name=Mread_clear_gate_na W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 740 1570 0 0 {name=l289 lab=read_clear}
-C {devices/lab_pin.sym} 700 1600 0 0 {name=l290 lab=sae_late_n}
-C {devices/lab_pin.sym} 740 1630 0 0 {name=l291 lab=read_clear_gate_mid}
-C {devices/lab_pin.sym} 740 1600 0 0 {name=l292 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 720 1700 0 0 {name=Mread_clear_gate_nb W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 740 1670 0 0 {name=l293 lab=read_clear_gate_mid}
-C {devices/lab_pin.sym} 700 1700 0 0 {name=l294 lab=rst_n}
-C {devices/lab_pin.sym} 740 1730 0 0 {name=l295 lab=vss}
-C {devices/lab_pin.sym} 740 1700 0 0 {name=l296 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 720 1600 0 0 {name=Msae_settle_1_n W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 740 1570 0 0 {name=l285 lab=sae_settle_1}
+C {devices/lab_pin.sym} 700 1600 0 0 {name=l286 lab=sae_held_n}
+C {devices/lab_pin.sym} 740 1630 0 0 {name=l287 lab=vss}
+C {devices/lab_pin.sym} 740 1600 0 0 {name=l288 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 960 1500 0 0 {name=Msae_settle_2_p W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 980 1530 0 0 {name=l289 lab=sae_late_n}
+C {devices/lab_pin.sym} 940 1500 0 0 {name=l290 lab=sae_settle_1}
+C {devices/lab_pin.sym} 980 1470 0 0 {name=l291 lab=vdd}
+C {devices/lab_pin.sym} 980 1500 0 0 {name=l292 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 960 1600 0 0 {name=Msae_settle_2_n W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 980 1570 0 0 {name=l293 lab=sae_late_n}
+C {devices/lab_pin.sym} 940 1600 0 0 {name=l294 lab=sae_settle_1}
+C {devices/lab_pin.sym} 980 1630 0 0 {name=l295 lab=vss}
+C {devices/lab_pin.sym} 980 1600 0 0 {name=l296 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1500 0 0 {name=Mread_clear_gate_pa W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1530 0 0 {name=l297 lab=read_clear}
+C {devices/lab_pin.sym} 1180 1500 0 0 {name=l298 lab=sae_late_n}
+C {devices/lab_pin.sym} 1220 1470 0 0 {name=l299 lab=vdd}
+C {devices/lab_pin.sym} 1220 1500 0 0 {name=l300 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 1500 0 0 {name=Mread_clear_gate_pb W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 1530 0 0 {name=l301 lab=read_clear}
+C {devices/lab_pin.sym} 1260 1500 0 0 {name=l302 lab=rst_n}
+C {devices/lab_pin.sym} 1300 1470 0 0 {name=l303 lab=vdd}
+C {devices/lab_pin.sym} 1300 1500 0 0 {name=l304 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1600 0 0 {name=Mread_clear_gate_na W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1570 0 0 {name=l305 lab=read_clear}
+C {devices/lab_pin.sym} 1180 1600 0 0 {name=l306 lab=sae_late_n}
+C {devices/lab_pin.sym} 1220 1630 0 0 {name=l307 lab=read_clear_gate_mid}
+C {devices/lab_pin.sym} 1220 1600 0 0 {name=l308 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1700 0 0 {name=Mread_clear_gate_nb W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1670 0 0 {name=l309 lab=read_clear_gate_mid}
+C {devices/lab_pin.sym} 1180 1700 0 0 {name=l310 lab=rst_n}
+C {devices/lab_pin.sym} 1220 1730 0 0 {name=l311 lab=vss}
+C {devices/lab_pin.sym} 1220 1700 0 0 {name=l312 lab=vss}
 T {sae to precharge on is at least twice the sense latch's
 resolution time at ss_cold, so the bitline holds while it decides.} 0 1420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 2500 0 0 {name=Mwrite_set_gate_pa W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 2530 0 0 {name=l297 lab=write_set_n}
-C {devices/lab_pin.sym} -20 2500 0 0 {name=l298 lab=pulse}
-C {devices/lab_pin.sym} 20 2470 0 0 {name=l299 lab=vdd}
-C {devices/lab_pin.sym} 20 2500 0 0 {name=l300 lab=vdd}
+C {devices/lab_pin.sym} 20 2530 0 0 {name=l313 lab=write_set_n}
+C {devices/lab_pin.sym} -20 2500 0 0 {name=l314 lab=pulse}
+C {devices/lab_pin.sym} 20 2470 0 0 {name=l315 lab=vdd}
+C {devices/lab_pin.sym} 20 2500 0 0 {name=l316 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 80 2500 0 0 {name=Mwrite_set_gate_pb W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 100 2530 0 0 {name=l301 lab=write_set_n}
-C {devices/lab_pin.sym} 60 2500 0 0 {name=l302 lab=wr}
-C {devices/lab_pin.sym} 100 2470 0 0 {name=l303 lab=vdd}
-C {devices/lab_pin.sym} 100 2500 0 0 {name=l304 lab=vdd}
+C {devices/lab_pin.sym} 100 2530 0 0 {name=l317 lab=write_set_n}
+C {devices/lab_pin.sym} 60 2500 0 0 {name=l318 lab=wr}
+C {devices/lab_pin.sym} 100 2470 0 0 {name=l319 lab=vdd}
+C {devices/lab_pin.sym} 100 2500 0 0 {name=l320 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2600 0 0 {name=Mwrite_set_gate_na W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 2570 0 0 {name=l305 lab=write_set_n}
-C {devices/lab_pin.sym} -20 2600 0 0 {name=l306 lab=pulse}
-C {devices/lab_pin.sym} 20 2630 0 0 {name=l307 lab=write_set_gate_mid}
-C {devices/lab_pin.sym} 20 2600 0 0 {name=l308 lab=vss}
+C {devices/lab_pin.sym} 20 2570 0 0 {name=l321 lab=write_set_n}
+C {devices/lab_pin.sym} -20 2600 0 0 {name=l322 lab=pulse}
+C {devices/lab_pin.sym} 20 2630 0 0 {name=l323 lab=write_set_gate_mid}
+C {devices/lab_pin.sym} 20 2600 0 0 {name=l324 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2700 0 0 {name=Mwrite_set_gate_nb W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 2670 0 0 {name=l309 lab=write_set_gate_mid}
-C {devices/lab_pin.sym} -20 2700 0 0 {name=l310 lab=wr}
-C {devices/lab_pin.sym} 20 2730 0 0 {name=l311 lab=vss}
-C {devices/lab_pin.sym} 20 2700 0 0 {name=l312 lab=vss}
+C {devices/lab_pin.sym} 20 2670 0 0 {name=l325 lab=write_set_gate_mid}
+C {devices/lab_pin.sym} -20 2700 0 0 {name=l326 lab=wr}
+C {devices/lab_pin.sym} 20 2730 0 0 {name=l327 lab=vss}
+C {devices/lab_pin.sym} 20 2700 0 0 {name=l328 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 240 2500 0 0 {name=Mwrite_set_out_p W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 260 2530 0 0 {name=l313 lab=write_set}
-C {devices/lab_pin.sym} 220 2500 0 0 {name=l314 lab=write_set_n}
-C {devices/lab_pin.sym} 260 2470 0 0 {name=l315 lab=vdd}
-C {devices/lab_pin.sym} 260 2500 0 0 {name=l316 lab=vdd}
+C {devices/lab_pin.sym} 260 2530 0 0 {name=l329 lab=write_set}
+C {devices/lab_pin.sym} 220 2500 0 0 {name=l330 lab=write_set_n}
+C {devices/lab_pin.sym} 260 2470 0 0 {name=l331 lab=vdd}
+C {devices/lab_pin.sym} 260 2500 0 0 {name=l332 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 240 2600 0 0 {name=Mwrite_set_out_n W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 260 2570 0 0 {name=l317 lab=write_set}
-C {devices/lab_pin.sym} 220 2600 0 0 {name=l318 lab=write_set_n}
-C {devices/lab_pin.sym} 260 2630 0 0 {name=l319 lab=vss}
-C {devices/lab_pin.sym} 260 2600 0 0 {name=l320 lab=vss}
+C {devices/lab_pin.sym} 260 2570 0 0 {name=l333 lab=write_set}
+C {devices/lab_pin.sym} 220 2600 0 0 {name=l334 lab=write_set_n}
+C {devices/lab_pin.sym} 260 2630 0 0 {name=l335 lab=vss}
+C {devices/lab_pin.sym} 260 2600 0 0 {name=l336 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 480 2500 0 0 {name=Mwrite_latch_q_pa W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 500 2530 0 0 {name=l321 lab=write_latch_q_mid}
-C {devices/lab_pin.sym} 460 2500 0 0 {name=l322 lab=write_clear}
-C {devices/lab_pin.sym} 500 2470 0 0 {name=l323 lab=vdd}
-C {devices/lab_pin.sym} 500 2500 0 0 {name=l324 lab=vdd}
+C {devices/lab_pin.sym} 500 2530 0 0 {name=l337 lab=write_latch_q_mid}
+C {devices/lab_pin.sym} 460 2500 0 0 {name=l338 lab=write_clear}
+C {devices/lab_pin.sym} 500 2470 0 0 {name=l339 lab=vdd}
+C {devices/lab_pin.sym} 500 2500 0 0 {name=l340 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 480 2600 0 0 {name=Mwrite_latch_q_pb W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 500 2630 0 0 {name=l325 lab=write_q}
-C {devices/lab_pin.sym} 460 2600 0 0 {name=l326 lab=write_qb}
-C {devices/lab_pin.sym} 500 2570 0 0 {name=l327 lab=write_latch_q_mid}
-C {devices/lab_pin.sym} 500 2600 0 0 {name=l328 lab=vdd}
+C {devices/lab_pin.sym} 500 2630 0 0 {name=l341 lab=write_q}
+C {devices/lab_pin.sym} 460 2600 0 0 {name=l342 lab=write_qb}
+C {devices/lab_pin.sym} 500 2570 0 0 {name=l343 lab=write_latch_q_mid}
+C {devices/lab_pin.sym} 500 2600 0 0 {name=l344 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 480 2700 0 0 {name=Mwrite_latch_q_na W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 500 2670 0 0 {name=l329 lab=write_q}
-C {devices/lab_pin.sym} 460 2700 0 0 {name=l330 lab=write_clear}
-C {devices/lab_pin.sym} 500 2730 0 0 {name=l331 lab=vss}
-C {devices/lab_pin.sym} 500 2700 0 0 {name=l332 lab=vss}
+C {devices/lab_pin.sym} 500 2670 0 0 {name=l345 lab=write_q}
+C {devices/lab_pin.sym} 460 2700 0 0 {name=l346 lab=write_clear}
+C {devices/lab_pin.sym} 500 2730 0 0 {name=l347 lab=vss}
+C {devices/lab_pin.sym} 500 2700 0 0 {name=l348 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 560 2700 0 0 {name=Mwrite_latch_q_nb W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 580 2670 0 0 {name=l333 lab=write_q}
-C {devices/lab_pin.sym} 540 2700 0 0 {name=l334 lab=write_qb}
-C {devices/lab_pin.sym} 580 2730 0 0 {name=l335 lab=vss}
-C {devices/lab_pin.sym} 580 2700 0 0 {name=l336 lab=vss}
+C {devices/lab_pin.sym} 580 2670 0 0 {name=l349 lab=write_q}
+C {devices/lab_pin.sym} 540 2700 0 0 {name=l350 lab=write_qb}
+C {devices/lab_pin.sym} 580 2730 0 0 {name=l351 lab=vss}
+C {devices/lab_pin.sym} 580 2700 0 0 {name=l352 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 720 2500 0 0 {name=Mwrite_latch_qb_pa W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 740 2530 0 0 {name=l337 lab=write_latch_qb_mid}
-C {devices/lab_pin.sym} 700 2500 0 0 {name=l338 lab=write_set}
-C {devices/lab_pin.sym} 740 2470 0 0 {name=l339 lab=vdd}
-C {devices/lab_pin.sym} 740 2500 0 0 {name=l340 lab=vdd}
+C {devices/lab_pin.sym} 740 2530 0 0 {name=l353 lab=write_latch_qb_mid}
+C {devices/lab_pin.sym} 700 2500 0 0 {name=l354 lab=write_set}
+C {devices/lab_pin.sym} 740 2470 0 0 {name=l355 lab=vdd}
+C {devices/lab_pin.sym} 740 2500 0 0 {name=l356 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 720 2600 0 0 {name=Mwrite_latch_qb_pb W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 740 2630 0 0 {name=l341 lab=write_qb}
-C {devices/lab_pin.sym} 700 2600 0 0 {name=l342 lab=write_q}
-C {devices/lab_pin.sym} 740 2570 0 0 {name=l343 lab=write_latch_qb_mid}
-C {devices/lab_pin.sym} 740 2600 0 0 {name=l344 lab=vdd}
+C {devices/lab_pin.sym} 740 2630 0 0 {name=l357 lab=write_qb}
+C {devices/lab_pin.sym} 700 2600 0 0 {name=l358 lab=write_q}
+C {devices/lab_pin.sym} 740 2570 0 0 {name=l359 lab=write_latch_qb_mid}
+C {devices/lab_pin.sym} 740 2600 0 0 {name=l360 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 720 2700 0 0 {name=Mwrite_latch_qb_na W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 740 2670 0 0 {name=l345 lab=write_qb}
-C {devices/lab_pin.sym} 700 2700 0 0 {name=l346 lab=write_set}
-C {devices/lab_pin.sym} 740 2730 0 0 {name=l347 lab=vss}
-C {devices/lab_pin.sym} 740 2700 0 0 {name=l348 lab=vss}
+C {devices/lab_pin.sym} 740 2670 0 0 {name=l361 lab=write_qb}
+C {devices/lab_pin.sym} 700 2700 0 0 {name=l362 lab=write_set}
+C {devices/lab_pin.sym} 740 2730 0 0 {name=l363 lab=vss}
+C {devices/lab_pin.sym} 740 2700 0 0 {name=l364 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 800 2700 0 0 {name=Mwrite_latch_qb_nb W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 2670 0 0 {name=l349 lab=write_qb}
-C {devices/lab_pin.sym} 780 2700 0 0 {name=l350 lab=write_q}
-C {devices/lab_pin.sym} 820 2730 0 0 {name=l351 lab=vss}
-C {devices/lab_pin.sym} 820 2700 0 0 {name=l352 lab=vss}
+C {devices/lab_pin.sym} 820 2670 0 0 {name=l365 lab=write_qb}
+C {devices/lab_pin.sym} 780 2700 0 0 {name=l366 lab=write_q}
+C {devices/lab_pin.sym} 820 2730 0 0 {name=l367 lab=vss}
+C {devices/lab_pin.sym} 820 2700 0 0 {name=l368 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 960 2500 0 0 {name=Mwpulse_out_p W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 980 2530 0 0 {name=l353 lab=wpulse}
-C {devices/lab_pin.sym} 940 2500 0 0 {name=l354 lab=write_qb}
-C {devices/lab_pin.sym} 980 2470 0 0 {name=l355 lab=vdd}
-C {devices/lab_pin.sym} 980 2500 0 0 {name=l356 lab=vdd}
+C {devices/lab_pin.sym} 980 2530 0 0 {name=l369 lab=wpulse}
+C {devices/lab_pin.sym} 940 2500 0 0 {name=l370 lab=write_qb}
+C {devices/lab_pin.sym} 980 2470 0 0 {name=l371 lab=vdd}
+C {devices/lab_pin.sym} 980 2500 0 0 {name=l372 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 960 2600 0 0 {name=Mwpulse_out_n W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 980 2570 0 0 {name=l357 lab=wpulse}
-C {devices/lab_pin.sym} 940 2600 0 0 {name=l358 lab=write_qb}
-C {devices/lab_pin.sym} 980 2630 0 0 {name=l359 lab=vss}
-C {devices/lab_pin.sym} 980 2600 0 0 {name=l360 lab=vss}
+C {devices/lab_pin.sym} 980 2570 0 0 {name=l373 lab=wpulse}
+C {devices/lab_pin.sym} 940 2600 0 0 {name=l374 lab=write_qb}
+C {devices/lab_pin.sym} 980 2630 0 0 {name=l375 lab=vss}
+C {devices/lab_pin.sym} 980 2600 0 0 {name=l376 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 0 3000 0 0 {name=Mwrite_delay_1_p W=0.42 L=0.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 3030 0 0 {name=l361 lab=write_delay_1}
-C {devices/lab_pin.sym} -20 3000 0 0 {name=l362 lab=write_q}
-C {devices/lab_pin.sym} 20 2970 0 0 {name=l363 lab=vdd}
-C {devices/lab_pin.sym} 20 3000 0 0 {name=l364 lab=vdd}
+C {devices/lab_pin.sym} 20 3030 0 0 {name=l377 lab=write_delay_1}
+C {devices/lab_pin.sym} -20 3000 0 0 {name=l378 lab=write_q}
+C {devices/lab_pin.sym} 20 2970 0 0 {name=l379 lab=vdd}
+C {devices/lab_pin.sym} 20 3000 0 0 {name=l380 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 0 3100 0 0 {name=Mwrite_delay_1_n W=0.42 L=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 3070 0 0 {name=l365 lab=write_delay_1}
-C {devices/lab_pin.sym} -20 3100 0 0 {name=l366 lab=write_q}
-C {devices/lab_pin.sym} 20 3130 0 0 {name=l367 lab=vss}
-C {devices/lab_pin.sym} 20 3100 0 0 {name=l368 lab=vss}
+C {devices/lab_pin.sym} 20 3070 0 0 {name=l381 lab=write_delay_1}
+C {devices/lab_pin.sym} -20 3100 0 0 {name=l382 lab=write_q}
+C {devices/lab_pin.sym} 20 3130 0 0 {name=l383 lab=vss}
+C {devices/lab_pin.sym} 20 3100 0 0 {name=l384 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 240 3000 0 0 {name=Mwrite_delay_2_p W=0.42 L=0.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 260 3030 0 0 {name=l369 lab=write_delay_2}
-C {devices/lab_pin.sym} 220 3000 0 0 {name=l370 lab=write_delay_1}
-C {devices/lab_pin.sym} 260 2970 0 0 {name=l371 lab=vdd}
-C {devices/lab_pin.sym} 260 3000 0 0 {name=l372 lab=vdd}
+C {devices/lab_pin.sym} 260 3030 0 0 {name=l385 lab=write_delay_2}
+C {devices/lab_pin.sym} 220 3000 0 0 {name=l386 lab=write_delay_1}
+C {devices/lab_pin.sym} 260 2970 0 0 {name=l387 lab=vdd}
+C {devices/lab_pin.sym} 260 3000 0 0 {name=l388 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 240 3100 0 0 {name=Mwrite_delay_2_n W=0.42 L=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 260 3070 0 0 {name=l373 lab=write_delay_2}
-C {devices/lab_pin.sym} 220 3100 0 0 {name=l374 lab=write_delay_1}
-C {devices/lab_pin.sym} 260 3130 0 0 {name=l375 lab=vss}
-C {devices/lab_pin.sym} 260 3100 0 0 {name=l376 lab=vss}
+C {devices/lab_pin.sym} 260 3070 0 0 {name=l389 lab=write_delay_2}
+C {devices/lab_pin.sym} 220 3100 0 0 {name=l390 lab=write_delay_1}
+C {devices/lab_pin.sym} 260 3130 0 0 {name=l391 lab=vss}
+C {devices/lab_pin.sym} 260 3100 0 0 {name=l392 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 480 3000 0 0 {name=Mwrite_delay_3_p W=0.42 L=0.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 500 3030 0 0 {name=l377 lab=write_delay_3}
-C {devices/lab_pin.sym} 460 3000 0 0 {name=l378 lab=write_delay_2}
-C {devices/lab_pin.sym} 500 2970 0 0 {name=l379 lab=vdd}
-C {devices/lab_pin.sym} 500 3000 0 0 {name=l380 lab=vdd}
+C {devices/lab_pin.sym} 500 3030 0 0 {name=l393 lab=write_delay_3}
+C {devices/lab_pin.sym} 460 3000 0 0 {name=l394 lab=write_delay_2}
+C {devices/lab_pin.sym} 500 2970 0 0 {name=l395 lab=vdd}
+C {devices/lab_pin.sym} 500 3000 0 0 {name=l396 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 480 3100 0 0 {name=Mwrite_delay_3_n W=0.42 L=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 500 3070 0 0 {name=l381 lab=write_delay_3}
-C {devices/lab_pin.sym} 460 3100 0 0 {name=l382 lab=write_delay_2}
-C {devices/lab_pin.sym} 500 3130 0 0 {name=l383 lab=vss}
-C {devices/lab_pin.sym} 500 3100 0 0 {name=l384 lab=vss}
+C {devices/lab_pin.sym} 500 3070 0 0 {name=l397 lab=write_delay_3}
+C {devices/lab_pin.sym} 460 3100 0 0 {name=l398 lab=write_delay_2}
+C {devices/lab_pin.sym} 500 3130 0 0 {name=l399 lab=vss}
+C {devices/lab_pin.sym} 500 3100 0 0 {name=l400 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 720 3000 0 0 {name=Mwrite_delay_4_p W=0.42 L=0.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 740 3030 0 0 {name=l385 lab=write_clear}
-C {devices/lab_pin.sym} 700 3000 0 0 {name=l386 lab=write_delay_3}
-C {devices/lab_pin.sym} 740 2970 0 0 {name=l387 lab=vdd}
-C {devices/lab_pin.sym} 740 3000 0 0 {name=l388 lab=vdd}
+C {devices/lab_pin.sym} 740 3030 0 0 {name=l401 lab=write_clear}
+C {devices/lab_pin.sym} 700 3000 0 0 {name=l402 lab=write_delay_3}
+C {devices/lab_pin.sym} 740 2970 0 0 {name=l403 lab=vdd}
+C {devices/lab_pin.sym} 740 3000 0 0 {name=l404 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 720 3100 0 0 {name=Mwrite_delay_4_n W=0.42 L=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 740 3070 0 0 {name=l389 lab=write_clear}
-C {devices/lab_pin.sym} 700 3100 0 0 {name=l390 lab=write_delay_3}
-C {devices/lab_pin.sym} 740 3130 0 0 {name=l391 lab=vss}
-C {devices/lab_pin.sym} 740 3100 0 0 {name=l392 lab=vss}
+C {devices/lab_pin.sym} 740 3070 0 0 {name=l405 lab=write_clear}
+C {devices/lab_pin.sym} 700 3100 0 0 {name=l406 lab=write_delay_3}
+C {devices/lab_pin.sym} 740 3130 0 0 {name=l407 lab=vss}
+C {devices/lab_pin.sym} 740 3100 0 0 {name=l408 lab=vss}
 T {The write pulse lasts the four slow inverters plus the latch. Neither rst_n
 nor clk can end it early, so a word is never left half-written.} 0 2920 0 0 0.2 0.2 {}
 T {Generated by scripts/timing_ctrl_schematic.tcl; edit the script, not this file} -400 -300 0 0 0.2 0.2 {}
