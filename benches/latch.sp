@@ -146,39 +146,45 @@ alterparam tlag = $lag
 * Cycle 1: the sampled difference at the tail's start is -50 mV.
 * Cycle 2: rbl floats 50 mV above vref as sae starts to rise.
 * The first step uses the bitline's slope, later ones the secant of the runs.
+* Placement stops once both sides are within 0.5 mV.
 set slope0 = $slope
 set slope1 = $slope
 set t0_last = 0
 set t1_last = 0
-repeat 4
-  alterparam tstart0 = $t0
-  alterparam trwl1 = $t1
-  reset
-  tran 10p $tstop
-  let sampled = v(xdut.rbl_s) - v(xdut.vref_s)
-  let input = v(rbl) - v(vref)
-  meas tran in0 find sampled when v(xdut.sae_d)=$tenth rise=1
-  meas tran in1 find input when v(sae)=$tenth rise=2
-  if $t0_last ne 0
-    let step0 = $t0 - $t0_last
-    let step1 = $t1 - $t1_last
-    if abs(step0) gt 1p
-      let slope0 = ($in0_last - in0) / step0
-      set slope0 = $&slope0
+set placed = 0
+repeat 6
+  if $placed eq 0
+    alterparam tstart0 = $t0
+    alterparam trwl1 = $t1
+    reset
+    tran 10p $tstop
+    let sampled = v(xdut.rbl_s) - v(xdut.vref_s)
+    let input = v(rbl) - v(vref)
+    meas tran in0 find sampled when v(xdut.sae_d)=$tenth rise=1
+    meas tran in1 find input when v(sae)=$tenth rise=2
+    if $t0_last ne 0
+      let step0 = $t0 - $t0_last
+      let step1 = $t1 - $t1_last
+      if abs(step0) gt 1p
+        let slope0 = ($in0_last - in0) / step0
+        set slope0 = $&slope0
+      end
+      if abs(step1) gt 1p
+        let slope1 = ($in1_last - in1) / step1
+        set slope1 = $&slope1
+      end
     end
-    if abs(step1) gt 1p
-      let slope1 = ($in1_last - in1) / step1
-      set slope1 = $&slope1
-    end
+    set t0_last = $t0
+    set t1_last = $t1
+    set in0_last = $&in0
+    set in1_last = $&in1
+    let t0 = $t0 + (in0 + 0.05) / $slope0
+    let t1 = $t1 + (in1 - 0.05) / $slope1
+    set t0 = $&t0
+    set t1 = $&t1
+    let placed = (abs(in0 + 0.05) lt 0.5m) * (abs(in1 - 0.05) lt 0.5m)
+    set placed = $&placed
   end
-  set t0_last = $t0
-  set t1_last = $t1
-  set in0_last = $&in0
-  set in1_last = $&in1
-  let t0 = $t0 + (in0 + 0.05) / $slope0
-  let t1 = $t1 + (in1 - 0.05) / $slope1
-  set t0 = $&t0
-  set t1 = $&t1
 end
 
 * Decisions, resolution and switch state

@@ -15,7 +15,7 @@ Vrbl rbl_source 0 pwl(0 {vdd-0.35} 2.4n {vdd-0.35} 2.5n {vdd-0.25+level})
 Rrbl rbl_source rbl 1k
 Crbl rbl 0 35f
 
-* sae rises in about 80 ps (10% to 90%) at tt, as from the delay line into 17 latches and the wire.
+* sae rises in about 0.1 ns (10% to 90%) at tt, as from the delay line into 17 latches and the wire.
 * Cycle 1 decides '0', cycle 2 decides at the level tried.
 Vsae sae_source 0 pwl(0 0 1n 0 1.1n {vdd} 2n {vdd} 2.1n 0 4n 0 4.1n {vdd})
 Rsae sae_source sae 100
