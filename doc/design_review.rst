@@ -181,7 +181,7 @@ that review stand in the plan.
        the bitline carries.
      - ``latch`` bench at all five corners with the bitline at 24.5, 35
        and 45.5 fF (rows ``latch_offset``, ``latch_zero``, ``latch_one``).
-       The threshold stays between -0.3 mV and +6.3 mV of ``vref`` and
+       The threshold stays between -4.0 mV and +6.3 mV of ``vref`` and
        every decision is right (schematic, ``signoff sim``). The
        ``latch_mismatch`` bench gives an offset sigma of 11.9 mV at tt and
        9.6 mV at ss_cold over 50 samples (row ``latch_offset_mismatch``,
