@@ -1,11 +1,11 @@
-* faintleak-sram macro: calibration, checkerboard and inverse on all words, write-read pairs
+* faintleak-sram macro: calibration, checkerboard on all words, each read before its inverse is written, inverse read back
 .include benches/macro_rig.spice
 .include benches/macro.stim.spice
 vdd vdd 0 {vdd}
 
-* Window of the write-read pairs, for the supply power. It is measured in the
-* control section, because a .meas card makes ngspice -b run the transient a
-* second time, and d_cosim cannot start Icarus twice.
+* Window of the 30 alternating reads and writes, for the supply power. It is
+* measured in the control section, because a .meas card makes ngspice -b run
+* the transient a second time, and d_cosim cannot start Icarus twice.
 .csparam power_start={power_from}
 .csparam power_end={power_to}
 

@@ -12,11 +12,16 @@ proc edge_time {cycle} {
 }
 
 # Operations, one a cycle: {W addr data} {R addr} {WR addr data} {N}
-proc checkerboard {phase} {
+proc write_all {phase} {
     set ops {}
     for {set word 0} {$word < 16} {incr word} {
         lappend ops [list W $word [pattern $word $phase]]
     }
+    return $ops
+}
+
+proc read_all {} {
+    set ops {}
     for {set word 0} {$word < 16} {incr word} {
         lappend ops [list R $word]
     }
@@ -28,60 +33,67 @@ proc pattern {word phase} {
     return [expr {(($word + $phase) % 2) ? 0x5555 : 0xAAAA}]
 }
 
-# Eight write-read pairs, address changing on every access
-proc pairs {} {
-    set ops {}
-    set seed 12345
-    for {set pair 0} {$pair < 8} {incr pair} {
-        set seed [expr {(1103515245 * $seed + 12345) % 2147483648}]
-        set data [expr {($seed >> 8) & 0xFFFF}]
-        set write_addr [expr {(5 * $pair + 3) % 16}]
-        lappend ops [list W $write_addr $data]
-        lappend ops [list R [expr {($write_addr + 7) % 16}]]
+# R0, R1, W0, R2, W1, ..., R15, W14, W15: every word is read with the
+# pattern of the phase before the inverse is written over it
+proc alternating {phase} {
+    set inverse [expr {1 - $phase}]
+    set ops [list {R 0}]
+    for {set word 1} {$word < 16} {incr word} {
+        lappend ops [list R $word] [list W [expr {$word - 1}] [pattern [expr {$word - 1}] $inverse]]
     }
+    lappend ops [list W 15 [pattern 15 $inverse]]
     return $ops
 }
 
+# Idle cycles
+proc idle {count} {
+    return [lrepeat $count N]
+}
+
 # Sequences: reset pulses (low and high times), the first cycle of the
-# operations, the operations, and the cycles over which power is averaged
+# operations, the operations, and the cycles over which power is averaged.
+# Calibration ends at most eight cycles after rst_n is released, so an access
+# comes 8.5 cycles after each release at the earliest.
 proc sequence {name} {
     global edge
-    set calibration 22
+    set settle 8.5
     set power_up [list 0 [edge_time 1.5]]
+    set start [expr {int(ceil(1.5 + $settle))}]
     switch -- $name {
         macro {
-            set ops [concat [checkerboard 0] [checkerboard 1] [pairs]]
-            return [dict create resets [list $power_up] start $calibration ops $ops power {64 16}]
+            set ops [concat [write_all 0] [alternating 0] [read_all]]
+            # R1 to W14, the 30 strictly alternating cycles
+            set power [list 17 30]
+            return [dict create resets [list $power_up] start $start ops $ops power $power both_patterns 1]
         }
         reset_write {
             # Reset 0.5 ns into the write of word 9, then a new calibration
             set ops {{W 5 0x1234} {R 5} {WR 6 0xBEEF} {W 9 0x5A5A}}
-            set write_cycle [expr {$calibration + 3}]
-            set reset [list [expr {[edge_time $write_cycle] + 0.5e-9}] [edge_time [expr {$write_cycle + 1.5}]]]
-            for {set idle 0} {$idle < $calibration} {incr idle} { lappend ops N }
+            set write_cycle [expr {$start + 3}]
+            set release [expr {$write_cycle + 1.5}]
+            set reset [list [expr {[edge_time $write_cycle] + 0.5e-9}] [edge_time $release]]
+            set ops [concat $ops [idle [expr {int(ceil($release + $settle)) - $write_cycle - 1}]]]
             lappend ops {R 9} {R 6} {R 5}
-            return [dict create resets [list $power_up $reset] start $calibration ops $ops]
+            return [dict create resets [list $power_up $reset] start $start ops $ops]
         }
         supply_step {
             # Calibrate and write at one supply, then move the supply and read
-            set ops [lrange [checkerboard 0] 0 15]
-            for {set idle 0} {$idle < 6} {incr idle} { lappend ops N }
-            set ops [concat $ops [lrange [checkerboard 0] 16 end]]
-            set ramp [list [edge_time [expr {$calibration + 16.5}]] [edge_time [expr {$calibration + 20.5}]]]
-            return [dict create resets [list $power_up] start $calibration ops $ops ramp $ramp]
+            set ops [concat [write_all 0] [idle 6] [read_all]]
+            set ramp [list [edge_time [expr {$start + 16.5}]] [edge_time [expr {$start + 20.5}]]]
+            return [dict create resets [list $power_up] start $start ops $ops ramp $ramp]
         }
         upset {
             # The first release 20 ps before a clock edge (pin at 50%), a second one mid-cycle,
             # and words written after the first calibration read back after the second
             set release [expr {[edge_time 2] - 20e-12 - $edge / 2}]
+            set start [expr {int(ceil(2 + $settle))}]
             set ops {{W 3 0xA5C3} {W 12 0x3C5A} {R 3} {R 12}}
-            set second [expr {$calibration + 1 + [llength $ops]}]
+            set second [expr {$start + [llength $ops]}]
             set reset [list [edge_time [expr {$second - 0.5}]] [edge_time [expr {$second + 0.5}]]]
-            lappend ops N
-            for {set idle 0} {$idle < $calibration} {incr idle} { lappend ops N }
+            set after [expr {int(ceil($second + 0.5 + $settle))}]
+            set ops [concat $ops [idle [expr {$after - $second}]]]
             lappend ops {R 12} {R 3} {W 7 0x0FF0} {R 7}
-            set calibrated [list [expr {$calibration + 1}] [expr {$second + $calibration + 1}]]
-            return [dict create resets [list [list 0 $release] $reset] start [expr {$calibration + 1}] ops $ops calibrated $calibrated]
+            return [dict create resets [list [list 0 $release] $reset] start $start ops $ops calibrated [list $start $after]]
         }
         default {
             error "unknown sequence $name"
@@ -113,19 +125,39 @@ proc expected_reads {ops start} {
     return $reads
 }
 
-# PWL text for one pin from a list of (time, level) changes, levels 0 or 1
+# Every word read once with the pattern and once with its inverse
+proc check_both_patterns {reads} {
+    set seen [dict create]
+    foreach read $reads {
+        lassign $read cycle addr data
+        if {$addr ne "hold"} { dict lappend seen $addr $data }
+    }
+    for {set word 0} {$word < 16} {incr word} {
+        set data [expr {[dict exists $seen $word] ? [dict get $seen $word] : {}}]
+        if {[lsort -integer $data] ne [lsort -integer [list [pattern $word 0] [pattern $word 1]]]} {
+            error "word $word is read with [llength $data] patterns, not once with each"
+        }
+    }
+}
+
+# PWL text for one pin from a list of (time, level) changes, levels 0 or 1.
+# The source gives the level as a fraction of the supply and a B source scales
+# it by v(vdd), so the pin follows a supply that moves during the run.
 proc pwl {name node changes} {
     global edge
-    set points [list 0 [expr {[lindex $changes 0 1] ? "{vdd}" : "0"}]]
     set level [lindex $changes 0 1]
+    set points [list 0 $level]
     foreach change [lrange $changes 1 end] {
         lassign $change time new
         if {$new == $level} continue
-        lappend points [format %.6e $time] [expr {$level ? "{vdd}" : "0"}]
-        lappend points [format %.6e [expr {$time + $edge}]] [expr {$new ? "{vdd}" : "0"}]
+        lappend points [format %.6e $time] $level
+        lappend points [format %.6e [expr {$time + $edge}]] $new
         set level $new
     }
-    return "v$name ${node}_src 0 pwl([join $points { }])\nr$name ${node}_src $node 1k\n"
+    set text "v$name ${node}_level 0 pwl([join $points { }])\n"
+    append text "b$name ${node}_src 0 v=v(${node}_level)*v(vdd)\n"
+    append text "r$name ${node}_src $node 1k\n"
+    return $text
 }
 
 proc write_sequence {name} {
@@ -172,6 +204,10 @@ proc write_sequence {name} {
     } else {
         set power_from [edge_time $start]
         set power_to [edge_time $cycle]
+    }
+
+    if {[dict exists $plan both_patterns]} {
+        check_both_patterns [expected_reads $ops $start]
     }
 
     set folder [file dirname [info script]]

@@ -1,11 +1,12 @@
 `timescale 1ns / 1ps
 
-// Start-up calibration of the sense-enable delay. After rst_n is released
-// through two flip-flops, the logic asks for one replica read a cycle, from
-// code 0 upward, and samples the replica latch on the falling edge, half a
-// cycle after each read. The first passing code k sets the code to k + 1
-// (15 at most); if none passes the code stays at 15. Either way cal_done
-// rises and reads and writes are let through.
+// Start-up calibration of the sense-enable delay. Once rst_n has been released
+// through two flip-flops, we run one replica read a cycle and find the shortest
+// passing code k by successive approximation, most significant bit first: each
+// read tries found + weight - 1, a pass keeps the bit clear and a fail adds the
+// weight to found. After four reads the code is set to found + 1 (15 at most) and
+// cal_done rises. The replica latch is sampled, and the code moved, on the falling
+// edge, half a cycle after each read and half a cycle before the next.
 module faintleak_ctrl (
     input  logic       clk,
     input  logic       rst_n,
@@ -23,6 +24,9 @@ module faintleak_ctrl (
 
     logic [1:0] release_sync;
     state_t     state;
+    logic [3:0] found;
+    logic [3:0] weight;
+    logic [3:0] decided;
 
     // reset release
     always_ff @(posedge clk or negedge rst_n) begin
@@ -30,11 +34,14 @@ module faintleak_ctrl (
         else        release_sync <= {release_sync[0], 1'b1};
     end
 
-    // Everything below moves on the falling edge, so code and cal_read are
-    // settled half a cycle before the rising edge that launches a read.
+    // rep_q high: the replica bitline was still above vref at sae, a fail
+    assign decided = rep_q ? found + weight : found;
+
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state    <= IDLE;
+            found    <= 4'd0;
+            weight   <= 4'd8;
             code     <= 4'd0;
             cal_done <= 1'b0;
             cal_read <= 1'b0;
@@ -43,20 +50,23 @@ module faintleak_ctrl (
                 IDLE: begin
                     if (release_sync[1]) begin
                         state    <= SEARCH;
-                        code     <= 4'd0;
+                        found    <= 4'd0;
+                        weight   <= 4'd8;
+                        code     <= 4'd7;
                         cal_read <= 1'b1;
                     end
                 end
 
-                // rep_q low: the replica bitline was below vref at sae
                 SEARCH: begin
-                    if (!rep_q || code == 4'd15) begin
+                    found <= decided;
+                    if (weight == 4'd1) begin
                         state    <= DONE;
                         cal_done <= 1'b1;
                         cal_read <= 1'b0;
-                        if (!rep_q && code != 4'd15) code <= code + 4'd1;
+                        code     <= (decided == 4'd15) ? 4'd15 : decided + 4'd1;
                     end else begin
-                        code <= code + 4'd1;
+                        weight <= weight >> 1;
+                        code   <= decided + (weight >> 1) - 4'd1;
                     end
                 end
 

@@ -62,6 +62,19 @@ proc read_schedule {path} {
     return $schedule
 }
 
+# Margin of one latch in [from, to): its sampled bitline less its sampled
+# reference at the instant the delayed tail clock rises through 10% of vdd,
+# which is what the latch decides on
+proc latch_margin {waves bit from to} {
+    set times [column $waves time]
+    set prefix xcore.xsl$bit
+    set start [expr {0.1 * [value_at $times [column $waves vdd] $from]}]
+    set rise [crossings $times [column $waves $prefix.sae_d] $start $from $to rise]
+    if {[llength $rise] == 0} { error "$prefix.sae_d never rises through 10% of vdd after [format %.4g $from] s" }
+    set t [lindex $rise 0]
+    return [expr {[value_at $times [column $waves $prefix.rbl_s] $t] - [value_at $times [column $waves $prefix.vref_s] $t]}]
+}
+
 # One read: errors, access, margins and control delays
 proc measure_read {waves schedule read} {
     lassign $read cycle addr expected
@@ -82,8 +95,6 @@ proc measure_read {waves schedule read} {
         if {[llength $rise] == 0} { error "cycle $cycle: $signal never rises" }
         dict set result $name [expr {[lindex $rise 0] - $t_clk}]
     }
-    set t_sae [expr {$t_clk + [dict get $result sae]}]
-    set vref [value_at $times [column $waves vref] $t_sae]
 
     for {set bit 0} {$bit < 16} {incr bit} {
         set want [expr {($expected >> $bit) & 1}]
@@ -94,11 +105,11 @@ proc measure_read {waves schedule read} {
         if {[llength $moves]} {
             dict set result access [expr {max([dict get $result access], [lindex $moves end] - $t_clk)}]
         }
-        set rbl [value_at $times [column $waves xcore.rbl$bit] $t_sae]
+        set margin [latch_margin $waves $bit $t_clk $window_end]
         if {$want} {
-            dict set result margin1 [expr {min([dict get $result margin1], $rbl - $vref)}]
+            dict set result margin1 [expr {min([dict get $result margin1], $margin)}]
         } else {
-            dict set result margin0 [expr {min([dict get $result margin0], $vref - $rbl)}]
+            dict set result margin0 [expr {min([dict get $result margin0], -$margin)}]
         }
     }
     return $result
@@ -151,11 +162,32 @@ proc calibration_state {waves time} {
     return [list $code [expr {[value_at $times [column $waves cal_done] $time] > $half}]]
 }
 
+# Longest time from a release of rst_n to the rise of cal_done, in cycles
+proc calibration_cycles {waves schedule} {
+    set times [column $waves time]
+    set half [expr {[value_at $times [column $waves vdd] [lindex $times 0]] / 2.0}]
+    set releases [crossings $times [column $waves rst_n] $half [lindex $times 0] [lindex $times end] rise]
+    if {[llength $releases] == 0} { error "rst_n is never released" }
+    set worst 0.0
+    foreach release $releases {
+        set done [column $waves cal_done]
+        if {[value_at $times $done $release] > $half} {
+            error "cal_done is high when rst_n is released at [format %.4g $release] s"
+        }
+        set rise [crossings $times $done $half $release [lindex $times end] rise]
+        if {[llength $rise] == 0} { error "cal_done never rises after the release at [format %.4g $release] s" }
+        set worst [expr {max($worst, ([lindex $rise 0] - $release) / [dict get $schedule period])}]
+    }
+    return $worst
+}
+
 proc measure_macro {schedule_path waves_path} {
     set schedule [read_schedule $schedule_path]
     set waves [read_waves $waves_path]
-    set needed {clk vdd vref cal_done code0 code1 code2 code3 xcore.sae xcore.ren}
-    for {set bit 0} {$bit < 16} {incr bit} { lappend needed dout$bit xcore.rbl$bit xcore.wl$bit xcore.rwl$bit }
+    set needed {clk vdd rst_n cal_done code0 code1 code2 code3 xcore.sae xcore.ren}
+    for {set bit 0} {$bit < 16} {incr bit} {
+        lappend needed dout$bit xcore.wl$bit xcore.rwl$bit xcore.xsl$bit.rbl_s xcore.xsl$bit.vref_s xcore.xsl$bit.sae_d
+    }
     foreach name $needed { column $waves $name }
     set totals [dict create errors 0 access 0.0 margin0 Inf margin1 Inf ren 0.0 rwl 0.0 sae 0.0]
     foreach read [dict get $schedule reads] {
@@ -194,11 +226,14 @@ proc measure_macro {schedule_path waves_path} {
     lappend lines "reads = [llength [dict get $schedule reads]]"
     lappend lines "bit_errors = [dict get $totals errors]"
     lappend lines [format "access_ns = %.4f" [expr {[dict get $totals access] * 1e9}]]
-    lappend lines [format "sense_margin0_mv = %.1f" [expr {[dict get $totals margin0] * 1e3}]]
-    lappend lines [format "sense_margin1_mv = %.1f" [expr {[dict get $totals margin1] * 1e3}]]
+    lappend lines [format "margin0_mv = %.1f" [expr {[dict get $totals margin0] * 1e3}]]
+    lappend lines [format "margin1_mv = %.1f" [expr {[dict get $totals margin1] * 1e3}]]
     lappend lines [format "sense_margin_mv = %.1f" [expr {min([dict get $totals margin0], [dict get $totals margin1]) * 1e3}]]
     lappend lines "cal_code = $code"
     lappend lines "cal_done = $done"
+    lappend lines [format "cal_cycles = %.2f" [calibration_cycles $waves $schedule]]
+    # Code 15 is never read, so it comes from k = 14 or from no pass at all
+    lappend lines "cal_code_top = [expr {$code == 15}]"
     lappend lines "code_spread = $spread"
     lappend lines [format "clk_ren_ns = %.4f" [expr {[dict get $totals ren] * 1e9}]]
     lappend lines [format "clk_rwl_ns = %.4f" [expr {[dict get $totals rwl] * 1e9}]]

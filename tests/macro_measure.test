@@ -7,26 +7,40 @@ set vdd 1.8
 set period 20e-9
 set first_edge 20e-9
 
-# A two-read run: breakpoints (time, level) of every signal, sampled on a 20 ps grid
+set cases [file join [file dirname [file normalize [info script]]] cases]
+
+proc case {name} {
+    return [file join $::cases $name]
+}
+
+# A two-read run: breakpoints (time, level) of every signal, written on the
+# union of all breakpoints, so that linear interpolation gives back every signal exactly.
+# Each latch's tail clock rises from edge + 1.65 ns to edge + 1.75 ns (10% at
+# edge + 1.66 ns), and its sampled bitline and reference keep moving through the edge.
 proc synthetic_run {options} {
     global vdd period first_edge
     set defaults {access1 2.0e-9 late_bit 5 late_extra 0.5e-9 rbl0_low 0.3 rbl1_high 0.2 glitch 0.25 wrong_bit -1
-                  rbl0_low_second 0.3 rbl1_high_second 0.2 changes {}}
+                  rbl0_low_second 0.3 rbl1_high_second 0.2 release 1e-9 done 11e-9 changes {}}
     set o [dict merge $defaults $options]
     set edges [list [expr {$first_edge + 2 * $period}] [expr {$first_edge + 3 * $period}]]
     set data {0xAAAA 0x5555}
     set vref [expr {$vdd - 0.25}]
     set signals [dict create]
-    set names {clk vdd vref rep_q cal_done code0 code1 code2 code3 xcore.sae xcore.ren}
-    for {set b 0} {$b < 16} {incr b} { lappend names dout$b xcore.rbl$b xcore.wl$b xcore.rwl$b }
+    set names {clk vdd rst_n cal_done code0 code1 code2 code3 xcore.sae xcore.ren}
+    for {set b 0} {$b < 16} {incr b} {
+        lappend names dout$b xcore.wl$b xcore.rwl$b xcore.xsl$b.rbl_s xcore.xsl$b.vref_s xcore.xsl$b.sae_d
+    }
     foreach name $names { dict set signals $name [list [list 0 0.0]] }
     dict set signals vdd [list [list 0 $vdd]]
-    dict set signals vref [list [list 0 $vref]]
-    dict set signals cal_done [list [list 0 $vdd]]
     dict set signals code1 [list [list 0 $vdd]]
     dict set signals code2 [list [list 0 $vdd]]
+    foreach {name time} [list rst_n [dict get $o release] cal_done [dict get $o done]] {
+        if {$time eq "never"} continue
+        dict lappend signals $name [list [expr {$time - 25e-12}] 0.0] [list [expr {$time + 25e-12}] $vdd]
+    }
     for {set b 0} {$b < 16} {incr b} {
-        dict set signals xcore.rbl$b [list [list 0 $vdd]]
+        dict set signals xcore.xsl$b.rbl_s [list [list 0 $vdd]]
+        dict set signals xcore.xsl$b.vref_s [list [list 0 $vref]]
         dict set signals dout$b [list [list 0 [expr {((0x5555 >> $b) & 1) * $vdd}]]]
     }
     set clk {}
@@ -45,12 +59,25 @@ proc synthetic_run {options} {
             dict lappend signals $name [list [expr {$edge + $delay - 25e-12}] 0.0] [list [expr {$edge + $delay + 25e-12}] $vdd]
             dict lappend signals $name [list [expr {$edge + 3e-9}] $vdd] [list [expr {$edge + 3.05e-9}] 0.0]
         }
-        set t_sae [expr {$edge + 1.6e-9}]
+        set t_start [expr {$edge + 1.66e-9}]
         for {set b 0} {$b < 16} {incr b} {
+            dict lappend signals xcore.xsl$b.sae_d [list [expr {$edge + 1.65e-9}] 0.0] [list [expr {$edge + 1.75e-9}] $vdd] \
+                [list [expr {$edge + 3.1e-9}] $vdd] [list [expr {$edge + 3.2e-9}] 0.0]
+            # vref_s dips by 20 mV of kickback once the tail starts
+            dict lappend signals xcore.xsl$b.vref_s [list $t_start $vref] [list [expr {$t_start + 0.1e-9}] [expr {$vref - 0.02}]] \
+                [list [expr {$edge + 3.6e-9}] $vref]
             set bit [expr {($word >> $b) & 1}]
-            set level [expr {$bit ? $vref + [dict get $o rbl1_high$suffix] : $vref - [dict get $o rbl0_low$suffix]}]
-            dict lappend signals xcore.rbl$b [list [expr {$edge + 1.0e-9}] $vdd] [list $t_sae $level] \
-                [list [expr {$edge + 3.2e-9}] $level] [list [expr {$edge + 3.6e-9}] $vdd]
+            if {$bit} {
+                # a '1' droops by 50 mV over the next 100 ps
+                set level [expr {$vref + [dict get $o rbl1_high$suffix]}]
+                set after [expr {$level - 0.05}]
+            } else {
+                # a '0' keeps falling at its own slope
+                set level [expr {$vref - [dict get $o rbl0_low$suffix]}]
+                set after [expr {$level - ($vdd - $level) * 0.1 / 0.66}]
+            }
+            dict lappend signals xcore.xsl$b.rbl_s [list [expr {$edge + 1.0e-9}] $vdd] [list $t_start $level] \
+                [list [expr {$t_start + 0.1e-9}] $after] [list [expr {$edge + 3.2e-9}] $after] [list [expr {$edge + 3.6e-9}] $vdd]
             if {$b == [dict get $o wrong_bit] && $read == 2} continue
             set move [expr {$edge + [dict get $o access1] + ($b == [dict get $o late_bit] ? [dict get $o late_extra] : 0)}]
             set from [expr {$bit ? 0.0 : $vdd}]
@@ -59,16 +86,14 @@ proc synthetic_run {options} {
     }
     foreach change [dict get $o changes] {
         lassign $change name time level
-        set before [lindex [dict get $signals $name] end 1]
+        set before [lindex [lsort -real -index 0 [dict get $signals $name]] end 1]
         dict lappend signals $name [list [expr {$time - 25e-12}] $before] [list [expr {$time + 25e-12}] $level]
     }
     set glitch_time [expr {[lindex $edges 1] + 0.5e-9}]
     dict set signals xcore.wl3 [list [list 0 0.0] [list [expr {$glitch_time - 50e-12}] 0.0] \
         [list $glitch_time [dict get $o glitch]] [list [expr {$glitch_time + 50e-12}] 0.0]]
 
-    set path [makeFile {} waves.txt]
-    set channel [open $path w]
-    puts $channel "time [join $names]"
+    set grid [list 0 [expr {6500 * 20e-12}]]
     foreach name $names {
         set times {}
         set values {}
@@ -77,9 +102,12 @@ proc synthetic_run {options} {
             lappend values [lindex $point 1]
         }
         set curve($name) [list $times $values]
+        lappend grid {*}$times
     }
-    for {set step 0} {$step <= 6500} {incr step} {
-        set t [expr {$step * 20e-12}]
+    set path [makeFile {} waves.txt]
+    set channel [open $path w]
+    puts $channel "time [join $names]"
+    foreach t [lsort -real -unique $grid] {
         set row [list $t]
         foreach name $names {
             lappend row [value_at {*}$curve($name) $t]
@@ -118,15 +146,50 @@ test errors-2 {a bit that keeps its old value is an error} -body {
     figure [measure_macro [schedule_file] [synthetic_run {wrong_bit 7}]] bit_errors
 } -result 1
 
-test margin-1 {both sides of the sense margin, zero side smaller} -body {
+test margin-1 {both sides of the sense margin, zero side smaller, in the first read} -body {
     set text [measure_macro [schedule_file] [synthetic_run {rbl0_low 0.12 rbl1_high 0.2 rbl0_low_second 0.3}]]
-    list [figure $text sense_margin0_mv] [figure $text sense_margin1_mv] [figure $text sense_margin_mv]
+    list [figure $text margin0_mv] [figure $text margin1_mv] [figure $text sense_margin_mv]
 } -result {120.0 200.0 120.0}
 
 test margin-2 {both sides of the sense margin, one side smaller, in the second read} -body {
     set text [measure_macro [schedule_file] [synthetic_run {rbl0_low 0.3 rbl1_high 0.2 rbl1_high_second 0.09}]]
-    list [figure $text sense_margin0_mv] [figure $text sense_margin1_mv] [figure $text sense_margin_mv]
+    list [figure $text margin0_mv] [figure $text margin1_mv] [figure $text sense_margin_mv]
 } -result {300.0 90.0 90.0}
+
+test margin-3 {zero side smaller in the second read} -body {
+    set text [measure_macro [schedule_file] [synthetic_run {rbl0_low 0.25 rbl0_low_second 0.07 rbl1_high 0.2}]]
+    list [figure $text margin0_mv] [figure $text margin1_mv] [figure $text sense_margin_mv]
+} -result {70.0 200.0 70.0}
+
+test margin-4 {one side smaller in the first read} -body {
+    set text [measure_macro [schedule_file] [synthetic_run {rbl1_high 0.11 rbl1_high_second 0.24}]]
+    list [figure $text margin0_mv] [figure $text margin1_mv] [figure $text sense_margin_mv]
+} -result {300.0 110.0 110.0}
+
+# A '0' read on latch 3 from 0 to 5 ns, then a '1' read from 5 ns to 10 ns.
+# The tail clock rises from 1.6 ns to 1.7 ns, so 10% is at 1.61 ns, where
+# rbl_s = 1.190 V and vref_s = 1.548 V. At 50% (1.65 ns) the answer would be
+# -390 mV, and at the falling edge -750 mV. In the second read, at 6.61 ns,
+# rbl_s = 1.781 V against 1.548 V (205 mV at 50%).
+test latch-1 {a '0' read on the rising 10% point of sae_d} -body {
+    format %.1f [expr {1e3 * [latch_margin [read_waves [case macro_latch_two_reads.txt]] 3 0 5e-9]}]
+} -result -358.0
+
+test latch-2 {a '1' read, the second edge in the file} -body {
+    format %.1f [expr {1e3 * [latch_margin [read_waves [case macro_latch_two_reads.txt]] 3 5e-9 10e-9]}]
+} -result 233.0
+
+test latch-3 {a tail clock that never reaches 10% of vdd fails} -body {
+    latch_margin [read_waves [case macro_latch_runt.txt]] 3 0 5e-9
+} -returnCodes error -match glob -result {xcore.xsl3.sae_d never rises*}
+
+test latch-4 {a missing sampled reference fails} -body {
+    latch_margin [read_waves [case macro_latch_no_vref_s.txt]] 3 0 5e-9
+} -returnCodes error -result {no signal xcore.xsl3.vref_s in the waveforms}
+
+test latch-5 {a macro run without the latch nodes fails} -body {
+    measure_macro [schedule_file] [case macro_latch_two_reads.txt]
+} -returnCodes error -match glob -result {no signal*}
 
 test timing-1 {clock to ren, rwl and sae} -body {
     set text [measure_macro [schedule_file] [synthetic_run {}]]
@@ -158,7 +221,7 @@ test code-3 {a code that falls between the calibrated edges spreads as far} -bod
 } -result {2 4}
 
 test code-4 {cal_done low at any calibrated edge clears cal_done} -body {
-    set text [measure_macro [calibrated_schedule {1 3}] [synthetic_run {changes {{cal_done 5e-9 0.0} {cal_done 45e-9 1.8}}}]]
+    set text [measure_macro [calibrated_schedule {1 3}] [synthetic_run {changes {{cal_done 15e-9 0.0} {cal_done 45e-9 1.8}}}]]
     list [figure $text cal_done] [figure $text code_spread]
 } -result {0 0}
 
@@ -166,6 +229,38 @@ test code-5 {cal_done that falls after the first calibrated edge clears cal_done
     set text [measure_macro [calibrated_schedule {1 3}] [synthetic_run {changes {{cal_done 50e-9 0.0}}}]]
     figure $text cal_done
 } -result 0
+
+test code-6 {a final code of 15 is flagged} -body {
+    set text [measure_macro [schedule_file] [synthetic_run {changes {{code0 15e-9 1.8} {code3 15e-9 1.8}}}]]
+    list [figure $text cal_code] [figure $text cal_code_top]
+} -result {15 1}
+
+test code-7 {a final code under 15 is not flagged} -body {
+    figure [measure_macro [schedule_file] [synthetic_run {}]] cal_code_top
+} -result 0
+
+test cycles-1 {cycles from the release of rst_n to cal_done} -body {
+    figure [measure_macro [schedule_file] [synthetic_run {release 1e-9 done 131e-9}]] cal_cycles
+} -result 6.50
+
+# A second reset from 50 ns to 52 ns, then cal_done again 0.5 or 2 cycles later
+test cycles-2 {the longer calibration is the second} -body {
+    set changes {{rst_n 50e-9 0.0} {cal_done 51e-9 0.0} {rst_n 52e-9 1.8} {cal_done 92e-9 1.8}}
+    figure [measure_macro [schedule_file] [synthetic_run [list done 11e-9 changes $changes]]] cal_cycles
+} -result 2.00
+
+test cycles-3 {the longer calibration is the first} -body {
+    set changes {{rst_n 50e-9 0.0} {cal_done 51e-9 0.0} {rst_n 52e-9 1.8} {cal_done 62e-9 1.8}}
+    figure [measure_macro [schedule_file] [synthetic_run [list done 41e-9 changes $changes]]] cal_cycles
+} -result 2.00
+
+test cycles-4 {cal_done that never rises after a release fails} -body {
+    measure_macro [schedule_file] [synthetic_run {done never}]
+} -returnCodes error -match glob -result {cal_done never rises after the release*}
+
+test cycles-5 {cal_done already high at a release fails} -body {
+    measure_macro [schedule_file] [synthetic_run {release 20e-9 done 11e-9}]
+} -returnCodes error -match glob -result {cal_done is high when rst_n is released*}
 
 test schedule-2 {a garbled calibrated line fails} -body {
     measure_macro [makeFile "period 20e-9\nfirst_edge 20e-9\nread 2 4 0xAAAA\ncalibrated x" bad_calibrated.txt] [synthetic_run {}]
