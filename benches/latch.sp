@@ -1,6 +1,6 @@
 sense latch on a precharged read bitline, sae from the delay line's output stage into 17 latches
 
-.param cbl=35f
+.param cbl=19f
 .param tstart0=1.6n trwl1=6.4n tlag=0.6n
 
 Vdd vdd 0 {vdd}
@@ -11,7 +11,9 @@ Rref vref_source vref 1k
 Xcref vref 0 sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1
 Cvref vref 0 30f
 
-* Read bitline: precharge, cbl and a read stack like the bit cell's, lower gate held on
+* Read bitline: precharge, cbl and a read stack like the bit cell's, lower gate held on.
+* cbl is the drawn array's extracted bitline wiring (15.78 fF, make bitlines) and
+* the drains of the 15 unselected read stacks, about 3 fF.
 Xprecharge pre_n rbl vdd precharge
 Crbl rbl 0 {cbl}
 Xread rbl rwl read_mid 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
