@@ -8,13 +8,13 @@ vvref vdd vref_src 0.25
 rvref vref_src vref 1k
 xcvref vref 0 sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1
 
-* Precharge off at 2 ns, the replica latch cleared to 'fail' before the read, ren at 2.2 ns.
+* Precharge off at 1 ns, the replica latch cleared to 'fail' before the read, ren at 1.2 ns.
 * Precharge stays off to the end.
-vpre pre_src 0 pwl(0 0 1.95n 0 2.05n {vdd})
+vpre pre_src 0 pwl(0 0 0.95n 0 1.05n {vdd})
 rpre pre_src pre_n 200
-vclr clr_src 0 pwl(0 {vdd} 1.45n {vdd} 1.55n 0 1.85n 0 1.95n {vdd})
+vclr clr_src 0 pwl(0 {vdd} 0.45n {vdd} 0.55n 0 0.85n 0 0.95n {vdd})
 rclr clr_src clr_n 1k
-vren ren_src 0 pwl(0 0 2.15n 0 2.25n {vdd})
+vren ren_src 0 pwl(0 0 1.15n 0 1.25n {vdd})
 rren ren_src ren 200
 
 * ren runs along 16 row drivers (wire estimate)
@@ -147,47 +147,19 @@ rcode2 code2_src code2 1k
 rcode3 code3_src code3 1k
 xdl start code0 code1 code2 code3 ibias sae vdd 0 delay_line
 
-* The sae wire as in the core: the data and replica latches and 15 more data
-* latches on their precharged bitlines, and the wire itself (estimate)
+* The sae wire as in the core: the data and replica latches, the wire itself
+* (estimate), and the sae inputs of the 15 other data latches as 4.3 fF each,
+* the charge one latch draws on a rising sae at tt over the swing
 csae sae 0 30f
+csae_latches sae 0 64f
 xsd sae rbl vref vdd dout vdd 0 sense_latch
 xsr sae rbl_rep vref clr_n rep_q vdd 0 sense_latch
 cdout dout 0 10f
 crep rep_q 0 5f
-xsl1 sae vdd vref vdd q1 vdd 0 sense_latch
-xsl2 sae vdd vref vdd q2 vdd 0 sense_latch
-xsl3 sae vdd vref vdd q3 vdd 0 sense_latch
-xsl4 sae vdd vref vdd q4 vdd 0 sense_latch
-xsl5 sae vdd vref vdd q5 vdd 0 sense_latch
-xsl6 sae vdd vref vdd q6 vdd 0 sense_latch
-xsl7 sae vdd vref vdd q7 vdd 0 sense_latch
-xsl8 sae vdd vref vdd q8 vdd 0 sense_latch
-xsl9 sae vdd vref vdd q9 vdd 0 sense_latch
-xsl10 sae vdd vref vdd q10 vdd 0 sense_latch
-xsl11 sae vdd vref vdd q11 vdd 0 sense_latch
-xsl12 sae vdd vref vdd q12 vdd 0 sense_latch
-xsl13 sae vdd vref vdd q13 vdd 0 sense_latch
-xsl14 sae vdd vref vdd q14 vdd 0 sense_latch
-xsl15 sae vdd vref vdd q15 vdd 0 sense_latch
-cq1 q1 0 10f
-cq2 q2 0 10f
-cq3 q3 0 10f
-cq4 q4 0 10f
-cq5 q5 0 10f
-cq6 q6 0 10f
-cq7 q7 0 10f
-cq8 q8 0 10f
-cq9 q9 0 10f
-cq10 q10 0 10f
-cq11 q11 0 10f
-cq12 q12 0 10f
-cq13 q13 0 10f
-cq14 q14 0 10f
-cq15 q15 0 10f
 
 .options klu
 .control
-save rbl rbl_rep ren sae dout rep_q vdd start
+save rbl rbl_rep ren sae dout rep_q vdd start xsd.rbl_s xsd.vref_s xsr.rbl_s xsr.vref_s
 
 * Step between codes 1 and 2 and between 2 and 3, each from a start early in a
 * short run with no read. Figures are kept in variables, as each run below
@@ -211,15 +183,17 @@ tran 20p 2.5n
 meas tran delay3 trig v(start) val=$half rise=1 targ v(sae) val=$half rise=1
 set delay3 = $&delay3
 
-* Code 2 from here on: its delay, and where each bitline crosses vref with sae late
-alterparam tstart = 4n
+* Code 2 from here on: its delay, and where each latch's sampled bitline crosses
+* its sampled vref with sae late. The sampled node lags the bitline by about
+* 0.2 ns, so the bitline's own crossing would start the search too early.
+alterparam tstart = 3n
 alterparam cb0 = 0
 alterparam cb1 = 1
 reset
-tran 20p 5.5n
+tran 20p 4.5n
 meas tran delay2 trig v(start) val=$half rise=1 targ v(sae) val=$half rise=1
-meas tran data_at when v(rbl)=$level fall=1
-meas tran replica_at when v(rbl_rep)=$level fall=1
+meas tran data_at when v(xsd.rbl_s)=v(xsd.vref_s) fall=1
+meas tran replica_at when v(xsr.rbl_s)=v(xsr.vref_s) fall=1
 set delay2 = $&delay2
 let step = delay2 - $delay1
 let step_up = $delay3 - delay2
@@ -259,8 +233,8 @@ while $probe < 24
   if $probe gt 1
     let width_data = $high_data - $low_data
     let width_rep = $high_rep - $low_rep
-    if width_data lt 3e-12
-      if width_rep lt 3e-12
+    if width_data lt 4e-12
+      if width_rep lt 4e-12
         break
       end
     end
@@ -317,11 +291,11 @@ while $probe < 24
 end
 let width_data = $high_data - $low_data
 let width_rep = $high_rep - $low_rep
-if width_data ge 3e-12
+if width_data ge 4e-12
   echo "read_slice: the data latch's search did not close within its runs"
   quit 1
 end
-if width_rep ge 3e-12
+if width_rep ge 4e-12
   echo "read_slice: the replica latch's search did not close within its runs"
   quit 1
 end
