@@ -1,0 +1,95 @@
+# Crossings of the operating ranges
+
+The five sign-off corners pair each process corner with the temperature and supply that make it worst for one figure: slow devices at -40 C and 1.6 V for speed, fast devices at 125 C and 1.95 V for leakage, and the two skews for the bit cell. The corners they leave out can still break a block in ways the sign-off set does not show. Slow devices at 125 C give a faster read path but shorter delay steps than at -40 C, fast devices at 1.6 V switch with less overdrive while they leak most, and the kit's resistors and capacitors move independently of the transistors. So each block's shortest bench also runs once at five crossings, on nominal devices and outside CI (faintleak-sram architecture, section Benches and corners). A block that breaks at a crossing is mended and the case kept as a row, or it is listed as open.
+
+The crossings are defined in `benches/crossings.toml`, which includes the sign-off configuration and adds these corners:
+
+| Crossing | Devices | vdd (V) | Temperature (C) | Resistors and capacitors |
+|---|---|---|---|---|
+| `ss_hot` | ss | 1.6 | 125 | high |
+| `ff_cold` | ff | 1.95 | -40 | low |
+| `ff_hot_low` | ff | 1.6 | 125 | low |
+| `ff_rc_high` | ff | 1.95 | 125 | high |
+| `ss_rc_low` | ss | 1.6 | -40 | low |
+
+The two passive crossings differ from ff_hot and ss_cold only in the kit's resistor and capacitor corners. None of the benches below holds a kit resistor or capacitor (the wire loads are fixed estimates until extraction), so they repeat the ff_hot and ss_cold figures to the printed digit. They will tell more once extracted wires enter these benches. The latch and read-slice benches, which do hold kit capacitors, have not been run at the crossings.
+
+## How the figures were made
+
+Every figure comes from the schematic: leaf cells netlisted from xschem by `make netlists` into `build/netlist/`, and the array from `netlist/faintleak_array.spice` with its estimated wire loads. Each bench ran once at each crossing with nominal devices:
+
+```
+signoff sim benches/crossings.toml BENCH --corner CROSSING --samples 0
+```
+
+with BENCH one of `hold`, `write`, `standby`, `delay_line` and `delay_line_mismatch`. A figure "meets" or "misses" the row of the same figure in `signoff/faintleak.toml` as `signoff sim` judges it. Rows that are judged only on mismatch samples are compared by hand and marked as such. The `timing` bench and the read slice at 8 uA and 12 uA of `ibias` have not been run at the crossings either.
+
+## Bit cell
+
+`hold` bench, one `ppn10t` (schematic `xschem/ppn10t.sch`).
+
+| Figure | Row | ss_hot | ff_cold | ff_hot_low | ff_rc_high | ss_rc_low |
+|---|---|---|---|---|---|---|
+| `snm_mv` | `hold_snm`, at least 250 mV | 659.2, met | 728.5, met | 597.3, met | 663.7, met | 653.7, met |
+
+`write` bench, one `ppn10t` with its `write_driver` and `row_driver` (schematics `xschem/ppn10t.sch`, `xschem/write_driver.sch`, `xschem/row_driver.sch`).
+
+| Figure | Row | ss_hot | ff_cold | ff_hot_low | ff_rc_high | ss_rc_low |
+|---|---|---|---|---|---|---|
+| `margin_mv` | `write_margin`, at least 300 mV on 50 mismatch samples at ss_cold | 671.7, above | 963.2, above | 719.5, above | 995.3, above | 635.2, above |
+| `wl_release_ps` | `wl_release`, at least 0 ps | 289.3, met | 153.6, met | 194.4, met | 128.6, met | 397.9, met |
+| `write_errors` | none | 0 | 0 | 0 | 0 | 0 |
+
+The write margin row is judged on mismatch samples only, so these nominal margins are compared with its bound by hand. The lowest, 635.2 mV at ss_rc_low, is the ss_cold figure again.
+
+## Array
+
+`standby` bench, `faintleak_array` alone at standby levels (`netlist/faintleak_array.spice` with `xschem/ppn10t.sch` and `xschem/ppn10t_replica.sch`).
+
+| Figure | Row | ss_hot | ff_cold | ff_hot_low | ff_rc_high | ss_rc_low |
+|---|---|---|---|---|---|---|
+| `array_ua` | `standby`, at most 4 uA | 0.0170, met | 0.0034, met | 0.0647, met | 0.0768, met | 0.0018, met |
+
+Fast devices at 1.6 V and 125 C leak 0.0647 uA, a little less than at 1.95 V (0.0768 uA), so the supply does not change the picture. Leakage stays about 50 times below the limit at every crossing.
+
+## Delay line
+
+`delay_line` bench, three lines at 8, 10 and 12 uA of `ibias` (schematic `xschem/delay_line.sch`).
+
+| Figure | Row | ss_hot | ff_cold | ff_hot_low | ff_rc_high | ss_rc_low |
+|---|---|---|---|---|---|---|
+| `step_min_ns` | `dl_monotonic`, at least 0.05 ns | 0.192, met | 0.170, met | 0.165, met | 0.171, met | 0.219, met |
+| `step_min_ns` | `dl_step`, at least 0.2 ns, set at ss_cold and sf_cold | 0.192, **missed** | 0.170, missed (fast devices) | 0.165, missed (fast devices) | 0.171, missed (fast devices) | 0.219, met |
+| `first_tap_error_pct` | `dl_first_tap`, at most 5% | 0.0023, met | 0.120, met | 0.0060, met | 0.060, met | 0.032, met |
+| `sae_rest_mv` | `dl_rest`, at most 100 mV | 0.106, met | 0.131, met | 0.335, met | 0.566, met | 0.062, met |
+| `sae_rises_per_start` | `dl_single_sae`, exactly 1 | 1, met | 1, met | 1, met | 1, met | 1, met |
+| `step_max_ns` | none | 0.243 | 0.246 | 0.221 | 0.245 | 0.303 |
+| `tap0_ns` | none | 0.762 | 0.465 | 0.571 | 0.481 | 0.820 |
+| `tap15_ns` | none | 4.389 | 4.105 | 3.817 | 4.090 | 5.215 |
+
+`signoff sim` judges `dl_step` at every crossing, although the row is set at the slow corners, where the single guard code is sized against the read-time spread. At the three fast-device crossings it prints the row as missed, as it would at ff_hot (0.171 ns in CI, where the row does not run). These are outside the row's purpose and are kept here as printed.
+
+The slow-device crossing `ss_hot` is a real miss. There the 12 uA line steps from code 7 to code 8 in 0.192 ns, against 0.2 ns. The 8 uA and 10 uA lines keep 0.235 ns and 0.211 ns. With slow devices the plain inverters of the stages are faster at 125 C than at -40 C, so the step falls toward its starved part alone. The case is open and kept in the failure note "Delay line step under 0.2 ns at slow devices and 125 C". Whether the one guard code still covers the read-time spread there is a question for the read slice at this crossing, which has not been run.
+
+Every code is slower than the one below it at all five crossings, by at least 0.165 ns (ff_hot_low).
+
+`delay_line_mismatch` bench, one line at 10 uA reading every code once (schematic `xschem/delay_line.sch`).
+
+| Figure | Row | ss_hot | ff_cold | ff_hot_low | ff_rc_high | ss_rc_low |
+|---|---|---|---|---|---|---|
+| `step_min_ns` | `dl_monotonic_mismatch`, at least 0.05 ns on 30 mismatch samples at tt, ss_cold, ff_hot and fs_hot | 0.210, above | 0.194, above | 0.181, above | 0.194, above | 0.249, above |
+| `step_max_ns` | none | 0.221 | 0.216 | 0.196 | 0.210 | 0.261 |
+| `tap0_ns` | none | 0.779 | 0.488 | 0.584 | 0.502 | 0.847 |
+| `tap15_ns` | none | 4.014 | 3.559 | 3.401 | 3.495 | 4.658 |
+
+Its row, `dl_monotonic_mismatch`, is judged on 30 mismatch samples at tt, ss_cold, ff_hot and fs_hot, so these nominal figures are compared with its 0.05 ns bound by hand. For comparison, `signoff sim signoff/faintleak.toml delay_line_mismatch --corner CORNER` gives these worst samples:
+
+| Corner | Nominal `step_min_ns` | Worst of 30 samples (ns) | Sample | Row |
+|---|---|---|---|---|
+| tt | 0.198 | 0.155 | 15 | met |
+| ss_cold | 0.249 | 0.173 | 24 | met |
+| ff_hot | 0.194 | 0.153 | 15 | met |
+| fs_hot | 0.185 | 0.129 | 15 | met |
+| sf_cold | 0.257 | 0.195 | 15 | not in the row, met by hand |
+
+Sample 15 is the worst at four of the five corners. Mismatch takes 0.04 ns to 0.08 ns off the shortest nominal step. The shortest nominal step at a crossing is 0.181 ns (ff_hot_low), so a spread like the worst of these would still leave about 0.1 ns above the bound there. No mismatch samples were run at the crossings.
