@@ -55,9 +55,8 @@ finding today, or the step of the work that will.
      - serious
      - Every ``rbl`` runs between static tracks, ``vref`` is 250 mV below
        ``vdd``, and the '1' margin is reported apart.
-     - ``macro`` bench: worst margin of each side (``sense_margin0_mv``,
-       ``sense_margin1_mv``); the extracted array in the same bench once
-       it is drawn.
+     - ``macro`` bench with the extracted array: worst margin of each
+       side (``margin0_mv``, ``margin1_mv``, taken as R3-3 sets out).
    * - DR6
      - A read latch that powered up set, or a stale ``rep_q``, let the
        code-0 read pass, so the code came out too short.
@@ -118,9 +117,10 @@ finding today, or the step of the work that will.
      - moderate
      - Precharge returns only after a fixed delay of at least twice the
        latch resolution time at ss_cold.
-     - ``timing`` bench (``sae_to_precharge_ns``) and the ``upset`` bench,
-       whose first calibration read runs at code 0 with ``rep_q`` preset
-       to 0.
+     - ``timing`` bench (``sae_to_precharge_ns``, row
+       ``precharge_return`` at least 0.92 ns at ss_cold, twice the
+       460 ps resolution time of the sampled latch in the ``latch``
+       bench). {{DR13}}
    * - R2-1
      - Slow silicon at -40 C is calibrated at 1.95 V and the supply then
        settles at 1.6 V with no new reset. The starved stages run on a
@@ -156,9 +156,13 @@ Second review
 -------------
 
 After the first macro worked on the schematic, a second review read its
-netlists and benches and the changed plan. The rows below are those fixed in
-the sense latch and the replica's connection so far. The other findings of
-that review stand in the plan.
+netlists and benches and the changed plan (successive-approximation
+calibration, the shorter macro sequence, the run-time budget, the drawn
+array and the sampled latch inputs). Every row below is fixed in the
+circuit or the benches, except where the last column says otherwise. The
+figures are from the last ``.ci/run`` (``signoff run
+signoff/faintleak.toml``) with the drawn array extracted into every bench
+that holds it, unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -209,3 +213,63 @@ that review stand in the plan.
        ``replica_control`` now counts calibration reads that
        ``clr_rep_n`` fails to clear). The ``macro`` bench with this netlist
        has not been run yet.
+   * - R3-2
+     - The read-slice row judged only the sigma of the replica-to-column
+       difference, drove the replica latch from a source of its own and
+       took the step at codes 7 to 8, while calibration picks low codes.
+     - moderate
+     - Both latches sit on one ``sae`` from the delay line's output stage,
+       the bench finds each latch's earliest start by a shared bisection,
+       and the step is the shorter of codes 1 to 2 and 2 to 3. The
+       bitlines carry the extracted wiring of the drawn array.
+     - ``read_slice`` bench, 30 samples at each corner at 10 uA: sigma
+       under 0.25 step (row ``read_slice_spread``) and mean plus three
+       sigma under 0.75 step (row ``read_slice_guard``), which together
+       hold mean plus four sigma under one step. {{R32}}
+   * - R3-3
+     - The reported margins were ``rbl`` against ``vref`` at the 50% point
+       of ``sae``, after kickback had started, so the figure depended on
+       where on the edge it was read.
+     - serious
+     - The margin is what the latch decides on: ``vref_s`` less ``rbl_s``
+       (or the reverse for a '1') as the delayed tail clock ``sae_d``
+       rises through 10% of ``vdd``, after the switches have opened.
+     - ``macro`` bench at every corner (``margin0_mv``, ``margin1_mv``),
+       row ``margin_zero`` at least 60 mV, four sigma of a latch offset
+       whose sigma is held under 15 mV by ``latch_offset_mismatch``.
+       {{R33}}
+   * - R3-4
+     - In the supply-step bench the clock, the data pins and the
+       reference stayed at the nominal level while the supply moved.
+     - minor
+     - Every pin source and the logic's bridges take their level from
+       ``v(vdd)``, and ``vref`` is referred to the ``vdd`` node.
+     - ``supply_step`` at ss_cold (rows ``supply_step`` and
+       ``supply_step_margin``). {{R34}}
+   * - R3-6
+     - The run-time budget did not close: the macro sequence, the
+       read-slice samples and a model-moving fault came to about 79
+       minutes of eight cores against 60.
+     - serious
+     - The macro bench is cut to 64 accesses after a calibration of at
+       most eight cycles, the sequence benches to the cycles their case
+       needs, the read slice to one search of about 14 short runs a
+       sample, and the faults sit on short benches.
+     - CPU and wall times of the last ``.ci/run`` in the README. {{R36}}
+   * - R3-8
+     - The alternating phase left word 15 either overwritten before it
+       was read or never holding the inverse.
+     - moderate
+     - The order is R0, R1, W0, R2, W1, ..., R15, W14, W15, and
+       ``benches/stimulus.tcl`` stops unless every word is read once with
+       each pattern.
+     - ``macro`` bench: 32 checked reads, power over the 30 strictly
+       alternating cycles from R1 to W14.
+   * - R3-9
+     - Code 15 is never read, so a final 15 comes from k = 14 as well as
+       from no pass at all.
+     - minor
+     - A final 15 is flagged (``cal_code_top``) and the checkerboard
+       decides. The search takes at most eight cycles at every corner.
+     - ``macro`` bench (row ``calibration_time``, ``cal_cycles`` at most
+       8). The logic bench over every k and no pass is not built yet.
