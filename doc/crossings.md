@@ -69,7 +69,7 @@ Fast devices at 1.6 V and 125 C leak 0.0647 uA, a little less than at 1.95 V (0.
 
 `signoff sim` judges `dl_step` at every crossing, although the row is set at the slow corners, where the single guard code is sized against the read-time spread. At the three fast-device crossings it prints the row as missed, as it would at ff_hot (0.171 ns in CI, where the row does not run). These are outside the row's purpose and are kept here as printed.
 
-The slow-device crossing `ss_hot` is a real miss. There the 12 uA line steps from code 7 to code 8 in 0.192 ns, against 0.2 ns. The 8 uA and 10 uA lines keep 0.235 ns and 0.211 ns. With slow devices the plain inverters of the stages are faster at 125 C than at -40 C, so the step falls toward its starved part alone. The case is open and kept in the failure note "Delay line step under 0.2 ns at slow devices and 125 C". Whether the one guard code still covers the read-time spread there is a question for the read slice at this crossing, which has not been run.
+The slow-device crossing `ss_hot` is a real miss. There the 12 uA line steps from code 7 to code 8 in 0.192 ns, against 0.2 ns. The 8 uA and 10 uA lines keep 0.235 ns and 0.211 ns. With slow devices the plain inverters of the stages are faster at 125 C than at -40 C, so the step falls toward its starved part alone. The case is open and kept in the failure note "Delay line step under 0.2 ns at slow devices and 125 C". Whether the one guard code still covers the read-time spread there is answered by the read slice below: it does not.
 
 Every code is slower than the one below it at all five crossings, by at least 0.165 ns (ff_hot_low).
 
@@ -93,3 +93,19 @@ Its row, `dl_monotonic_mismatch`, is judged on 30 mismatch samples at tt, ss_col
 | sf_cold | 0.257 | 0.195 | 15 | not in the row, met by hand |
 
 Sample 15 is the worst at four of the five corners. Mismatch takes 0.04 ns to 0.08 ns off the shortest nominal step. The shortest nominal step at a crossing is 0.181 ns (ff_hot_low), so a spread like the worst of these would still leave about 0.1 ns above the bound there. No mismatch samples were run at the crossings.
+
+## Read slice
+
+The read slice was run at the one crossing that missed a delay-line row, with the 12 uA line whose step is shortest there and 30 fixed-seed mismatch samples, on the read slice as it stands after the sampled-input latch and with the extracted bitline wiring of the drawn array:
+
+```
+signoff sim benches/crossings.toml read_slice --corner ss_hot --at ibias_ua=12 -j 4
+```
+
+| Figure | Row | ss_hot, 12 uA |
+|---|---|---|
+| `difference_steps`, sigma of 30 samples | `read_slice_spread`, at most 0.25 | about 0.33, missed |
+| `difference_steps`, mean plus three sigma | `read_slice_guard`, at most 0.75 | 0.908, missed |
+| `step_ps` | none | 152 to 176 over the samples |
+
+So at slow devices, 125 C and 1.6 V one guard code does not cover the read-time spread. The case is open on the pending list (`guard_ss_hot`) with the failure note "One guard code short at slow devices, 125 C and 1.6 V". The latch and timing benches, and the read slice at the other crossings, have not been run at the crossings.
