@@ -168,7 +168,7 @@ alterparam tstart = 0.3n
 alterparam cb0 = 1
 alterparam cb1 = 0
 reset
-tran 20p 2.5n
+tran 20p 3.5n
 meas tran vdd_v find v(vdd) at=0.1n
 let half = vdd_v / 2
 let level = vdd_v - 0.25
@@ -179,7 +179,7 @@ set delay1 = $&delay1
 alterparam cb0 = 1
 alterparam cb1 = 1
 reset
-tran 20p 2.5n
+tran 20p 3.5n
 meas tran delay3 trig v(start) val=$half rise=1 targ v(sae) val=$half rise=1
 set delay3 = $&delay3
 
@@ -190,7 +190,7 @@ alterparam tstart = 3n
 alterparam cb0 = 0
 alterparam cb1 = 1
 reset
-tran 20p 4.5n
+tran 20p 6n
 meas tran delay2 trig v(start) val=$half rise=1 targ v(sae) val=$half rise=1
 meas tran data_at when v(xsd.rbl_s)=v(xsd.vref_s) fall=1
 meas tran replica_at when v(xsr.rbl_s)=v(xsr.vref_s) fall=1
