@@ -120,7 +120,7 @@ finding today, or the step of the work that will.
      - ``timing`` bench (``sae_to_precharge_ns``, row
        ``precharge_return`` at least 0.92 ns at ss_cold, twice the
        460 ps resolution time of the sampled latch in the ``latch``
-       bench). {{DR13}}
+       bench). It is 1.224 ns at ss_cold (schematic).
    * - R2-1
      - Slow silicon at -40 C is calibrated at 1.95 V and the supply then
        settles at 1.6 V with no new reset. The starved stages run on a
@@ -132,11 +132,14 @@ finding today, or the step of the work that will.
        README. A macro run calibrates at one end of that window and reads
        at the other.
      - ``supply_step`` bench at ss_cold: calibration and writes at 1.95 V,
-       reads after the supply has moved to 1.6 V (row ``supply_step``). It
-       reads without error with a '0' margin of 152.8 mV (schematic, in
-       ``signoff run signoff/faintleak.toml``), so the case does not
-       occur in the circuit as built. The temperature step is not simulated
-       yet and is on the pending list.
+       reads after the supply has moved to 1.6 V (row ``supply_step``). The
+       reads returned no error with a '0' margin of 152.8 mV with the
+       first latch. With the sampled latch and the extracted array they still
+       read without error, but the '0' margin falls to 8.7 mV against
+       60 mV (row ``supply_step_margin``, pending), so the case occurs
+       again and a supply window or a strobe that tracks the supply is
+       needed. The temperature step is not simulated yet and is on the
+       pending list.
    * - R2-2
      - No bench put mismatch on the read path, so the single guard code was
        never checked against the spread between the replica latch and a
@@ -183,13 +186,13 @@ that holds it, unless the row names another run.
        identical 35 fF MIM capacitors (``rbl_s``, ``vref_s``), so the
        pair's kickback meets the same capacitance on both sides whatever
        the bitline carries.
-     - ``latch`` bench at all five corners with the bitline at 24.5, 35
-       and 45.5 fF (rows ``latch_offset``, ``latch_zero``, ``latch_one``).
-       The threshold stays between -4.0 mV and +6.3 mV of ``vref`` and
-       every decision is right (schematic, ``signoff sim``). The
-       ``latch_mismatch`` bench gives an offset sigma of 11.9 mV at tt and
-       9.6 mV at ss_cold over 50 samples (row ``latch_offset_mismatch``,
-       at most 15 mV).
+     - ``latch`` bench at all five corners with the bitline at its
+       extracted 19 fF and at 13.3 and 24.7 fF (rows ``latch_offset``,
+       ``latch_zero``, ``latch_one``). The threshold stays between
+       +1.0 mV and +8.6 mV of ``vref`` and every decision is right. The
+       ``latch_mismatch`` bench gives an offset sigma of 11.9 mV at tt
+       and 9.6 mV at ss_cold over 50 samples (row
+       ``latch_offset_mismatch``, at most 15 mV). Schematic.
    * - R3-5
      - With switches and tail on the same ``sae`` edge, the tail drew the
        pair's channel charge before a PMOS switch near ``vref`` had opened,
@@ -199,8 +202,10 @@ that holds it, unless the row names another run.
        through two inverters, and the latch bench drives ``sae`` from the
        delay line's output stage into 17 latches and the 30 fF wire.
      - ``latch`` bench: ``switch_off_mv``, the least height of ``sae``
-       above either input when ``sae_d`` rises through 10%, is 61.8 mV at
-       ff_hot with a 24.5 fF bitline and higher everywhere else.
+       above either input when ``sae_d`` rises through 10%, is 42.0 mV at
+       ff_hot with a 13.3 fF bitline and higher everywhere else, and the
+       threshold moves by at most 4.6 mV (sf_cold) over the bitline's range at any
+       corner.
    * - R3-7
      - The replica latch took ``sae`` through a pass gate and sampled
        45 ps to 65 ps after the data latches at ss_cold, so calibration
@@ -209,10 +214,10 @@ that holds it, unless the row names another run.
      - The replica latch sits on the data latches' ``sae`` and its
        bitline on their ``pre_n``, on every read. ``timing_ctrl`` no
        longer has ``sae_rep`` or ``pre_rep_n``.
-     - ``timing`` bench at tt and ss_cold, every row met (row
+     - ``timing`` bench at every corner, every row met (row
        ``replica_control`` now counts calibration reads that
-       ``clr_rep_n`` fails to clear). The ``macro`` bench with this netlist
-       has not been run yet.
+       ``clr_rep_n`` fails to clear), and the ``macro`` bench at every
+       corner with 0 bit errors.
    * - R3-2
      - The read-slice row judged only the sigma of the replica-to-column
        difference, drove the replica latch from a source of its own and
@@ -225,7 +230,11 @@ that holds it, unless the row names another run.
      - ``read_slice`` bench, 30 samples at each corner at 10 uA: sigma
        under 0.25 step (row ``read_slice_spread``) and mean plus three
        sigma under 0.75 step (row ``read_slice_guard``), which together
-       hold mean plus four sigma under one step. {{R32}}
+       hold mean plus four sigma under one step. The sigma is 0.138
+       (ff_hot) to 0.176 (sf_cold) at four corners and 0.254 at fs_hot,
+       which misses and is pending; mean plus three sigma is at most
+       0.682 (fs_hot). At 12 uA, outside CI (``make read_slice_bias``),
+       fs_hot gives 0.282 and 0.765, both missed.
    * - R3-3
      - The reported margins were ``rbl`` against ``vref`` at the 50% point
        of ``sae``, after kickback had started, so the figure depended on
@@ -237,7 +246,9 @@ that holds it, unless the row names another run.
      - ``macro`` bench at every corner (``margin0_mv``, ``margin1_mv``),
        row ``margin_zero`` at least 60 mV, four sigma of a latch offset
        whose sigma is held under 15 mV by ``latch_offset_mismatch``.
-       {{R33}}
+       The worst '0' margin is 109.7 mV (ss_cold) and
+       the worst '1' margin 260.4 mV (ss_cold), with 0 bit errors at
+       every corner.
    * - R3-4
      - In the supply-step bench the clock, the data pins and the
        reference stayed at the nominal level while the supply moved.
@@ -245,7 +256,9 @@ that holds it, unless the row names another run.
      - Every pin source and the logic's bridges take their level from
        ``v(vdd)``, and ``vref`` is referred to the ``vdd`` node.
      - ``supply_step`` at ss_cold (rows ``supply_step`` and
-       ``supply_step_margin``). {{R34}}
+       ``supply_step_margin``). Every source now follows the ramp, and
+       the reads return 0 bit errors, but the '0' margin is 8.7 mV
+       against 60 mV: open, see R2-1.
    * - R3-6
      - The run-time budget did not close: the macro sequence, the
        read-slice samples and a model-moving fault came to about 79
@@ -255,7 +268,10 @@ that holds it, unless the row names another run.
        most eight cycles, the sequence benches to the cycles their case
        needs, the read slice to one search of about 14 short runs a
        sample, and the faults sit on short benches.
-     - CPU and wall times of the last ``.ci/run`` in the README. {{R36}}
+     - CPU and wall times of the last ``.ci/run`` in the README. Not
+       met yet: the macro-level runs take 42 to 47 minutes with five at
+       once (35 allowed), a read-slice sample 48 s on average (20
+       allowed) and the whole run 98 minutes (60 allowed).
    * - R3-8
      - The alternating phase left word 15 either overwritten before it
        was read or never holding the inverse.

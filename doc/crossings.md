@@ -108,4 +108,4 @@ signoff sim benches/crossings.toml read_slice --corner ss_hot --at ibias_ua=12 -
 | `difference_steps`, mean plus three sigma | `read_slice_guard`, at most 0.75 | 0.908, missed |
 | `step_ps` | none | 152 to 176 over the samples |
 
-So at slow devices, 125 C and 1.6 V one guard code does not cover the read-time spread. The case is open on the pending list (`guard_ss_hot`) with the failure note "One guard code short at slow devices, 125 C and 1.6 V". The latch and timing benches, and the read slice at the other crossings, have not been run at the crossings.
+So at slow devices, 125 C and 1.6 V one guard code does not cover the read-time spread. The case is open on the pending list (`guard_hot`) with the failure note "One guard code short at slow devices, 125 C and 1.6 V". The latch and timing benches, and the read slice at the other crossings, have not been run at the crossings.

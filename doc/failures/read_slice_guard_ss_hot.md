@@ -10,7 +10,7 @@ Not analysed yet. Two things move together at this crossing: the starved stages 
 
 ## Fix
 
-None yet. The case stands in the pending list (`guard_ss_hot`) until the step or the guard is made to cover it.
+None yet. The case stands in the pending list (`guard_hot`) until the step or the guard is made to cover it.
 
 ## Runs
 
