@@ -157,9 +157,14 @@ xsr sae rbl_rep vref clr_n rep_q vdd 0 sense_latch
 cdout dout 0 10f
 crep rep_q 0 5f
 
+* Below 10 uA the codes are slower, so the code runs are stretched to keep sae
+* inside them. At 10 uA and above they keep their lengths.
+.csparam stretch={ibias_ua < 9.99 ? 1.4 : 1}
+
 .options klu
 .control
 save rbl rbl_rep ren sae dout rep_q vdd start xsd.rbl_s xsd.vref_s xsr.rbl_s xsr.vref_s
+set stretch = $&stretch
 
 * Step between codes 1 and 2 and between 2 and 3, each from a start early in a
 * short run with no read. Figures are kept in variables, as each run below
@@ -168,7 +173,8 @@ alterparam tstart = 0.3n
 alterparam cb0 = 1
 alterparam cb1 = 0
 reset
-tran 20p 3.5n
+let run_end = 2.5e-9 * $stretch
+tran 20p $&run_end
 meas tran vdd_v find v(vdd) at=0.1n
 let half = vdd_v / 2
 let level = vdd_v - 0.25
@@ -179,7 +185,8 @@ set delay1 = $&delay1
 alterparam cb0 = 1
 alterparam cb1 = 1
 reset
-tran 20p 3.5n
+let run_end = 2.5e-9 * $stretch
+tran 20p $&run_end
 meas tran delay3 trig v(start) val=$half rise=1 targ v(sae) val=$half rise=1
 set delay3 = $&delay3
 
@@ -190,7 +197,8 @@ alterparam tstart = 3n
 alterparam cb0 = 0
 alterparam cb1 = 1
 reset
-tran 20p 6n
+let run_end = 4.5e-9 * $stretch
+tran 20p $&run_end
 meas tran delay2 trig v(start) val=$half rise=1 targ v(sae) val=$half rise=1
 meas tran data_at when v(xsd.rbl_s)=v(xsd.vref_s) fall=1
 meas tran replica_at when v(xsr.rbl_s)=v(xsr.vref_s) fall=1
