@@ -233,8 +233,10 @@ that holds it, unless the row names another run.
        hold mean plus four sigma under one step. The sigma is 0.138
        (ff_hot) to 0.176 (sf_cold) at four corners and 0.254 at fs_hot,
        which misses and is pending; mean plus three sigma is at most
-       0.682 (fs_hot). At 12 uA, outside CI (``make read_slice_bias``),
-       fs_hot gives 0.282 and 0.765, both missed.
+       0.682 (fs_hot). Outside CI (``make read_slice_bias``), ss_cold
+       meets both rows at 8 and 12 uA, fs_hot meets them at 8 uA and
+       misses both at 12 uA (0.282 and 0.765); the other corners were not
+       run at 8 and 12 uA.
    * - R3-3
      - The reported margins were ``rbl`` against ``vref`` at the 50% point
        of ``sae``, after kickback had started, so the figure depended on

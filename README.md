@@ -78,7 +78,7 @@ Against the first macro (estimated array, a latch that sampled only `vref`), acc
 | Read slice, data column's earliest start after the replica's, sigma of 30 samples (delay steps) | at most 0.25 | 0.167 | 0.173 | 0.138 | 0.176 | 0.254 (pending) |
 | Read slice, mean plus three sigma (delay steps) | at most 0.75 | 0.434 | 0.474 | 0.370 | 0.500 | 0.682 |
 
-A blank cell is a corner the row does not run at: `signoff` draws the hold mismatch samples at tt, the write mismatch samples at ss_cold (slow, 1.6 V and -40 C, as the specification sets write margin), the latch's mismatch samples at tt and ss_cold, and runs retention at tt (the specification sets it at 27 C). The write bench prints its nominal margin at every corner, but only the mismatch figure at ss_cold is judged. The latch rows hold at every corner with the read bitline at its extracted value (15.78 fF of wiring and about 3 fF of unselected read drains) and 30% either side. The step row holds 0.2 ns at the slow corners, where the single guard code must cover the read-time spread. The read slice puts one data column and the replica, each with its latch, on one `sae` from the delay line, on the extracted bitline wiring, and finds the earliest start at which each latch reads the discharge. With the sigma row, the mean-plus-three-sigma row holds mean plus four sigma under the one step that the guard code leaves.
+A blank cell is a corner the row does not run at: `signoff` draws the hold mismatch samples at tt, the write mismatch samples at ss_cold (slow, 1.6 V and -40 C, as the specification sets write margin), the latch's mismatch samples at tt and ss_cold, and runs retention at tt (the specification sets it at 27 C). The write bench prints its nominal margin at every corner, but only the mismatch figure at ss_cold is judged. The latch rows hold at every corner with the read bitline at its extracted value (15.78 fF of wiring and about 3 fF of unselected read drains) and 30% either side. The step row holds 0.2 ns at the slow corners, where the single guard code must cover the read-time spread. The read slice puts one data column and the replica, each with its latch, on one `sae` from the delay line, on the extracted bitline wiring, and finds the earliest start at which each latch reads the discharge. With the sigma row, the mean-plus-three-sigma row holds mean plus four sigma under the one step that the guard code leaves. Outside CI, `make read_slice_bias` ran at ss_cold and fs_hot (the deck of commit 2494125, whose code runs were 3.5 ns and 6 ns long, the same search): at ss_cold the sigma is 0.152 step at 8 uA and 0.193 at 12 uA, with mean plus three sigma at most 0.534, all met; at fs_hot it is 0.233 at 8 uA (met) and 0.282 at 12 uA, with mean plus three sigma of 0.765, both missed and on the pending list (`guard_hot`). The other three corners have not been run at 8 and 12 uA.
 
 ### The drawn array (extracted)
 
