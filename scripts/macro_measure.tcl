@@ -168,9 +168,9 @@ proc calibration_cycles {waves schedule} {
     set half [expr {[value_at $times [column $waves vdd] [lindex $times 0]] / 2.0}]
     set releases [crossings $times [column $waves rst_n] $half [lindex $times 0] [lindex $times end] rise]
     if {[llength $releases] == 0} { error "rst_n is never released" }
+    set done [column $waves cal_done]
     set worst 0.0
     foreach release $releases {
-        set done [column $waves cal_done]
         if {[value_at $times $done $release] > $half} {
             error "cal_done is high when rst_n is released at [format %.4g $release] s"
         }
