@@ -38,7 +38,7 @@ The 16 x 17 array, with its replica column, is drawn by two Magic Tcl scripts un
 
 ## Results
 
-The figures below are those of the last `.ci/run` (`make check`, which calls `signoff run` on `signoff/faintleak.toml` and `signoff/faintleak_array.toml`), read from the run's logs under `build/signoff/`. `signoff sim signoff/faintleak.toml BENCH --corner CORNER` runs one bench alone and gives the same figure. The array is drawn, and every bench that holds it (`macro`, `upset`, `reset_write`, `supply_step`, `standby`) simulates its capacitance-only extraction in place of the estimated wire loads. Everything else is the schematic: leaf cells netlisted from xschem and the core from its SPICE file, with estimated wire loads. Each table says which.
+The figures below are those of the last `.ci/run` (`make check`, which calls `signoff run` on `signoff/faintleak.toml` and `signoff/faintleak_array.toml`), read from the run's logs under `build/signoff/`, except the drawn array's own checks, which that run did not reach (see below). `signoff sim signoff/faintleak.toml BENCH --corner CORNER` runs one bench alone and gives the same figure. The array is drawn, and every bench that holds it (`macro`, `upset`, `reset_write`, `supply_step`, `standby`) simulates its capacitance-only extraction in place of the estimated wire loads. Everything else is the schematic: leaf cells netlisted from xschem and the core from its SPICE file, with estimated wire loads. Each table says which.
 
 ### Whole macro (extracted array)
 
@@ -52,7 +52,7 @@ The `macro` bench resets the macro, lets it calibrate, writes the checkerboard t
 | sf_cold | 0 | 3.3856 | 4 | 6.05 | 148.1 | 262.0 | 1.8827 / 2.0701 / 3.0120 | 6.5 |
 | fs_hot | 0 | 3.0214 | 5 | 6.05 | 193.9 | 269.1 | 1.4734 / 1.6481 / 2.6117 | 14.9 |
 
-Supply power over the 30 strictly alternating cycles at tt is 0.415 mW (limit 0.6 mW). The specification sets power at typical only; the same bench prints 0.711 mW at ff_hot (1.95 V, 125 C), 0.386 at fs_hot, 0.311 at ss_cold and 0.321 at sf_cold. The worst access, 3.611 ns at ss_cold, is inside the 5 ns limit. Access at tt, 2.30 ns, meets the 3.5 ns stretch. The worst '0' margin, 109.7 mV at ss_cold, covers four sigma of the latch's own offset (47.5 mV from the 11.9 mV sigma at tt below) with room to spare.
+Supply power over the 30 strictly alternating cycles at tt is 0.415 mW (limit 0.6 mW). The specification sets power at typical only; the same bench prints 0.711 mW at ff_hot (1.95 V, 125 C), 0.386 at fs_hot, 0.321 at ss_cold and 0.311 at sf_cold. The worst access, 3.611 ns at ss_cold, is inside the 5 ns limit. Access at tt, 2.30 ns, meets the 3.5 ns stretch. The worst '0' margin, 109.7 mV at ss_cold, covers four sigma of the latch's own offset (47.5 mV from the 11.9 mV sigma at tt below) with room to spare.
 
 Against the first macro (estimated array, a latch that sampled only `vref`), access grew by 0.29 ns at tt and 0.62 ns at ss_cold. The sampled latch resolves 135 ps to 190 ps slower, its sampled node trails a falling bitline, and calibration now picks codes 3 to 5 where it picked 2 and 3. The extracted bitline (15.8 fF of wiring) is lighter than its 28.8 fF estimate, which gives back part of that.
 
