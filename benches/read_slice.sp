@@ -177,9 +177,7 @@ let run_end = 2.5e-9 * $stretch
 tran 20p $&run_end
 meas tran vdd_v find v(vdd) at=0.1n
 let half = vdd_v / 2
-let level = vdd_v - 0.25
 set half = $&half
-set level = $&level
 meas tran delay1 trig v(start) val=$half rise=1 targ v(sae) val=$half rise=1
 set delay1 = $&delay1
 alterparam cb0 = 1
