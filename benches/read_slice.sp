@@ -160,19 +160,23 @@ crep rep_q 0 5f
 * Below 10 uA the codes are slower, so the code runs are stretched to keep sae
 * inside them. At 10 uA and above they keep their lengths.
 .csparam stretch={ibias_ua < 9.99 ? 1.4 : 1}
+.csparam vdd_level={vdd}
 
+* Every run below changes its start time and code by alter, not by alterparam
+* and reset, so the netlist is parsed once: reparsing the kit's models took about
+* half of each run.
 .options klu
 .control
 save rbl rbl_rep ren sae dout rep_q vdd start xsd.rbl_s xsd.vref_s xsr.rbl_s xsr.vref_s
 set stretch = $&stretch
+set vdd_level = $&vdd_level
 
 * Step between codes 1 and 2 and between 2 and 3, each from a start early in a
 * short run with no read. Figures are kept in variables, as each run below
 * starts a plot of its own.
-alterparam tstart = 0.3n
-alterparam cb0 = 1
-alterparam cb1 = 0
-reset
+alter @vstart[pwl] = [ 0 0 0.25n 0 0.35n $vdd_level ]
+alter vcode0 dc = $vdd_level
+alter vcode1 dc = 0
 let run_end = 2.5e-9 * $stretch
 tran 20p $&run_end
 meas tran vdd_v find v(vdd) at=0.1n
@@ -180,10 +184,8 @@ let half = vdd_v / 2
 set half = $&half
 meas tran delay1 trig v(start) val=$half rise=1 targ v(sae) val=$half rise=1
 set delay1 = $&delay1
-alterparam cb0 = 1
-alterparam cb1 = 1
-reset
-let run_end = 2.5e-9 * $stretch
+alter vcode0 dc = $vdd_level
+alter vcode1 dc = $vdd_level
 tran 20p $&run_end
 meas tran delay3 trig v(start) val=$half rise=1 targ v(sae) val=$half rise=1
 set delay3 = $&delay3
@@ -191,10 +193,9 @@ set delay3 = $&delay3
 * Code 2 from here on: its delay, and where each latch's sampled bitline crosses
 * its sampled vref with sae late. The sampled node lags the bitline by about
 * 0.2 ns, so the bitline's own crossing would start the search too early.
-alterparam tstart = 3n
-alterparam cb0 = 0
-alterparam cb1 = 1
-reset
+alter @vstart[pwl] = [ 0 0 2.95n 0 3.05n $vdd_level ]
+alter vcode0 dc = 0
+alter vcode1 dc = $vdd_level
 let run_end = 4.5e-9 * $stretch
 tran 20p $&run_end
 meas tran delay2 trig v(start) val=$half rise=1 targ v(sae) val=$half rise=1
@@ -228,6 +229,8 @@ set high_rep = $&late
 * the one sae, so every run tests one start for both: the first two runs check
 * that the window's ends give the expected decisions, and each run after them
 * halves the wider of the two brackets and narrows the other where it can.
+* Each search closes to 8 ps, under 5% of the shortest step at any corner; the
+* rounding adds about 3 ps rms to the difference, which raises its sigma by under 1%.
 set probe = 0
 while $probe < 24
   if $probe eq 0
@@ -239,8 +242,8 @@ while $probe < 24
   if $probe gt 1
     let width_data = $high_data - $low_data
     let width_rep = $high_rep - $low_rep
-    if width_data lt 4e-12
-      if width_rep lt 4e-12
+    if width_data lt 8e-12
+      if width_rep lt 8e-12
         break
       end
     end
@@ -251,8 +254,9 @@ while $probe < 24
     end
     set t = $&mid
   end
-  alterparam tstart = $t
-  reset
+  let edge_from = $t - 50e-12
+  let edge_to = $t + 50e-12
+  alter @vstart[pwl] = [ 0 0 $&edge_from 0 $&edge_to $vdd_level ]
   let last = $t + $delay2 + 1.2e-9
   set last = $&last
   tran 20p $last
@@ -297,11 +301,11 @@ while $probe < 24
 end
 let width_data = $high_data - $low_data
 let width_rep = $high_rep - $low_rep
-if width_data ge 4e-12
+if width_data ge 8e-12
   echo "read_slice: the data latch's search did not close within its runs"
   quit 1
 end
-if width_rep ge 4e-12
+if width_rep ge 8e-12
   echo "read_slice: the replica latch's search did not close within its runs"
   quit 1
 end

@@ -52,11 +52,13 @@ proc idle {count} {
 
 # Sequences: reset pulses (low and high times), the first cycle of the
 # operations, the operations, and the cycles over which power is averaged.
-# Calibration ends at most eight cycles after rst_n is released, so an access
-# comes 8.5 cycles after each release at the earliest.
+# The search takes six cycles from a release of rst_n to cal_done (the
+# calibration_time row holds it to eight), so the first access comes 7 cycles
+# after each release; the logic refuses an access before cal_done, so a slower
+# calibration shows as bit errors, not as a pass.
 proc sequence {name} {
     global edge
-    set settle 8.5
+    set settle 7
     set power_up [list 0 [edge_time 1.5]]
     set start [expr {int(ceil(1.5 + $settle))}]
     switch -- $name {
@@ -196,7 +198,9 @@ proc write_sequence {name} {
         }
         incr cycle
     }
-    set end [edge_time [expr {$cycle + 0.5}]]
+    # Each read is judged up to 0.5 ns before the next edge, so the run ends just
+    # before the edge that would follow the last operation
+    set end [expr {[edge_time $cycle] - 0.2e-9}]
     if {[dict exists $plan power]} {
         lassign [dict get $plan power] first count
         set power_from [edge_time [expr {$start + $first}]]
