@@ -3,11 +3,12 @@
 .include benches/reset_write.stim.spice
 vdd vdd 0 {vdd}
 
-* KLU runs the whole macro about three times faster than the default solver. The
-* 200 ps step cap moves access by under 10 ps and the margins by under 4 mV
-* against a 20 ps cap (560 ns of the upset sequence at tt).
-.options klu
-.tran 200p {tstop}
+* KLU, a 500 ps step cap and a truncation tolerance of 2 for the XSPICE bridges
+* (ngspice lowers it to 1) cut the CPU time by about 30% against the 200 ps cap at
+* 1, and read access up to 38 ps slower and margins within 9 mV of it (see the
+* note on the macro time step). A tolerance of 7 reads wrong.
+.options klu xtrtol=2
+.tran 500p {tstop}
 .control
 run
 set wr_singlescale
