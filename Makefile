@@ -9,10 +9,13 @@ CONFIGS := $(wildcard signoff/*.toml)
 LEAVES := $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
-SEQUENCES := macro reset_write supply_step upset
+SEQUENCES := macro reset_write supply_step_lower supply_step_upper upset
 TESTS := $(wildcard tests/*.test)
-# Every whole-macro run holds about 3.6 GB, so eight at once would not fit in 24 GB
-SIGNOFF_JOBS ?= 5
+# A run of the whole macro holds 3.7 GB, so at most five may run at once in 24 GB.
+# The five corner runs of the macro go first, the short benches fill the other
+# three jobs, and the order of the rows in signoff/faintleak.toml holds the other
+# whole-macro runs back until the corner runs end.
+SIGNOFF_JOBS ?= 8
 
 .PHONY: all netlists rtl macro test check symbols schematics stimulus array layout bitlines picture crossings read_slice_bias clean
 all: netlists rtl macro

@@ -78,10 +78,19 @@ proc sequence {name} {
             lappend ops {R 9} {R 6} {R 5}
             return [dict create resets [list $power_up $reset] start $start ops $ops]
         }
-        supply_step {
-            # Calibrate and write at one supply, then move the supply and read
-            set ops [concat [write_all 0] [idle 6] [read_all]]
-            set ramp [list [edge_time [expr {$start + 16.5}]] [edge_time [expr {$start + 20.5}]]]
+        supply_step_lower - supply_step_upper {
+            # Calibrate and write eight words at one supply, then move the supply and
+            # read them. The two halves of the array run as two benches side by side.
+            set first [expr {$name eq "supply_step_lower" ? 0 : 8}]
+            set ops {}
+            for {set word $first} {$word < $first + 8} {incr word} {
+                lappend ops [list W $word [pattern $word 0]]
+            }
+            lappend ops {*}[idle 6]
+            for {set word $first} {$word < $first + 8} {incr word} {
+                lappend ops [list R $word]
+            }
+            set ramp [list [edge_time [expr {$start + 8.5}]] [edge_time [expr {$start + 12.5}]]]
             return [dict create resets [list $power_up] start $start ops $ops ramp $ramp]
         }
         upset {

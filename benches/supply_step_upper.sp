@@ -1,6 +1,6 @@
-* faintleak-sram macro: calibrate and write at cal_vdd, move the supply to the corner's, read every word
+* faintleak-sram macro: calibrate and write words 8 to 15 at cal_vdd, move the supply to the corner's, read them
 .include benches/macro_rig.spice
-.include benches/supply_step.stim.spice
+.include benches/supply_step_upper.stim.spice
 
 .param cal_vdd=1.95
 vdd vdd 0 pwl(0 {cal_vdd} {ramp_from} {cal_vdd} {ramp_to} {vdd})
@@ -16,6 +16,6 @@ run
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata supply_step_waves.txt all
+wrdata supply_step_upper_waves.txt all
 .endc
 .end

@@ -25,3 +25,19 @@ The 200 ps cap moves access by 6 ps and the margins by under 4 mV against the 20
 ## Runs
 
 Copies of the upset deck cut to 560 ns, run with `signoff sim` at tt on the schematic, four or five at once on the 8-core machine (CPU times are user time of each run). The copies are not kept.
+
+## Second cut, for the run-time budget
+
+With the extracted array the macro bench took 42 to 47 minutes a corner with five at once, over the 35 minutes of the budget. The first 600 ns of the macro bench (calibration, the 16 writes, R0 and R1) were run at tt and ss_cold with these settings, four or five runs at once. CPU is the transient analysis time that `rusage` prints.
+
+| Settings | tt CPU (s) | tt access (ns) | tt '0' / '1' margin (mV) | ss_cold CPU (s) | ss_cold access (ns) | ss_cold '0' / '1' margin (mV) |
+|---|---|---|---|---|---|---|
+| KLU, 200 ps cap, tolerance 1 | 778 | 2.2996 | 204.0 / 269.7 | 807 | 3.6085 | 114.4 / 260.4 |
+| KLU, 500 ps cap, tolerance 1 | 692 | 2.3006 | 206.0 / 269.7 | 722 | 3.6088 | 112.7 / 260.4 |
+| KLU, 500 ps cap, tolerance 2 | 565 | 2.3209 | 212.5 / 269.6 | 554 | 3.6465 | 110.0 / 260.4 |
+| KLU, 500 ps cap, Gear, tolerance 1 | 905 | 2.3003 | 206.5 / 269.7 | | | |
+
+The macro-level decks now use the 500 ps cap with tolerance 2 (`.options klu xtrtol=2`), which costs 27% to 31% less CPU than the 200 ps cap at tolerance 1. Against that setting, access reads 20 ps slow at tt and 38 ps slow at ss_cold, mostly in the delay line's slow ramps (clock to `sae` moves by 19 ps and 33 ps), and the margins move by up to 8.5 mV. Note that `xtrtol` takes an integer, so 1.5 is read as 1. Gear integration took more steps than the trapezoidal rule here.
+
+
+These runs were copies of the macro deck that signoff wrote for tt and ss_cold (extracted array), cut to 600 ns and run with ngspice directly, each read by `scripts/macro_measure.tcl` against the schedule cut to the same reads. The copies are not kept.
