@@ -7,11 +7,17 @@ E {}
 T {Tail, 5 um, clocked by sae_d, so it
 conducts only once both sampling
 switches are off} -40 80 0 0 0.2 0.2 {}
-T {Input pair, 4 um by 0.3 um, about
-6 mV sigma of threshold mismatch
-and 7 fC of channel charge} 360 80 0 0 0.2 0.2 {}
-T {Cross-coupled pair. The NMOS at 2 um
-set the regeneration speed} 1160 80 0 0 0.2 0.2 {}
+T {Input pair, 6 um by 0.3 um, about
+4.4 mV sigma of threshold mismatch
+between the two and 10 fC of channel
+charge. Held there because the charge
+dips C1 and C2 and the pair must stay
+on at ss_cold} 360 80 0 0 0.2 0.2 {}
+T {Cross-coupled pair, NMOS 6 um, PMOS
+3 um. At 2 um and 1 um their threshold
+mismatch was the largest share of the
+offset at fs_hot. Minimum length keeps
+the regeneration fast} 1160 80 0 0 0.2 0.2 {}
 T {Reset devices, minimum width. They
 hang on sae_d, so sae carries only
 the switches and one inverter} 1960 80 0 0 0.2 0.2 {}
@@ -20,10 +26,12 @@ while sae is low. rbl_s lags a falling
 rbl by about 0.2 ns at tt, which the
 replica latch shares, so calibration
 takes it up} -40 1080 0 0 0.2 0.2 {}
-T {C1 and C2, 4 um by 4 um (35 fF).
-The pair draws its 7 fC from them
-alike, a 0.2 V common dip that leaves
-the pair on at ss_cold} 360 1080 0 0 0.2 0.2 {}
+T {C1 and C2, 4 um by 4 um (35 fF), kept
+because C1 loads rbl while it tracks and
+a larger one would slow the slope that
+turns offset into read time. The pair
+draws its 10 fC from them alike, an
+estimated common dip of 0.3 V} 360 1080 0 0 0.2 0.2 {}
 T {Two inverters from sae to sae_d. The
 first trips late (NMOS 0.42 um by 0.3 um), so the tail
 starts after sae is near vdd and both
@@ -43,32 +51,32 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=tail}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=sae_d}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M2 W=4 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M2 W=6 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=l5 lab=da}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l6 lab=rbl_s}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l7 lab=tail}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l8 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M3 W=4 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M3 W=6 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -30 0 1 {name=l9 lab=db}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l10 lab=vref_s}
 C {devices/lab_pin.sym} 820 30 0 1 {name=l11 lab=tail}
 C {devices/lab_pin.sym} 820 0 0 1 {name=l12 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M4 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M4 W=6 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=l13 lab=outa}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l14 lab=outb}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l15 lab=da}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l16 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=M5 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=M5 W=6 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -30 0 1 {name=l17 lab=outb}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l18 lab=outa}
 C {devices/lab_pin.sym} 1620 30 0 1 {name=l19 lab=db}
 C {devices/lab_pin.sym} 1620 0 0 1 {name=l20 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -300 0 0 {name=M6 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -300 0 0 {name=M6 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -270 0 1 {name=l21 lab=outa}
 C {devices/lab_pin.sym} 1180 -300 0 0 {name=l22 lab=outb}
 C {devices/lab_pin.sym} 1220 -330 0 1 {name=l23 lab=vdd}
 C {devices/lab_pin.sym} 1220 -300 0 1 {name=l24 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -300 0 0 {name=M7 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -300 0 0 {name=M7 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -270 0 1 {name=l25 lab=outb}
 C {devices/lab_pin.sym} 1580 -300 0 0 {name=l26 lab=outa}
 C {devices/lab_pin.sym} 1620 -330 0 1 {name=l27 lab=vdd}

@@ -6,12 +6,36 @@ With the read slice rebuilt as the second review asked (data and replica latches
 
 ## Cause
 
-Not analysed in full. The new bench counts both latches' offsets on a common strobe, and at fs_hot the step between the low codes is the shortest of the five corners (about 0.17 ns), so the same spread in picoseconds is a larger share of a step. With 12 uA of `ibias` the step shrinks further and the sigma reaches 0.28 step (outside CI).
+The two latches' offsets dominate the difference, and the read stacks come second. The kit draws mismatch as a threshold shift on each transistor, scaled by one over the square root of its `mult`. In copies of six fs_hot sample folders of the read slice, the mismatch of one group of devices was switched off by giving those devices `mult=1e12` in the copied netlist, which leaves every other draw and every device size as it was, and each copy was rerun with signoff's start-up file. An unchanged copy gave the sample's own figure to the printed digit. Against the 27.7 ps sigma of the six samples as drawn, the groups moved the difference by these amounts (rms over the six samples):
+
+| Mismatch switched off | Change of the difference (ps rms) | Sigma left (ps) |
+|---|---|---|
+| Whole sense latch, both columns | 31.4 | 12.5 |
+| Input pair only | 16.7 | 21.3 |
+| Cross-coupled NMOS and PMOS only | 20.5 | 20.4 |
+| Sampling switches only | 2.8 | 28.1 |
+| Read stacks of every cell, data and replica | 26.0 (14.3 about its mean) | 28.2 |
+
+The latch's offset reaches the difference through the slope of the sampled bitline at the decision. The difference of two latches at 10.7 mV each (the offset sigma at fs_hot, 50 samples) is 15.1 mV, and the latch group moved the difference by 27.2 ps about its mean, so the sampled node falls at about 0.55 V/ns there. This is the slowest slope of the five corners, with slow NMOS read stacks at 125 C. The switches' threshold mismatch moves their turn-off by a picosecond on the 0.1 ns `sae` edge and their resistance by under 2%, which is why they hardly count. Within the latch, the cross-coupled pair at 2 um and 1 um counted for more than the input pair at 4 um by 0.3 um. The kit's NMOS mismatch grows with a geometry factor that is 1.8 at 2 um by 0.15 um, so each of those NMOS had about 11 mV sigma of threshold against 4 mV in each input device. The reset devices counted for little: widening them to 0.84 um took the latch's offset sigma at fs_hot only from 7.69 mV to 7.48 mV.
 
 ## Fix
 
-None yet. A longer step at the low codes, or better matching in the read stack and the latch's input pair, must bring four sigma under one step at every corner and bias. The row stands in the pending list until then.
+The cross-coupled NMOS went from 2 um to 6 um and the PMOS from 1 um to 3 um, both at 0.15 um, and the input pair from 4 um to 6 um at 0.3 um. Step by step, the latch's offset sigma at fs_hot (`latch_mismatch`, 50 samples) went from 10.66 mV to 7.69 mV with the cross-coupled pair at 4 um and 2 um, to 6.99 mV at 6 um and 3 um, and to 5.63 mV with the wider input pair. The sampling capacitors stay at 35 fF. C1 hangs on `rbl` while it tracks, so a larger one would slow the very slope that turns offset into read time, and the switches, which hardly count, stay at 1 um, which leaves the load on `sae` as the benches estimate it. The input pair stops at 6 um because its channel charge, now about 10 fC, dips both sampled nodes by about 0.3 V at the start of a decision (the 0.2 V of the old 7 fC, scaled), and the pair must stay on at ss_cold.
+
+The latch now resolves in 499 ps at ss_cold (459 ps before). The `precharge_return` row holds 0.92 ns as twice the old figure, and the timing bench's 1.224 ns is still over twice the new one (0.998 ns).
 
 ## Runs
 
-`signoff run signoff/faintleak.toml` in a fresh clone (`.ci/run`), `read_slice` at fs_hot, 30 fixed-seed samples, schematic with the extracted bitline wiring; `make read_slice_bias` at fs_hot for 8 and 12 uA.
+Before: `signoff run signoff/faintleak.toml` in a fresh clone (`.ci/run`), `read_slice` at fs_hot, 30 fixed-seed samples, schematic with the extracted bitline wiring; `make read_slice_bias` at fs_hot for 8 and 12 uA. After, with `signoff sim signoff/faintleak.toml BENCH --corner CORNER -j 2` on the schematic:
+
+| Bench | Corner | Figure | Before | After | Limit |
+|---|---|---|---|---|---|
+| `read_slice`, 30 samples | fs_hot | sigma of the difference (steps) | 0.254 | 0.180 | at most 0.25 |
+| `read_slice`, 30 samples | fs_hot | mean plus three sigma (steps) | 0.682 | 0.485 | at most 0.75 |
+| `latch_mismatch`, 50 samples | tt | offset sigma (mV) | 11.9 | 6.08 | at most 15 |
+| `latch_mismatch`, 50 samples | ss_cold | offset sigma (mV) | 9.6 | 5.82 | at most 15 |
+| `latch_mismatch`, 50 samples | fs_hot | offset sigma (mV) | 10.66 | 5.63 | none at this corner |
+| `latch` | ss_cold | threshold, bitline 13.3 / 19 / 24.7 fF (mV) | 5.3 / 3.7 / 2.1 | 5.5 / 3.6 / 2.5 | within 20 |
+| `latch` | ss_cold | resolution (ps) | 459 | 499 | |
+
+The other corners of the read slice and the latch, and the read slice at 8 and 12 uA, are in the record below as they are run.
