@@ -32,10 +32,20 @@ Before: `signoff run signoff/faintleak.toml` in a fresh clone (`.ci/run`), `read
 |---|---|---|---|---|---|
 | `read_slice`, 30 samples | fs_hot | sigma of the difference (steps) | 0.254 | 0.180 | at most 0.25 |
 | `read_slice`, 30 samples | fs_hot | mean plus three sigma (steps) | 0.682 | 0.485 | at most 0.75 |
+| `read_slice`, 30 samples | tt | sigma of the difference (steps) | 0.167 | 0.090 | at most 0.25 |
+| `read_slice`, 30 samples | tt | mean plus three sigma (steps) | 0.434 | 0.232 | at most 0.75 |
+| `read_slice`, 30 samples | ss_cold | sigma of the difference (steps) | 0.173 | 0.120 | at most 0.25 |
+| `read_slice`, 30 samples | ss_cold | mean plus three sigma (steps) | 0.474 | 0.324 | at most 0.75 |
 | `latch_mismatch`, 50 samples | tt | offset sigma (mV) | 11.9 | 6.08 | at most 15 |
 | `latch_mismatch`, 50 samples | ss_cold | offset sigma (mV) | 9.6 | 5.82 | at most 15 |
 | `latch_mismatch`, 50 samples | fs_hot | offset sigma (mV) | 10.66 | 5.63 | none at this corner |
+| `latch` | tt | threshold, bitline 13.3 / 19 / 24.7 fF (mV) | 8.6 / 7.0 / 5.9 | 6.2 / 4.6 / 3.9 | within 20 |
 | `latch` | ss_cold | threshold, bitline 13.3 / 19 / 24.7 fF (mV) | 5.3 / 3.7 / 2.1 | 5.5 / 3.6 / 2.5 | within 20 |
-| `latch` | ss_cold | resolution (ps) | 459 | 499 | |
+| `latch` | ff_hot | threshold, bitline 13.3 / 19 / 24.7 fF (mV) | 7.9 / 6.7 / 6.2 | 4.3 / 3.5 / 3.1 | within 20 |
+| `latch` | sf_cold | threshold, bitline 13.3 / 19 / 24.7 fF (mV) | 5.6 / 3.0 / 1.0 | 5.2 / 2.6 / 0.9 | within 20 |
+| `latch` | fs_hot | threshold, bitline 13.3 / 19 / 24.7 fF (mV) | 4.5 / 3.7 / 2.8 | 3.6 / 2.7 / 1.9 | within 20 |
+| `latch` | all five | '0' and '1' decisions 50 mV either side of `vref`, all three bitlines | right | right | both right |
+| `latch` | tt / ss_cold / ff_hot / sf_cold / fs_hot | resolution (ps) | 324 / 459 / 277 / 396 / 433 | 343 / 499 / 295 / 425 / 468 | |
+| `timing` | ss_cold | `sae` to precharge on again (ns) | 1.224 | 1.224 | at least 0.92 |
 
-The other corners of the read slice and the latch, and the read slice at 8 and 12 uA, are in the record below as they are run.
+The switches are off when the tail starts at every corner, by 41 mV at ff_hot with the bitline 30% light, and the `vref` dip during a decision stays under 1 mV in the latch bench. ff_hot and sf_cold of the read slice, the read slice at 8 and 12 uA, and the macro-level benches have not been run on the new latch.
