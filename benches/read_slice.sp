@@ -157,8 +157,9 @@ xsr sae rbl_rep vref clr_n rep_q vdd 0 sense_latch
 cdout dout 0 10f
 crep rep_q 0 5f
 
-* Below 10 uA the codes are slower, so the code runs are stretched to keep sae
-* inside them. At 10 uA and above they keep their lengths.
+* The code runs hold sae at ss_cold with 10 uA, where code 3 takes about 1.8 ns
+* from start. Below 10 uA the codes are slower, so the runs are stretched to keep
+* sae inside them.
 .csparam stretch={ibias_ua < 9.99 ? 1.4 : 1}
 .csparam vdd_level={vdd}
 
@@ -177,7 +178,7 @@ set vdd_level = $&vdd_level
 alter @vstart[pwl] = [ 0 0 0.25n 0 0.35n $vdd_level ]
 alter vcode0 dc = $vdd_level
 alter vcode1 dc = 0
-let run_end = 2.5e-9 * $stretch
+let run_end = 3e-9 * $stretch
 tran 20p $&run_end
 meas tran vdd_v find v(vdd) at=0.1n
 let half = vdd_v / 2
@@ -196,7 +197,7 @@ set delay3 = $&delay3
 alter @vstart[pwl] = [ 0 0 2.95n 0 3.05n $vdd_level ]
 alter vcode0 dc = 0
 alter vcode1 dc = $vdd_level
-let run_end = 4.5e-9 * $stretch
+let run_end = 5.5e-9 * $stretch
 tran 20p $&run_end
 meas tran delay2 trig v(start) val=$half rise=1 targ v(sae) val=$half rise=1
 meas tran data_at when v(xsd.rbl_s)=v(xsd.vref_s) fall=1

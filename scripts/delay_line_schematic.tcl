@@ -5,7 +5,8 @@ namespace import schematic::*
 
 # Sizes (um)
 set bias_length 0.5
-set diode_width 1
+set diode_width 2.6
+set supply_leg_length 53
 set starve_n_width 1.65
 set starve_p_width 4.95
 set pbias_width 3
@@ -25,10 +26,17 @@ foreach {direction net} {in start in code0 in code1 in code2 in code3 inout ibia
 
 # Bias legs
 nmos Mdiode 0 0 $diode_width $bias_length ibias ibias vss
-nmos Mleg 200 0 $diode_width $bias_length pbias ibias vss
+nmos Mleg 200 0 1 $bias_length pbias ibias vss
 pmos Mpdiode 400 0 $pbias_width $bias_length pbias pbias vdd
 note 0 -120 "Diode and mirror legs at L=0.5 um. Both legs stay on with vdd, so the
 bias nodes never have to recover before a read."
+
+# Supply-tracking leg
+resistor Rsupply 600 0 res_high_po_0p35 $supply_leg_length vdd ibias vss
+note 600 -120 "About 60 kOhm from vdd adds (vdd - Vgs)/R to ibias in the diode, 11.6 uA at
+1.6 V and 17.3 uA at 1.95 V at ss_cold, so the stages speed up with the supply as the
+read path does. The diode is 2.6 um so that at fs_hot and 1.6 V, where Vgs is lowest
+and the resistor adds most, the stages get the 16.5 uA of the fixed-bias line."
 
 # Sixteen non-inverting stages
 set in start
@@ -46,7 +54,7 @@ for {set i 0} {$i < 16} {incr i} {
 # The last tap sees the same load as the others
 pmos Mtap15_load_p 3840 500 $switch_p 0.15 vdd tap15 vdd
 nmos Mtap15_load_n 3840 600 $switch_n 0.15 vss tap15 vss
-note 0 280 "Starving devices mirror 1.65 times the bias current on each side.
+note 0 280 "Starving devices mirror 1.65 / 2.6 of the diode current on each side.
 Switches and the plain inverter are minimum, so the starved edge sets the step.
 Each tap feeds the multiplexer through its own inverter, so a selected pass gate
 does not load the chain and slow one stage."

@@ -1,7 +1,7 @@
 # Helpers that type out a flat xschem schematic of kit devices joined by net labels.
 
 namespace eval schematic {
-    namespace export begin label note mos nmos pmos port write inverter nand2 nand3 nor2 passgate
+    namespace export begin label note mos nmos pmos resistor port write inverter nand2 nand3 nor2 passgate
     variable body {}
     variable labels 0
     variable ports 0
@@ -46,6 +46,15 @@ proc schematic::nmos {name x y width length drain gate source} {
 
 proc schematic::pmos {name x y width length drain gate source} {
     mos $name $x $y pfet_01v8 $width $length $drain $gate $source vdd
+}
+
+# A kit poly resistor of fixed width (model res_high_po_0p35 and the like), pins as in its symbol
+proc schematic::resistor {name x y model length plus minus substrate} {
+    variable body
+    append body "C {sky130_fd_pr/$model.sym} $x $y 0 0 {name=$name L=$length model=$model spiceprefix=X mult=1}\n"
+    label $x [expr {$y - 30}] $plus
+    label $x [expr {$y + 30}] $minus
+    label [expr {$x - 20}] $y $substrate
 }
 
 # Ports stack in a column at the far left, in the order given

@@ -115,7 +115,11 @@ Open items, with their reasons, are listed in `signoff/pending`, which `signoff 
 
 ## Supply and temperature window after calibration
 
-The delay line runs on the fixed `ibias` current, so its taps hardly slow down when the supply falls, while the word line and the read bitline do. A code chosen at 1.95 V could therefore strobe too early once the supply has settled at 1.6 V. The `supply_step` bench checks exactly that case at ss_cold: calibration and all 16 writes at 1.95 V, then the supply ramps to 1.6 V with no new reset, every pin source and `vref` following it, and every word is read back. The reads return zero bit errors with code 3 (`signoff run`, extracted array), but the worst '0' margin falls to 8.7 mV, against the 60 mV of latch offset at four sigma that the sense window of faintleak-sram architecture, section Budgets, allows for. At 1.6 V the same corner calibrates to code 4, so after the step the strobe comes about one delay step early. The first macro, whose latch sampled only `vref` and decided sooner, kept 152.8 mV in the same case. One calibration therefore no longer covers the whole supply range. Until the strobe tracks the supply, the system must reset the macro to recalibrate after the supply moves, and the window for that is not found yet. The row `supply_step_margin` stands on the pending list. The opposite step (calibration at 1.6 V, reads at 1.95 V) strobes later than needed, which only costs access time.
+A code chosen at 1.95 V could strobe too early once the supply has settled at 1.6 V, because the word line, the read stack and the sampled latch slow down more than a delay line on a fixed current does. The `supply_step` bench checks exactly that case at ss_cold: calibration and all 16 writes at 1.95 V, then the supply ramps to 1.6 V with no new reset, every pin source and `vref` following it, and every word is read back. On the fixed-bias line the reads returned zero bit errors with code 3, but the worst '0' margin fell to 8.7 mV, against the 60 mV of latch offset at four sigma that the sense window of faintleak-sram architecture, section Budgets, allows for.
+
+The delay line's bias diode now also takes a current from `vdd` through a 60 kOhm `res_high_po_0p35` resistor, so the stages speed up with the supply. At ss_cold its code 3 takes 1.40 times as long at 1.6 V as at 1.95 V, where the fixed-bias line took 1.30 times. With it, `signoff sim signoff/faintleak.toml supply_step --corner ss_cold` (extracted array) gives zero bit errors, code 3, a worst '0' margin of 101.8 mV and 3.589 ns of access at 1.6 V. The tables above are from the fixed-bias line. The runs of the new line, its sizing and the figures not yet repeated on it are in "'0' margin lost when the supply falls after calibration" under `doc/failures/`.
+
+The opposite step (calibration at 1.6 V, reads at 1.95 V) has not been run on the new line. On the fixed-bias line it strobed later than needed, which only cost access time, but a line that sped up with the supply faster than the read path would strobe early there, so that case needs its own run.
 
 A temperature change after calibration is not simulated yet, because ngspice holds one temperature for a whole run. The temperature window after which the system must reset the macro to recalibrate is therefore not set yet, and it stands on the pending list until the model bench covers it (calibration with one temperature's block figures, reads with another's). The stored words survive a reset, because calibration never writes.
 
