@@ -116,15 +116,12 @@ xp13 0 0 0 vdd rbl_rep vdd 0 ppn10t_replica
 xp14 0 0 0 vdd rbl_rep vdd 0 ppn10t_replica
 xp15 0 0 0 vdd rbl_rep vdd 0 ppn10t_replica
 
-.ic v(xd0.q)=0 v(xd0.qb)={vdd} v(xd1.q)=0 v(xd1.qb)={vdd} v(xd2.q)=0 v(xd2.qb)={vdd} v(xd3.q)=0 v(xd3.qb)={vdd}
-+ v(xd4.q)=0 v(xd4.qb)={vdd} v(xd5.q)=0 v(xd5.qb)={vdd} v(xd6.q)=0 v(xd6.qb)={vdd} v(xd7.q)=0 v(xd7.qb)={vdd}
-+ v(xd8.q)=0 v(xd8.qb)={vdd} v(xd9.q)=0 v(xd9.qb)={vdd} v(xd10.q)=0 v(xd10.qb)={vdd} v(xd11.q)=0 v(xd11.qb)={vdd}
-+ v(xd12.q)=0 v(xd12.qb)={vdd} v(xd13.q)=0 v(xd13.qb)={vdd} v(xd14.q)=0 v(xd14.qb)={vdd} v(xd15.q)=0 v(xd15.qb)={vdd}
-+ v(xr0c0.q)=0 v(xr0c0.qb)={vdd} v(xr0c1.q)=0 v(xr0c1.qb)={vdd} v(xr0c2.q)=0 v(xr0c2.qb)={vdd}
-+ v(xr0c3.q)=0 v(xr0c3.qb)={vdd} v(xr0c4.q)=0 v(xr0c4.qb)={vdd} v(xr0c5.q)=0 v(xr0c5.qb)={vdd}
-+ v(xr0c6.q)=0 v(xr0c6.qb)={vdd} v(xr0c7.q)=0 v(xr0c7.qb)={vdd} v(xr0c8.q)=0 v(xr0c8.qb)={vdd}
-+ v(xr0c9.q)=0 v(xr0c9.qb)={vdd} v(xr0c10.q)=0 v(xr0c10.qb)={vdd} v(xr0c11.q)=0 v(xr0c11.qb)={vdd}
-+ v(xr0c12.q)=0 v(xr0c12.qb)={vdd} v(xr0c13.q)=0 v(xr0c13.qb)={vdd} v(xr0c14.q)=0 v(xr0c14.qb)={vdd}
+* Only q is set in each cell, as every node under .ic slows each iteration of
+* the initial solution, and qb follows from its own inverters
+.ic v(xd0.q)=0 v(xd1.q)=0 v(xd2.q)=0 v(xd3.q)=0 v(xd4.q)=0 v(xd5.q)=0 v(xd6.q)=0 v(xd7.q)=0
++ v(xd8.q)=0 v(xd9.q)=0 v(xd10.q)=0 v(xd11.q)=0 v(xd12.q)=0 v(xd13.q)=0 v(xd14.q)=0 v(xd15.q)=0
++ v(xr0c0.q)=0 v(xr0c1.q)=0 v(xr0c2.q)=0 v(xr0c3.q)=0 v(xr0c4.q)=0 v(xr0c5.q)=0 v(xr0c6.q)=0 v(xr0c7.q)=0
++ v(xr0c8.q)=0 v(xr0c9.q)=0 v(xr0c10.q)=0 v(xr0c11.q)=0 v(xr0c12.q)=0 v(xr0c13.q)=0 v(xr0c14.q)=0
 
 * Read bitline wiring as extracted from the drawn array (make bitlines): a data
 * column's 15.78 fF and the replica's 15.41 fF, between static tracks
