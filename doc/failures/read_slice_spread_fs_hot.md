@@ -22,7 +22,7 @@ The latch's offset reaches the difference through the slope of the sampled bitli
 
 The cross-coupled NMOS went from 2 um to 6 um and the PMOS from 1 um to 3 um, both at 0.15 um, and the input pair from 4 um to 6 um at 0.3 um. Step by step, the latch's offset sigma at fs_hot (`latch_mismatch`, 50 samples) went from 10.66 mV to 7.69 mV with the cross-coupled pair at 4 um and 2 um, to 6.99 mV at 6 um and 3 um, and to 5.63 mV with the wider input pair. The sampling capacitors stay at 35 fF. C1 hangs on `rbl` while it tracks, so a larger one would slow the very slope that turns offset into read time, and the switches, which hardly count, stay at 1 um, which leaves the load on `sae` as the benches estimate it. The input pair stops at 6 um because its channel charge, now about 10 fC, dips both sampled nodes by about 0.3 V at the start of a decision (the 0.2 V of the old 7 fC, scaled), and the pair must stay on at ss_cold.
 
-The latch now resolves in 499 ps at ss_cold (459 ps before). The `precharge_return` row holds 0.92 ns as twice the old figure, and the timing bench's 1.224 ns is still over twice the new one (0.998 ns).
+The latch now resolves in 499 ps at ss_cold (459 ps before), so the `precharge_return` row, twice that time, was raised from 0.92 ns to 1.0 ns. The timing bench's 1.224 ns meets it.
 
 ## Runs
 
@@ -46,6 +46,6 @@ Before: `signoff run signoff/faintleak.toml` in a fresh clone (`.ci/run`), `read
 | `latch` | fs_hot | threshold, bitline 13.3 / 19 / 24.7 fF (mV) | 4.5 / 3.7 / 2.8 | 3.6 / 2.7 / 1.9 | within 20 |
 | `latch` | all five | '0' and '1' decisions 50 mV either side of `vref`, all three bitlines | right | right | both right |
 | `latch` | tt / ss_cold / ff_hot / sf_cold / fs_hot | resolution (ps) | 324 / 459 / 277 / 396 / 433 | 343 / 499 / 295 / 425 / 468 | |
-| `timing` | ss_cold | `sae` to precharge on again (ns) | 1.224 | 1.224 | at least 0.92 |
+| `timing` | ss_cold | `sae` to precharge on again (ns) | 1.224 | 1.224 | at least 0.92, now 1.0 |
 
 The switches are off when the tail starts at every corner, by 41 mV at ff_hot with the bitline 30% light, and the `vref` dip during a decision stays under 1 mV in the latch bench. ff_hot and sf_cold of the read slice, the read slice at 8 and 12 uA, and the macro-level benches have not been run on the new latch.

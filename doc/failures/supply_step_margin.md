@@ -55,7 +55,7 @@ After it, `signoff sim signoff/faintleak.toml BENCH --corner CORNER`, one bench 
 | `delay_line` | all five | `sae_rises_per_start` | 1 | 1 | 1 |
 | `delay_line_mismatch`, 30 samples | fs_hot | `step_min_ns`, worst | 0.129 | 0.132 | at least 0.05 |
 | `delay_line_mismatch`, 30 samples | ff_hot | `step_min_ns`, worst | 0.153 | 0.147 | at least 0.05 |
-| `timing` | ss_cold | `sae_to_precharge_ns` | 1.224 | 1.219 | at least 0.92 |
+| `timing` | ss_cold | `sae_to_precharge_ns` | 1.224 | 1.219 | at least 0.92, now 1.0 |
 | `timing` | all five | `clr_rep_margin_ns`, least | 0.680 (ff_hot) | 0.624 (ff_hot) | at least 0 |
 
 The other `timing` rows (pulse counts, gate, replica and reset errors, register setup) are unchanged at every corner. The before figures of `delay_line` and `timing` come from the same commands on the commit before the fix, and those of the read slice and of the mismatch runs from the last `.ci/run`. The read slice's first code runs were lengthened to hold `sae` at ss_cold, where code 2 of the new line takes about 1.5 ns and overran the old 1.5 ns window in 22 of 30 samples. At fs_hot the lengthened deck gives the same figures as the old one on the new line. The opposite step (calibration at 1.6 V, reads at 1.95 V) has not been run, and it matters now, because a line that speeds up with the supply faster than the read path would strobe early after a rising supply. The `macro` bench, the mismatch run of the delay line at tt and ss_cold, the read slice at tt, ff_hot and sf_cold, and the runs at 8 uA and 12 uA and at the crossings have not been repeated with the new line.

@@ -1,0 +1,27 @@
+# Read-slice samples too slow at the cold corners
+
+## What failed
+
+A read-slice sample runs 13 to 16 short transients, and in the last full CI run it took 48 s on average and up to 176 s at sf_cold, against the 20 s a sample of the run-time budget. With the wider latch, sample 1 at sf_cold took 272 s.
+
+## Cause
+
+Most of the time went into the initial solution of each transient, not into the transient itself. Two things made it slow:
+
+- Every node under `.ic` adds to the cost of each Newton iteration of that solution. With both storage nodes of the 31 cells set (62 nodes), an iteration cost about 10 ms, against 1 ms with none. One initial solution of sample 1 at sf_cold took 19.4 s with 62 nodes set, 8.5 s with 32 and 5.9 s with 16.
+- In some mismatch samples, mostly at sf_cold and fs_hot, plain Newton does not converge, and ngspice's dynamic gmin stepping then takes about 1,700 iterations. The standalone operating point of the same deck needs gmin stepping too, and the SR latches, the cells' stack nodes and a 1 TOhm shunt on every node were ruled out as the cause (`.nodeset` on them did not help, and with `.nodeset` in place of `.ic` 18 of the 31 cells settled in the wrong state).
+
+Reparsing the netlist for every transient (`alterparam` and `reset`) cost about 1 s of each sample, not half of it as first thought.
+
+## Fix
+
+- Only `q` of each cell is set by `.ic`, since `qb` follows from the cell's own inverters. All 31 cells still start with `q` low and `qb` at `vdd`.
+- `.options gminsteps=0` sends a failed initial solution straight to source stepping, which reaches the same solution in about 500 iterations. In 24 samples at sf_cold run both ways, the figure agreed to within 2e-5 step in 15, and in nine it moved by one step of the 8 ps search (about 0.02 step), as a probe next to the threshold decided the other way.
+- The start time and the code are changed by `alter`, so the netlist is parsed once.
+- Each search closes to 8 ps instead of 4 ps, which saves two or three transients a sample.
+
+One initial solution of sample 1 at sf_cold now takes 3.1 s (31 nodes set, source stepping), against 19.4 s before.
+
+## Runs
+
+Copies of the run folders that `signoff sim signoff/faintleak.toml read_slice --corner sf_cold --samples 30` wrote, rerun with ngspice and signoff's start-up file, with `rusage` after the runs. The CPU time of every sample in CI is in the README.
