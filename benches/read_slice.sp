@@ -162,10 +162,7 @@ crep rep_q 0 5f
 
 * Every run below changes its start time and code by alter, not by alterparam
 * and reset, so the netlist is parsed once.
-* Some mismatch samples at the cold corners need a homotopy for the initial
-* solution of every run. Source stepping reaches the same solution about three
-* times faster than ngspice's gmin stepping, which took 15 s a run at sf_cold.
-.options klu gminsteps=0
+.options klu
 .control
 save rbl rbl_rep ren sae dout rep_q vdd start xsd.rbl_s xsd.vref_s xsr.rbl_s xsr.vref_s
 set stretch = $&stretch

@@ -16,11 +16,11 @@ Reparsing the netlist for every transient (`alterparam` and `reset`) cost about 
 ## Fix
 
 - Only `q` of each cell is set by `.ic`, since `qb` follows from the cell's own inverters. All 31 cells still start with `q` low and `qb` at `vdd`.
-- `.options gminsteps=0` sends a failed initial solution straight to source stepping, which reaches the same solution in about 500 iterations. In 24 samples at sf_cold run both ways, the figure agreed to within 2e-5 step in 15, and in nine it moved by one step of the 8 ps search (about 0.02 step), as a probe next to the threshold decided the other way.
+- Source stepping in place of gmin stepping (`.options gminsteps=0`) was tried and dropped. On one sample it reached the same solution three times faster, and in 24 samples at sf_cold it agreed with gmin stepping to within one step of the search. In the next CI run, though, it failed in 3 of 150 samples (tt samples 2 and 29, sf_cold sample 7), ngspice fell back to its transient operating point, and that solution lost the state of the addressed cell, so the bitline never crossed the reference and the run stopped. ngspice's gmin stepping stays, and 60 samples at tt and sf_cold with it and the reduced `.ic` gave a value in every sample.
 - The start time and the code are changed by `alter`, so the netlist is parsed once.
 - Each search closes to 8 ps instead of 4 ps, which saves two or three transients a sample.
 
-One initial solution of sample 1 at sf_cold now takes 3.1 s (31 nodes set, source stepping), against 19.4 s before.
+With gmin stepping, one initial solution of sample 1 at sf_cold costs about half of the 19.4 s it took with 62 nodes set. In that CI run a sample took 40 s on average and 179 s at most.
 
 ## Runs
 
