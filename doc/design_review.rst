@@ -118,9 +118,9 @@ finding today, or the step of the work that will.
      - Precharge returns only after a fixed delay of at least twice the
        latch resolution time at ss_cold.
      - ``timing`` bench (``sae_to_precharge_ns``, row
-       ``precharge_return`` at least 0.92 ns at ss_cold, twice the
-       460 ps resolution time of the sampled latch in the ``latch``
-       bench). It is 1.224 ns at ss_cold (schematic).
+       ``precharge_return`` at least 1.0 ns at ss_cold, twice the
+       499 ps resolution time of the widened sampled latch in the
+       ``latch`` bench). It is 1.219 ns at ss_cold (schematic).
    * - R2-1
      - Slow silicon at -40 C is calibrated at 1.95 V and the supply then
        settles at 1.6 V with no new reset. The starved stages run on a
@@ -135,11 +135,15 @@ finding today, or the step of the work that will.
        reads after the supply has moved to 1.6 V (row ``supply_step``). The
        reads returned no error with a '0' margin of 152.8 mV with the
        first latch. With the sampled latch and the extracted array they still
-       read without error, but the '0' margin falls to 8.7 mV against
-       60 mV (row ``supply_step_margin``, pending), so the case occurs
-       again and a supply window or a strobe that tracks the supply is
-       needed. The temperature step is not simulated yet and is on the
-       pending list.
+       read without error, but the '0' margin fell to 8.7 mV against
+       60 mV, so the case occurred again. The delay line's bias now takes
+       a leg from ``vdd`` through a 60 kOhm poly resistor, so the strobe
+       tracks the supply. The bench is split into ``supply_step_lower``
+       and ``supply_step_upper`` (eight words each, run side by side), and
+       both give 0 bit errors and a '0' margin of 96.5 mV (rows
+       ``supply_step_margin_lower`` and ``_upper``, at least 60 mV;
+       extracted array, CI run of commit 553986d). The temperature step
+       is not simulated yet and is on the pending list.
    * - R2-2
      - No bench put mismatch on the read path, so the single guard code was
        never checked against the spread between the replica latch and a
@@ -189,10 +193,12 @@ that holds it, unless the row names another run.
      - ``latch`` bench at all five corners with the bitline at its
        extracted 19 fF and at 13.3 and 24.7 fF (rows ``latch_offset``,
        ``latch_zero``, ``latch_one``). The threshold stays between
-       +1.0 mV and +8.6 mV of ``vref`` and every decision is right. The
-       ``latch_mismatch`` bench gives an offset sigma of 11.9 mV at tt
-       and 9.6 mV at ss_cold over 50 samples (row
-       ``latch_offset_mismatch``, at most 15 mV). Schematic.
+       +1.3 mV and +6.2 mV of ``vref`` and every decision is right. With
+       the cross-coupled pair widened to 6 um and 3 um and the input
+       pair to 6 um, the ``latch_mismatch`` bench gives an offset sigma
+       of 6.08 mV at tt and 5.82 mV at ss_cold over 50 samples (row
+       ``latch_offset_mismatch``, at most 15 mV; 11.9 mV and 9.6 mV
+       before the widening). Schematic, CI run of commit 553986d.
    * - R3-5
      - With switches and tail on the same ``sae`` edge, the tail drew the
        pair's channel charge before a PMOS switch near ``vref`` had opened,
@@ -230,13 +236,13 @@ that holds it, unless the row names another run.
      - ``read_slice`` bench, 30 samples at each corner at 10 uA: sigma
        under 0.25 step (row ``read_slice_spread``) and mean plus three
        sigma under 0.75 step (row ``read_slice_guard``), which together
-       hold mean plus four sigma under one step. The sigma is 0.138
-       (ff_hot) to 0.176 (sf_cold) at four corners and 0.254 at fs_hot,
-       which misses and is pending; mean plus three sigma is at most
-       0.682 (fs_hot). Outside CI (``make read_slice_bias``), ss_cold
-       meets both rows at 8 and 12 uA, fs_hot meets them at 8 uA and
-       misses both at 12 uA (0.282 and 0.765); the other corners were not
-       run at 8 and 12 uA.
+       hold mean plus four sigma under one step. With the first sampled
+       latch the sigma was 0.254 at fs_hot, a miss. The two latches'
+       offsets set most of it, so the latch's pairs were widened. Now the
+       sigma is 0.073 (ff_hot) to 0.150 (fs_hot) and mean plus three
+       sigma at most 0.405 (fs_hot), by ``signoff sim`` on the deck as it
+       stands (the CI run of commit 553986d lost three samples to
+       ngspice's fallback for an initial solution, since mended). RS_BIAS_RST
    * - R3-3
      - The reported margins were ``rbl`` against ``vref`` at the 50% point
        of ``sae``, after kickback had started, so the figure depended on
@@ -248,19 +254,20 @@ that holds it, unless the row names another run.
      - ``macro`` bench at every corner (``margin0_mv``, ``margin1_mv``),
        row ``margin_zero`` at least 60 mV, four sigma of a latch offset
        whose sigma is held under 15 mV by ``latch_offset_mismatch``.
-       The worst '0' margin is 109.7 mV (ss_cold) and
-       the worst '1' margin 260.4 mV (ss_cold), with 0 bit errors at
-       every corner.
+       The worst '0' margin is 132.6 mV (fs_hot) and
+       the worst '1' margin 260.0 mV (ss_cold), with 0 bit errors at
+       every corner (extracted array, CI run of commit 553986d).
    * - R3-4
      - In the supply-step bench the clock, the data pins and the
        reference stayed at the nominal level while the supply moved.
      - minor
      - Every pin source and the logic's bridges take their level from
        ``v(vdd)``, and ``vref`` is referred to the ``vdd`` node.
-     - ``supply_step`` at ss_cold (rows ``supply_step`` and
-       ``supply_step_margin``). Every source now follows the ramp, and
-       the reads return 0 bit errors, but the '0' margin is 8.7 mV
-       against 60 mV: open, see R2-1.
+     - ``supply_step_lower`` and ``supply_step_upper`` at ss_cold (rows
+       of the same names and their margin rows). Every source follows
+       the ramp, and the reads return 0 bit errors with a '0' margin of
+       96.5 mV, after the strobe was made to track the supply (see
+       R2-1).
    * - R3-6
      - The run-time budget did not close: the macro sequence, the
        read-slice samples and a model-moving fault came to about 79
@@ -270,10 +277,16 @@ that holds it, unless the row names another run.
        most eight cycles, the sequence benches to the cycles their case
        needs, the read slice to one search of about 14 short runs a
        sample, and the faults sit on short benches.
-     - CPU and wall times of the last ``.ci/run`` in the README. Not
-       met yet: the macro-level runs take 42 to 47 minutes with five at
-       once (35 allowed), a read-slice sample 48 s on average (20
-       allowed) and the whole run 98 minutes (60 allowed).
+     - CPU and wall times of the last ``.ci/run`` in the README. The
+       macro-level decks run with a 500 ps step cap and a truncation
+       tolerance of 2, the sequences start 7 cycles after a release and
+       the supply step runs as two benches side by side, the read slice
+       parses once and closes its searches to 8 ps, and the rows are
+       ordered so that eight jobs never hold more than five macro-level
+       runs. The whole ``signoff run`` took 55 minutes (60 allowed).
+       Still over: the macro run at sf_cold took 35.7 minutes with five
+       at once (35 allowed), and a read-slice sample takes 40 s on
+       average (20 allowed).
    * - R3-8
      - The alternating phase left word 15 either overwritten before it
        was read or never holding the inverse.
