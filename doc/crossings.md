@@ -54,7 +54,26 @@ Fast devices at 1.6 V and 125 C leak 0.0647 uA, a little less than at 1.95 V (0.
 
 ## Delay line
 
-`delay_line` bench, three lines at 8, 10 and 12 uA of `ibias` (schematic `xschem/delay_line.sch`).
+`delay_line` bench, three lines at 8, 10 and 12 uA of `ibias` (schematic `xschem/delay_line.sch`). The line's bias now takes a leg from `vdd` through a `res_high_po_0p35` resistor, so that the strobe tracks the supply, and the passive crossings move it through the resistor's corner. The first table is of that line:
+
+```
+signoff sim benches/crossings.toml delay_line --corner ss_hot,ff_cold,ff_hot_low,ff_rc_high,ss_rc_low --samples 0 -j 1
+```
+
+| Figure | Row | ss_hot | ff_cold | ff_hot_low | ff_rc_high | ss_rc_low |
+|---|---|---|---|---|---|---|
+| `step_min_ns` | `dl_monotonic`, at least 0.05 ns | 0.235, met | 0.160, met | 0.181, met | 0.189, met | 0.254, met |
+| `step_min_ns` | `dl_step`, at least 0.2 ns, set at ss_cold and sf_cold | 0.235, met | 0.160, missed (fast devices) | 0.181, missed (fast devices) | 0.189, missed (fast devices) | 0.254, met |
+| `first_tap_error_pct` | `dl_first_tap`, at most 5% | 0.0057, met | 0.0011, met | 0.011, met | 0.021, met | 0.020, met |
+| `sae_rest_mv` | `dl_rest`, at most 100 mV | 0.106, met | 0.131, met | 0.336, met | 0.566, met | 0.062, met |
+| `sae_rises_per_start` | `dl_single_sae`, exactly 1 | 1, met | 1, met | 1, met | 1, met | 1, met |
+| `step_max_ns` | none | 0.283 | 0.188 | 0.209 | 0.225 | 0.316 |
+| `tap0_ns` | none | 0.816 | 0.449 | 0.592 | 0.497 | 0.861 |
+| `tap15_ns` | none | 4.840 | 3.191 | 3.672 | 3.781 | 5.219 |
+
+`signoff sim` judges `dl_step` at every crossing, although the row is set at the slow corners, where the single guard code is sized against the read-time spread. At the three fast-device crossings it prints the row as missed, as it would at ff_hot (0.166 ns in CI, where the row does not run). These are outside the row's purpose and are kept here as printed. The slow-device crossing `ss_hot`, which missed the row on the fixed-bias line, now meets it with 0.235 ns. Every code is slower than the one below it at all five crossings, by at least 0.160 ns (ff_cold).
+
+The table below is of the line on the fixed bias, before the leg was added, as first recorded:
 
 | Figure | Row | ss_hot | ff_cold | ff_hot_low | ff_rc_high | ss_rc_low |
 |---|---|---|---|---|---|---|
@@ -69,7 +88,7 @@ Fast devices at 1.6 V and 125 C leak 0.0647 uA, a little less than at 1.95 V (0.
 
 `signoff sim` judges `dl_step` at every crossing, although the row is set at the slow corners, where the single guard code is sized against the read-time spread. At the three fast-device crossings it prints the row as missed, as it would at ff_hot (0.171 ns in CI, where the row does not run). These are outside the row's purpose and are kept here as printed.
 
-The slow-device crossing `ss_hot` is a real miss. There the 12 uA line steps from code 7 to code 8 in 0.192 ns, against 0.2 ns. The 8 uA and 10 uA lines keep 0.235 ns and 0.211 ns. With slow devices the plain inverters of the stages are faster at 125 C than at -40 C, so the step falls toward its starved part alone. The case is open and kept in the failure note "Delay line step under 0.2 ns at slow devices and 125 C". Whether the one guard code still covers the read-time spread there is answered by the read slice below: it does not.
+On that line the slow-device crossing `ss_hot` was a real miss. There the 12 uA line stepped from code 7 to code 8 in 0.192 ns, against 0.2 ns. The 8 uA and 10 uA lines kept 0.235 ns and 0.211 ns. With slow devices the plain inverters of the stages are faster at 125 C than at -40 C, so the step falls toward its starved part alone. The failure note "Delay line step under 0.2 ns at slow devices and 125 C" keeps the case.
 
 Every code is slower than the one below it at all five crossings, by at least 0.165 ns (ff_hot_low).
 
@@ -130,16 +149,16 @@ signoff sim benches/crossings.toml timing --corner ss_hot,ff_cold,ff_hot_low,ff_
 
 ## Read slice
 
-The read slice was run at the one crossing that missed a delay-line row, with the 12 uA line whose step is shortest there and 30 fixed-seed mismatch samples, on the read slice as it stands after the sampled-input latch and with the extracted bitline wiring of the drawn array:
+The read slice ran at the crossing that missed a delay-line row on the fixed-bias line, with the 12 uA line, whose step is shortest there, and 30 fixed-seed mismatch samples, on the extracted bitline wiring of the drawn array. It ran first on the fixed-bias line with the first sampled latch, and again on the supply-tracking line with the widened latch, as the design now stands:
 
 ```
-signoff sim benches/crossings.toml read_slice --corner ss_hot --at ibias_ua=12 -j 4
+signoff sim benches/crossings.toml read_slice --corner ss_hot --at ibias_ua=12 -j 7
 ```
 
-| Figure | Row | ss_hot, 12 uA |
-|---|---|---|
-| `difference_steps`, sigma of 30 samples | `read_slice_spread`, at most 0.25 | about 0.33, missed |
-| `difference_steps`, mean plus three sigma | `read_slice_guard`, at most 0.75 | 0.908, missed |
-| `step_ps` | none | 152 to 176 over the samples |
+| Figure | Row | ss_hot, 12 uA, fixed-bias line and first latch | ss_hot, 12 uA, as now |
+|---|---|---|---|
+| `difference_steps`, sigma of 30 samples | `read_slice_spread`, at most 0.25 | about 0.33, missed | 0.155, met |
+| `difference_steps`, mean plus three sigma | `read_slice_guard`, at most 0.75 | 0.908, missed | 0.423, met |
+| `step_ps` | none | 152 to 176 over the samples | 189 at least |
 
-So at slow devices, 125 C and 1.6 V one guard code does not cover the read-time spread. The case is open on the pending list (`guard_hot`) with the failure note "One guard code short at slow devices, 125 C and 1.6 V". The read slice has not been run at the other crossings.
+On the design as it stands, one guard code covers the read-time spread at slow devices, 125 C and 1.6 V with 12 uA of bias. The failure note "One guard code short at slow devices, 125 C and 1.6 V" keeps the first case. The read slice has not been run at the other crossings.

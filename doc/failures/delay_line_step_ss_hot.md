@@ -10,8 +10,8 @@ The row is set at ss_cold and sf_cold, where the stages are slowest. With slow d
 
 ## Fix
 
-Not mended yet. Lengthening the step at high bias (for example a starving ratio below 1.65) also lengthens every code and must be weighed against the access budget. The read slice at this crossing, in steps of the line, tells whether the single guard code still covers the read-time spread there. It has not been run at the crossings.
+The supply-tracking leg of the bias, added for the supply step, mends this too. The diode now carries `ibias` plus a current from `vdd` through a 60 kOhm resistor, and it was widened to 2.6 um, so at 1.6 V the stages run on less current than before at every corner but fs_hot. At ss_hot the shortest step over 8 to 12 uA is now 0.235 ns against the row's 0.2 ns, and the read slice there meets both of its rows (see "Crossings of the operating ranges" under `doc/`).
 
 ## Runs
 
-`signoff sim benches/crossings.toml delay_line --corner ss_hot --samples 0` and `--corner ss_rc_low`, schematic. The per-line steps come from the measures in the run logs.
+`signoff sim benches/crossings.toml delay_line --corner ss_hot --samples 0` and `--corner ss_rc_low`, schematic. The per-line steps come from the measures in the run logs. After the fix, `signoff sim benches/crossings.toml delay_line --corner ss_hot,ff_cold,ff_hot_low,ff_rc_high,ss_rc_low --samples 0 -j 1`, schematic.

@@ -10,8 +10,8 @@ Not analysed yet. Two things move together at this crossing: the starved stages 
 
 ## Fix
 
-None yet. The case stands in the pending list (`guard_hot`) until the step or the guard is made to cover it.
+Two changes made for other rows mend it. The delay line's supply-tracking leg lengthens the steps at 1.6 V (the shortest read-slice step here is now 189 ps), and the latch's widened pairs halve its offset, which set most of the spread. On the design as it stands the same run gives a sigma of 0.155 step and mean plus three sigma of 0.423 step, both met. The same holds at fs_hot with 12 uA (`signoff sim signoff/faintleak.toml read_slice --corner fs_hot --at ibias_ua=12`), where the first latch on the fixed-bias line gave 0.282 and 0.765 and now gives 0.150 and 0.402.
 
 ## Runs
 
-`signoff sim benches/crossings.toml read_slice --corner ss_hot --at ibias_ua=12 -j 4`, schematic with the extracted bitline wiring, 30 fixed-seed samples.
+`signoff sim benches/crossings.toml read_slice --corner ss_hot --at ibias_ua=12 -j 4`, schematic with the extracted bitline wiring, 30 fixed-seed samples. The same command after the fix, with `-j 7`.
