@@ -242,7 +242,11 @@ that holds it, unless the row names another run.
        sigma is 0.073 (ff_hot) to 0.150 (fs_hot) and mean plus three
        sigma at most 0.405 (fs_hot), by ``signoff sim`` on the deck as it
        stands (the CI run of commit 553986d lost three samples to
-       ngspice's fallback for an initial solution, since mended). RS_BIAS_RST
+       ngspice's fallback for an initial solution, since mended). Outside CI, fs_hot with
+       12 uA gives 0.150 and 0.402 (0.282 and 0.765 with the first latch
+       on the fixed-bias line), and ss devices at 125 C and 1.6 V with
+       12 uA give 0.155 and 0.423. The 8 uA and 12 uA runs at the other
+       corners have not been repeated on the current design.
    * - R3-3
      - The reported margins were ``rbl`` against ``vref`` at the 50% point
        of ``sae``, after kickback had started, so the figure depended on
