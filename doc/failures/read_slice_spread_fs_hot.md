@@ -49,3 +49,5 @@ Before: `signoff run signoff/faintleak.toml` in a fresh clone (`.ci/run`), `read
 | `timing` | ss_cold | `sae` to precharge on again (ns) | 1.224 | 1.224 | at least 0.92, now 1.0 |
 
 The switches are off when the tail starts at every corner, by 41 mV at ff_hot with the bitline 30% light, and the `vref` dip during a decision stays under 1 mV in the latch bench. ff_hot and sf_cold of the read slice, the read slice at 8 and 12 uA, and the macro-level benches have not been run on the new latch.
+
+With the supply-tracking delay line as well, `signoff sim signoff/faintleak.toml read_slice --corner CORNER --samples 30` on the deck as it now stands gives a sigma of 0.077, 0.101, 0.073, 0.108 and 0.150 step at tt, ss_cold, ff_hot, sf_cold and fs_hot, and mean plus three sigma of at most 0.405 step (fs_hot). At fs_hot with 12 uA of `ibias` it gives 0.150 and 0.402.

@@ -59,3 +59,5 @@ After it, `signoff sim signoff/faintleak.toml BENCH --corner CORNER`, one bench 
 | `timing` | all five | `clr_rep_margin_ns`, least | 0.680 (ff_hot) | 0.624 (ff_hot) | at least 0 |
 
 The other `timing` rows (pulse counts, gate, replica and reset errors, register setup) are unchanged at every corner. The before figures of `delay_line` and `timing` come from the same commands on the commit before the fix, and those of the read slice and of the mismatch runs from the last `.ci/run`. The read slice's first code runs were lengthened to hold `sae` at ss_cold, where code 2 of the new line takes about 1.5 ns and overran the old 1.5 ns window in 22 of 30 samples. At fs_hot the lengthened deck gives the same figures as the old one on the new line. The opposite step (calibration at 1.6 V, reads at 1.95 V) has not been run, and it matters now, because a line that speeds up with the supply faster than the read path would strobe early after a rising supply. The `macro` bench, the mismatch run of the delay line at tt and ss_cold, the read slice at tt, ff_hot and sf_cold, and the runs at 8 uA and 12 uA and at the crossings have not been repeated with the new line.
+
+With the widened latch as well, the `.ci/run` of commit 553986d (fresh clone, extracted array) ran the case as two benches of eight words each, `supply_step_lower` and `supply_step_upper`. Both gave 0 bit errors, code 3 and a worst '0' margin of 96.5 mV. The opposite step, calibration at 1.6 V and reads at 1.95 V, was then run with `signoff sim signoff/faintleak.toml supply_step_lower --corner ss_cold --at vdd=1.95 --at cal_vdd=1.6`. It calibrates to code 4 and reads with 0 bit errors and a '0' margin of 417.5 mV, so a rising supply costs only access time at ss_cold. It has not been run at the other corners.
