@@ -38,7 +38,7 @@ The 16 x 17 array, with its replica column, is drawn by two Magic Tcl scripts un
 
 ## Results
 
-Unless a table says otherwise, the figures below come from the last `.ci/run`, made in a fresh clone of commit 553986d with an empty HOME (`make check`, which calls `signoff run` on `signoff/faintleak.toml` and then on `signoff/faintleak_array.toml`). They were read from that run's logs under `build/signoff/`. That run stopped on an error in the read slice before it reached the array's configuration. The read-slice figures are therefore from `signoff sim` runs of the deck as it now stands, and the array's own checks are from `signoff run signoff/faintleak_array.toml`, as said beside each. `signoff sim signoff/faintleak.toml BENCH --corner CORNER` runs one bench alone and gives the same figures. The array is drawn, and every bench that holds it (`macro`, `upset`, `reset_write`, `supply_step_lower`, `supply_step_upper`, `standby`) simulates its capacitance-only extraction in place of the estimated wire loads. Everything else is the schematic: leaf cells netlisted from xschem and the core from its SPICE file, with estimated wire loads. Each table says which.
+The figures below come from the last `.ci/run`, made in a fresh clone of commit afdc357 with an empty HOME (`make check`, which calls `signoff run` on `signoff/faintleak.toml` and then on `signoff/faintleak_array.toml`), and were read from that run's logs under `build/signoff/`, unless a table or paragraph names another run. `signoff sim signoff/faintleak.toml BENCH --corner CORNER` runs one bench alone and gives the same figures. The array is drawn, and every bench that holds it (`macro`, `upset`, `reset_write`, `supply_step_lower`, `supply_step_upper`, `standby`) simulates its capacitance-only extraction in place of the estimated wire loads. Everything else is the schematic: leaf cells netlisted from xschem and the core from its SPICE file, with estimated wire loads. Each table says which.
 
 ### Whole macro (extracted array)
 
@@ -82,15 +82,15 @@ Three changes since the previous CI run moved these figures. The latch's cross-c
 
 A blank cell is a corner the row does not run at. `signoff` draws the hold mismatch samples at tt, the write mismatch samples at ss_cold (slow, 1.6 V and -40 C, as the specification sets write margin) and the latch's mismatch samples at tt and ss_cold, and it runs retention at tt (the specification sets it at 27 C). The write bench prints its nominal margin at every corner, but only the mismatch figure at ss_cold is judged. The latch rows hold at every corner with the read bitline at its extracted value (15.78 fF of wiring and about 3 fF of unselected read drains) and 30% either side. The step row holds 0.2 ns at the slow corners, where the single guard code must cover the read-time spread. The precharge row is twice the latch's resolution time at ss_cold.
 
-The read slice puts one data column and the replica, each with its latch, on one `sae` from the delay line, on the extracted bitline wiring, and finds the earliest start at which each latch reads the discharge. With the sigma row, the mean-plus-three-sigma row holds mean plus four sigma under the one step that the guard code leaves. Its two rows gave no value in the CI run above, because three of its 150 samples lost the state of the addressed cell in ngspice's fallback for an initial solution ("Read-slice samples too slow at the cold corners" under `doc/failures/`). The figures in the table are from `signoff sim signoff/faintleak.toml read_slice --corner CORNER --samples 30` on the deck as it now stands, which gave a value in all 150 samples. Outside CI, the read slice at 12 uA of `ibias` was run at fs_hot, where the first latch on the fixed-bias line missed both rows (sigma 0.282 and mean plus three sigma 0.765 step). It now gives 0.150 and 0.402 (`signoff sim signoff/faintleak.toml read_slice --corner fs_hot --at ibias_ua=12`). The runs at 8 uA and 12 uA at the other corners (`make read_slice_bias`) were last made on the first latch and the fixed-bias line, where ss_cold met both rows at both biases and fs_hot met them at 8 uA. They have not been repeated on the design as it stands.
+The read slice puts one data column and the replica, each with its latch, on one `sae` from the delay line, on the extracted bitline wiring, and finds the earliest start at which each latch reads the discharge. With the sigma row, the mean-plus-three-sigma row holds mean plus four sigma under the one step that the guard code leaves. The CI run before this one lost three of its 150 samples, when ngspice's fallback for an initial solution lost the state of the addressed cell ("Read-slice samples too slow at the cold corners" under `doc/failures/`). The deck has used gmin stepping again since then, and every sample of the last run gave a value. Outside CI, the read slice at 12 uA of `ibias` was run at fs_hot, where the first latch on the fixed-bias line missed both rows (sigma 0.282 and mean plus three sigma 0.765 step). It now gives 0.150 and 0.402 (`signoff sim signoff/faintleak.toml read_slice --corner fs_hot --at ibias_ua=12`). The runs at 8 uA and 12 uA at the other corners (`make read_slice_bias`) were last made on the first latch and the fixed-bias line, where ss_cold met both rows at both biases and fs_hot met them at 8 uA. They have not been repeated on the design as it stands.
 
 ### The drawn array (extracted)
 
-`layout/ppn10t.tcl` draws `ppn10t` and `ppn10t_replica` under the kit's ordinary logic rules, 4.47 um by 3.92 um a cell. `layout/faintleak_array.tcl` tiles 16 rows of 16 data cells and the replica column beyond a `vss` strap. Rows are mirrored about shared rails, and word lines run across. Each column's bitlines run on metal 2 in the order `wbl`, `rbl`, `wblb`, so every read bitline lies between two write bitlines that are low through a read. `signoff run signoff/faintleak_array.toml` gives zero DRC errors in Magic and in the kit's KLayout deck and an LVS match in netgen (2720 devices and 83 ports) against `netlist/faintleak_array_lvs.spice`, the array's cells without wire estimates. It also gives a capacitance-only extraction and ends `SIGNOFF PASS faintleak_array` with the planted layout fault caught. The last `.ci/run` stopped at the error in the first configuration and did not reach this one. These figures are from `signoff run signoff/faintleak_array.toml` run alone (ARRAY_RUN_TEXT).
+`layout/ppn10t.tcl` draws `ppn10t` and `ppn10t_replica` under the kit's ordinary logic rules, 4.47 um by 3.92 um a cell. `layout/faintleak_array.tcl` tiles 16 rows of 16 data cells and the replica column beyond a `vss` strap. Rows are mirrored about shared rails, and word lines run across. Each column's bitlines run on metal 2 in the order `wbl`, `rbl`, `wblb`, so every read bitline lies between two write bitlines that are low through a read. `signoff run signoff/faintleak_array.toml` gives zero DRC errors in Magic and in the kit's KLayout deck and an LVS match in netgen (2720 devices and 83 ports) against `netlist/faintleak_array_lvs.spice`, the array's cells without wire estimates. It also gives a capacitance-only extraction and ends `SIGNOFF PASS faintleak_array` with the planted layout fault caught. These figures are from the last `.ci/run`, whose second configuration ended `SIGNOFF PASS faintleak_array`.
 
 | Figure | Value | Run |
 |---|---|---|
-| Area | 4974 um2 (78.99 um by 62.72 um with the implant overhang), 19.4 um2 a data bit | `signoff run signoff/faintleak_array.toml` |
+| Area | 4974 um2 (78.99 um by 62.72 um with the implant overhang), 19.4 um2 a data bit | `signoff run signoff/faintleak_array.toml`, in the CI run |
 | Read bitline wiring, data columns 0 to 14 / 15 / replica (fF) | 15.78 / 15.50 / 15.41, replica 2.2% under the data columns' mean (limit 5%) | `make bitlines` |
 | Array standby current, tt / ss_cold / ff_hot / sf_cold / fs_hot (uA) | 0.0025 / 0.0018 / 0.0867 / 0.0019 / 0.0520 (limit 4) | `standby` bench on the extraction, in the CI run |
 
@@ -129,7 +129,7 @@ A temperature change after calibration is not simulated yet, because ngspice hol
 
 ## Crossings
 
-Each block's shortest bench also ran once, outside CI, at five crossings of the operating ranges that the sign-off corners leave out: ss at 125 C, ff at -40 C, ff at 125 C and 1.6 V, and each process against the opposite extreme of the passives. The record, with the command of each run, is in "Crossings of the operating ranges" under `doc/`. CROSSINGS_TEXT
+Each block's shortest bench also ran once, outside CI, at five crossings of the operating ranges that the sign-off corners leave out: ss at 125 C, ff at -40 C, ff at 125 C and 1.6 V, and each process against the opposite extreme of the passives. The record, with the command of each run, is in "Crossings of the operating ranges" under `doc/`. The hold, write and standby benches hold their rows at every crossing. On the design as it now stands, the delay line and the read slice at 12 uA meet every row at ss devices, 125 C and 1.6 V. There the fixed-bias line had missed the step row (0.192 ns against 0.2 ns) and the read slice's mean plus three sigma (0.91 step against 0.75). The latch and timing benches were run at the crossings before the latch's pairs were widened and the line took its supply-tracking leg, and every row held. The precharge row was compared there with twice the latch's own resolution at each crossing. Those two benches have not been run at the crossings on the current design.
 
 ## Building and checking
 
@@ -144,27 +144,28 @@ The project needs these tools on `PATH`: xschem, ngspice 45 with the `ivlng` cod
 
 `signoff` builds nothing. It runs the benches of `signoff/faintleak.toml` at every corner and holds each figure to the limits in `signoff/faintleak.limits.toml`. It checks the drawn array (DRC, LVS, extraction, the standby row on the extraction, the layout fault) against `signoff/faintleak_array.limits.toml`. Both limits files are copied unchanged from the project's locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-The last `.ci/run` ended `SIGNOFF FAIL faintleak (not signed off)` after 3302 s, with 38 of 47 spec items met. Seven of the nine items not met are the model, logic-bench, reset-test and flow rows, whose benches are not built yet and which stand on the pending list. The other two are the read slice's rows, which gave no value because three samples stopped, as said above. Every other row, the supply-step margins among them, was met. The read slice's initial solutions were put back on ngspice's gmin stepping after that run, and 150 samples at the five corners then gave a value each. No whole `.ci/run` has been made since, so the verdict that change should give (SIGNOFF OPEN) has not been seen yet.
+The last `.ci/run` ended `SIGNOFF OPEN faintleak (not signed off)` with 40 of 47 spec items met and every failure on the pending list, then `SIGNOFF PASS faintleak_array`, and exited 0 after 3544 s. The seven items not met are the model, logic-bench, reset-test and flow rows, whose benches are not built yet.
 
 ## Run times
 
-All times are from the last `.ci/run` in a fresh clone with an empty HOME, on the 8-core machine with `signoff run -j 8` (`SIGNOFF_JOBS` in the Makefile). The five corner runs of the macro start first, and the short benches fill the other three jobs. The rows of `signoff/faintleak.toml` are ordered so that the four other macro-level runs start only after the corner runs end, since a macro-level run holds 3.7 GB and five fill the memory.
+All times are from the last `.ci/run` in a fresh clone with an empty HOME, on the 8-core machine with `signoff run -j 8` (`SIGNOFF_JOBS` in the Makefile). The five corner runs of the macro start first, and the short benches fill the other three jobs. The rows of `signoff/faintleak.toml` are ordered so that the four other macro-level runs start only after the corner runs end, since a macro-level run holds 3.7 GB and five fill the memory. In that run they started 44 minutes in, about five minutes after the last corner run ended.
 
 | Run | Wall time each | CPU time in all |
 |---|---|---|
-| `macro`, tt / ss_cold / ff_hot / sf_cold / fs_hot, five at once | 32.1 / 33.8 / 30.8 / 35.7 / 29.5 min (`minutes = 50`) | 162 min |
-| `supply_step_lower`, `supply_step_upper`, ss_cold | 12.0 and 11.7 min (`minutes = 35`) | 24 min |
-| `upset`, tt | 10.1 min (`minutes = 35`) | 10 min |
-| `reset_write`, tt | 9.2 min (`minutes = 35`) | 9 min |
-| `read_slice`, 150 samples (30 a corner) | 40 s a sample on average, 26 / 23 / 46 / 74 / 30 s at tt / ss_cold / ff_hot / sf_cold / fs_hot, 179 s at most | 99 min |
-| `delay_line_mismatch`, 120 samples | 16 s a sample on average, 20 s at most | 32 min |
-| `latch`, 15 runs (5 corners, 3 bitlines) | 105 s on average, 115 s at most | 26 min |
-| `write`, 5 corners and 50 samples | 12 s on average, 16 s at most | 11 min |
-| `delay_line`, `standby`, `timing`, `hold`, `retention`, `latch_mismatch` | at most 84 s each | 15 min |
-| `signoff run signoff/faintleak.toml` | 3294 s (55 min) | 386 min |
-| `.ci/run` whole, from a fresh clone | 3302 s (55 min); the array's configuration, about 2 min more, was not reached | |
+| `macro`, tt / ss_cold / ff_hot / sf_cold / fs_hot, five at once | 35.0 / 37.3 / 32.9 / 39.5 / 31.9 min (`minutes = 50`) | 176 min |
+| `supply_step_lower`, `supply_step_upper`, ss_cold | 13.5 and 13.6 min (`minutes = 35`) | 27 min |
+| `upset`, tt | 11.8 min (`minutes = 35`) | 12 min |
+| `reset_write`, tt | 10.7 min (`minutes = 35`) | 11 min |
+| `read_slice`, 150 samples (30 a corner) | 49 s a sample on average, 27 / 30 / 29 / 126 / 34 s at tt / ss_cold / ff_hot / sf_cold / fs_hot, 226 s at most | 123 min |
+| `delay_line_mismatch`, 120 samples | 17 s a sample on average, 26 s at most | 35 min |
+| `latch`, 15 runs (5 corners, 3 bitlines) | 110 s on average, 153 s at most | 28 min |
+| `write`, 5 corners and 50 samples | 14 s on average, 21 s at most | 13 min |
+| `delay_line`, `standby`, `timing`, `hold`, `retention`, `latch_mismatch` | at most 78 s each | 14 min |
+| `signoff run signoff/faintleak.toml` | 3466 s (58 min) | 438 min |
+| `signoff run signoff/faintleak_array.toml` | about 1.3 min | |
+| `.ci/run` whole, from a fresh clone | 3544 s (59 min) | |
 
-The read-slice times above are those of the run's deck, which used source stepping for the initial solutions. With gmin stepping, as the deck now stands, a sample took 25 s to 30 s at four corners and 102 s on average at sf_cold (190 s at most), with six to eight samples at once. So the read slice now costs about 14 minutes of CPU more, which adds about 2 minutes to the wall time. RUN_BUDGET_TEXT
+The CI run before this one, with the same decks except the read slice's source stepping and the place of the delay line's mismatch rows, took 55 minutes for the first configuration. In it the macro's corner runs took 29.5 to 35.7 minutes, and a read-slice sample took 40 s on average. The whole run stays inside the 60 minutes of the budget of faintleak-sram architecture, section Benches and corners. Two parts of that budget are still missed, and they stand on the pending list (`run_budget`). The macro's corner runs take up to 39.5 minutes with five at once, against 35. A read-slice sample takes 49 s on average, against 20 s, because some mismatch samples at sf_cold need gmin stepping for every initial solution.
 
 ## Layout of the repository
 
