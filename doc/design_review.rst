@@ -287,10 +287,10 @@ that holds it, unless the row names another run.
        the supply step runs as two benches side by side, the read slice
        parses once and closes its searches to 8 ps, and the rows are
        ordered so that eight jobs never hold more than five macro-level
-       runs. The whole ``signoff run`` took 55 minutes (60 allowed).
-       Still over: the macro run at sf_cold took 35.7 minutes with five
-       at once (35 allowed), and a read-slice sample takes 40 s on
-       average (20 allowed).
+       runs. The whole ``.ci/run`` took 59 minutes (60 allowed). Still
+       over: the macro's corner runs took up to 39.5 minutes with five at
+       once (35 allowed), and a read-slice sample takes 49 s on average
+       (20 allowed).
    * - R3-8
      - The alternating phase left word 15 either overwritten before it
        was read or never holding the inverse.

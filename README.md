@@ -162,8 +162,7 @@ All times are from the last `.ci/run` in a fresh clone with an empty HOME, on th
 | `write`, 5 corners and 50 samples | 14 s on average, 21 s at most | 13 min |
 | `delay_line`, `standby`, `timing`, `hold`, `retention`, `latch_mismatch` | at most 78 s each | 14 min |
 | `signoff run signoff/faintleak.toml` | 3466 s (58 min) | 438 min |
-| `signoff run signoff/faintleak_array.toml` | about 1.3 min | |
-| `.ci/run` whole, from a fresh clone | 3544 s (59 min) | |
+| `.ci/run` whole, from a fresh clone | 3544 s (59 min), of which the build, the tests and `signoff run signoff/faintleak_array.toml` took 78 s | |
 
 The CI run before this one, with the same decks except the read slice's source stepping and the place of the delay line's mismatch rows, took 55 minutes for the first configuration. In it the macro's corner runs took 29.5 to 35.7 minutes, and a read-slice sample took 40 s on average. The whole run stays inside the 60 minutes of the budget of faintleak-sram architecture, section Benches and corners. Two parts of that budget are still missed, and they stand on the pending list (`run_budget`). The macro's corner runs take up to 39.5 minutes with five at once, against 35. A read-slice sample takes 49 s on average, against 20 s, because some mismatch samples at sf_cold need gmin stepping for every initial solution.
 
