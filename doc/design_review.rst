@@ -142,7 +142,7 @@ finding today, or the step of the work that will.
        and ``supply_step_upper`` (eight words each, run side by side), and
        both give 0 bit errors and a '0' margin of 96.5 mV (rows
        ``supply_step_margin_lower`` and ``_upper``, at least 60 mV;
-       extracted array, CI run of commit 553986d). The temperature step
+       extracted array, CI run of commit afdc357). The temperature step
        is not simulated yet and is on the pending list.
    * - R2-2
      - No bench put mismatch on the read path, so the single guard code was
@@ -198,7 +198,7 @@ that holds it, unless the row names another run.
        pair to 6 um, the ``latch_mismatch`` bench gives an offset sigma
        of 6.08 mV at tt and 5.82 mV at ss_cold over 50 samples (row
        ``latch_offset_mismatch``, at most 15 mV; 11.9 mV and 9.6 mV
-       before the widening). Schematic, CI run of commit 553986d.
+       before the widening). Schematic, CI run of commit afdc357.
    * - R3-5
      - With switches and tail on the same ``sae`` edge, the tail drew the
        pair's channel charge before a PMOS switch near ``vref`` had opened,
@@ -240,9 +240,9 @@ that holds it, unless the row names another run.
        latch the sigma was 0.254 at fs_hot, a miss. The two latches'
        offsets set most of it, so the latch's pairs were widened. Now the
        sigma is 0.073 (ff_hot) to 0.150 (fs_hot) and mean plus three
-       sigma at most 0.405 (fs_hot), by ``signoff sim`` on the deck as it
-       stands (the CI run of commit 553986d lost three samples to
-       ngspice's fallback for an initial solution, since mended). Outside CI, fs_hot with
+       sigma at most 0.405 (fs_hot), in the CI run of commit afdc357 (the
+       run before it lost three samples to ngspice's fallback for an
+       initial solution, since mended). Outside CI, fs_hot with
        12 uA gives 0.150 and 0.402 (0.282 and 0.765 with the first latch
        on the fixed-bias line), and ss devices at 125 C and 1.6 V with
        12 uA give 0.155 and 0.423. The 8 uA and 12 uA runs at the other
@@ -260,7 +260,7 @@ that holds it, unless the row names another run.
        whose sigma is held under 15 mV by ``latch_offset_mismatch``.
        The worst '0' margin is 132.6 mV (fs_hot) and
        the worst '1' margin 260.0 mV (ss_cold), with 0 bit errors at
-       every corner (extracted array, CI run of commit 553986d).
+       every corner (extracted array, CI run of commit afdc357).
    * - R3-4
      - In the supply-step bench the clock, the data pins and the
        reference stayed at the nominal level while the supply moved.
