@@ -112,7 +112,7 @@ The estimate in `netlist/faintleak_array.spice` put 28.8 fF of wiring on each re
 | DR13: `sae` to precharge on again (`timing`) | ss_cold | 1.219 ns, limit 1.0 ns (twice the latch's 499 ps resolution at ss_cold) |
 | R2-1 and R3-4: calibration and writes at 1.95 V, reads after the supply settles at 1.6 V, every source following the supply (`supply_step_lower`, `supply_step_upper`) | ss_cold | 0 bit errors, code 3, '0' margin 96.5 mV in both halves, limit 60 mV |
 | R3-1 and R3-5: latch threshold and decisions with the bitline at its extracted value and 30% either side (`latch`) | all five | within 6.2 mV of `vref`, every decision right |
-| R3-2: data read slice against the replica's on one `sae`, 30 fixed-seed samples (`read_slice`, by `signoff sim`) | all five | sigma 0.073 (ff_hot) to 0.150 (fs_hot) delay steps, limit 0.25; mean plus three sigma at most 0.405 (fs_hot), limit 0.75 |
+| R3-2: data read slice against the replica's on one `sae`, 30 fixed-seed samples (`read_slice`) | all five | sigma 0.073 (ff_hot) to 0.150 (fs_hot) delay steps, limit 0.25; mean plus three sigma at most 0.405 (fs_hot), limit 0.75 |
 | R3-7 and R3-9: replica latch on the data `sae`, calibration time (`macro`) | all five | 0 bit errors, `cal_done` 6.05 cycles after release |
 
 Open items, with their reasons, are listed in `signoff/pending`, which `signoff run` prints.
