@@ -129,7 +129,7 @@ A temperature change after calibration is not simulated yet, because ngspice hol
 
 ## Crossings
 
-Each block's shortest bench also ran once, outside CI, at five crossings of the operating ranges that the sign-off corners leave out: ss at 125 C, ff at -40 C, ff at 125 C and 1.6 V, and each process against the opposite extreme of the passives. The record, with the command of each run, is in "Crossings of the operating ranges" under `doc/`. The hold, write and standby benches hold their rows at every crossing. On the design as it now stands, the delay line and the read slice at 12 uA meet every row at ss devices, 125 C and 1.6 V. There the fixed-bias line had missed the step row (0.192 ns against 0.2 ns) and the read slice's mean plus three sigma (0.91 step against 0.75). The latch and timing benches were run at the crossings before the latch's pairs were widened and the line took its supply-tracking leg, and every row held. The precharge row was compared there with twice the latch's own resolution at each crossing. Those two benches have not been run at the crossings on the current design.
+Each block's shortest bench also ran once, outside CI, at five crossings of the operating ranges that the sign-off corners leave out: ss at 125 C, ff at -40 C, ff at 125 C and 1.6 V, and each process against the opposite extreme of the passives. The record, with the command of each run, is in "Crossings of the operating ranges" under `doc/`. The hold, write and standby benches hold their rows at every crossing. On the design as it now stands, the delay line and the read slice at 12 uA meet every row at ss devices, 125 C and 1.6 V. There the fixed-bias line had missed the step row (0.192 ns against 0.2 ns) and the read slice's mean plus three sigma (0.91 step against 0.75). The latch and timing benches hold every row at every crossing on the current design, with the precharge row compared with twice the latch's own resolution at each crossing.
 
 ## Building and checking
 

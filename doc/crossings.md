@@ -115,37 +115,37 @@ Sample 15 is the worst at four of the five corners. Mismatch takes 0.04 ns to 0.
 
 ## Sense latch
 
-`latch` bench, one `sense_latch` with a precharged read bitline, `sae` from the delay line's output stage loaded by all 17 latches, the bitline at 13.3, 19 and 24.7 fF (schematics `xschem/sense_latch.sch`, `xschem/delay_line.sch`, `xschem/precharge.sch`):
+`latch` bench, on the latch with its widened pairs and the supply-tracking delay line, one `sense_latch` with a precharged read bitline, `sae` from the delay line's output stage loaded by all 17 latches, the bitline at 13.3, 19 and 24.7 fF (schematics `xschem/sense_latch.sch`, `xschem/delay_line.sch`, `xschem/precharge.sch`):
 
 ```
-signoff sim benches/crossings.toml latch --corner ss_hot,ff_cold,ff_hot_low,ff_rc_high,ss_rc_low --samples 0 -j 2
+signoff sim benches/crossings.toml latch --corner ss_hot,ff_cold,ff_hot_low,ff_rc_high,ss_rc_low --samples 0 -j 8
 ```
 
 | Figure | Row | ss_hot | ff_cold | ff_hot_low | ff_rc_high | ss_rc_low |
 |---|---|---|---|---|---|---|
-| `offset_mv`, bitline 13.3 / 19 / 24.7 fF | `latch_offset`, within 20 mV | 5.1 / 3.7 / 3.1, met | 12.5 / 10.9 / 10.1, met | 6.3 / 5.0 / 4.6, met | 8.7 / 7.5 / 7.1, met | 5.0 / 3.5 / 2.5, met |
+| `offset_mv`, bitline 13.3 / 19 / 24.7 fF | `latch_offset`, within 20 mV | 4.8 / 3.4 / 2.6, met | 8.1 / 6.5 / 5.3, met | 4.2 / 3.3 / 2.5, met | 5.5 / 4.3 / 3.5, met | 5.2 / 3.3 / 2.3, met |
 | `q0_ok`, `q1_ok`, all three bitlines | `latch_zero`, `latch_one` | right | right | right | right | right |
-| `resolve_ps` | none | 484 | 236 | 364 | 276 | 462 |
+| `resolve_ps` | none | 517 | 245 | 396 | 292 | 507 |
 
-The largest threshold, 12.5 mV at ff_cold with the light bitline, stays inside the row. The bench's MIM capacitors follow the kit's capacitor corner, so the two passive crossings are not repeats of ff_hot and ss_cold here, but they move the threshold by under 2 mV.
+The largest threshold, 8.1 mV at ff_cold with the light bitline, stays inside the row. The first latch, before its pairs were widened, gave 12.5 mV there. The bench's MIM capacitors follow the kit's capacitor corner, so the two passive crossings are not repeats of ff_hot and ss_cold here, but they move the threshold by under 2 mV.
 
 ## Timing control
 
-`timing` bench, `timing_ctrl` with the delay line and a precharge device (schematics `xschem/timing_ctrl.sch`, `xschem/dff.sch`, `xschem/delay_line.sch`, `xschem/precharge.sch`):
+`timing` bench, on the supply-tracking delay line, `timing_ctrl` with the delay line and a precharge device (schematics `xschem/timing_ctrl.sch`, `xschem/dff.sch`, `xschem/delay_line.sch`, `xschem/precharge.sch`):
 
 ```
-signoff sim benches/crossings.toml timing --corner ss_hot,ff_cold,ff_hot_low,ff_rc_high,ss_rc_low --samples 0 -j 2
+signoff sim benches/crossings.toml timing --corner ss_hot,ff_cold,ff_hot_low,ff_rc_high,ss_rc_low --samples 0 -j 5
 ```
 
 | Figure | Row | ss_hot | ff_cold | ff_hot_low | ff_rc_high | ss_rc_low |
 |---|---|---|---|---|---|---|
 | `read_pulses`, `write_pulses` | exactly 4 and 3 | 4, 3 | 4, 3 | 4, 3 | 4, 3 | 4, 3 |
 | `gate_errors`, `replica_errors`, `reset_errors` | none allowed | 0 | 0 | 0 | 0 | 0 |
-| `clr_rep_margin_ns` | `replica_clear`, at least 0 | 0.790 | 0.717 | 0.677 | 0.680 | 0.934 |
+| `clr_rep_margin_ns` | `replica_clear`, at least 0 | 0.914 | 0.628 | 0.697 | 0.695 | 1.010 |
 | `register_margin_ns` | `register_setup`, at least 0 | 0.393 | 0.192 | 0.285 | 0.198 | 0.500 |
-| `sae_to_precharge_ns` | `precharge_return`, at least twice the latch's resolution time | 1.218 (twice 484 ps is 0.967) | 0.582 (0.473) | 0.887 (0.728) | 0.673 (0.553) | 1.224 (0.923) |
+| `sae_to_precharge_ns` | `precharge_return`, at least twice the latch's resolution time | 1.216 (twice 517 ps is 1.034) | 0.586 (0.490) | 0.885 (0.792) | 0.670 (0.584) | 1.217 (1.014) |
 
-`signoff sim` prints `precharge_return` as missed at ff_cold, ff_hot_low and ff_rc_high because the row's bound of 0.92 ns is twice the latch's resolution at ss_cold and the row is set at ss_cold alone. Against twice the latch's own resolution at each crossing (from the latch runs above), precharge returns late enough at all five. Every other timing row is met.
+`signoff sim` prints `precharge_return` as missed at ff_cold, ff_hot_low and ff_rc_high because the row's bound of 1.0 ns is twice the latch's resolution at ss_cold and the row is set at ss_cold alone. Against twice the latch's own resolution at each crossing (from the latch runs above), precharge returns late enough at all five. Every other timing row is met.
 
 ## Read slice
 
