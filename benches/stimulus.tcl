@@ -12,17 +12,17 @@ proc edge_time {cycle} {
 }
 
 # Operations, one a cycle: {W addr data} {R addr} {WR addr data} {N}
-proc write_all {phase} {
+proc write_all {phase {first 0} {count 16}} {
     set ops {}
-    for {set word 0} {$word < 16} {incr word} {
+    for {set word $first} {$word < $first + $count} {incr word} {
         lappend ops [list W $word [pattern $word $phase]]
     }
     return $ops
 }
 
-proc read_all {} {
+proc read_all {{first 0} {count 16}} {
     set ops {}
-    for {set word 0} {$word < 16} {incr word} {
+    for {set word $first} {$word < $first + $count} {incr word} {
         lappend ops [list R $word]
     }
     return $ops
@@ -82,14 +82,7 @@ proc sequence {name} {
             # Calibrate and write eight words at one supply, then move the supply and
             # read them. The two halves of the array run as two benches side by side.
             set first [expr {$name eq "supply_step_lower" ? 0 : 8}]
-            set ops {}
-            for {set word $first} {$word < $first + 8} {incr word} {
-                lappend ops [list W $word [pattern $word 0]]
-            }
-            lappend ops {*}[idle 6]
-            for {set word $first} {$word < $first + 8} {incr word} {
-                lappend ops [list R $word]
-            }
+            set ops [concat [write_all 0 $first 8] [idle 6] [read_all $first 8]]
             set ramp [list [edge_time [expr {$start + 8.5}]] [edge_time [expr {$start + 12.5}]]]
             return [dict create resets [list $power_up] start $start ops $ops ramp $ramp]
         }
