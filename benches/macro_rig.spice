@@ -90,3 +90,10 @@ rcal_read cal_read_src cal_read 2k
 + xcore.xsl13.rbl_s xcore.xsl13.vref_s xcore.xsl13.sae_d
 + xcore.xsl14.rbl_s xcore.xsl14.vref_s xcore.xsl14.sae_d
 + xcore.xsl15.rbl_s xcore.xsl15.vref_s xcore.xsl15.sae_d
+
+* Solver for every macro-level deck. KLU, a 500 ps step cap (in each deck's .tran)
+* and a truncation tolerance of 2 for the XSPICE bridges (ngspice lowers it to 1)
+* cut the CPU time by about 30% against the 200 ps cap at 1, and read access up to
+* 38 ps slower and margins within 9 mV of it (see the note on the macro time step).
+* A tolerance of 7 reads wrong.
+.options klu xtrtol=2

@@ -6,11 +6,6 @@ vdd vdd 0 {vdd}
 * Power-up state: read latch set (precharge off), replica latch reporting a pass
 .ic v(xcore.xtc.read_q)={vdd} v(xcore.xtc.read_qb)=0 v(xcore.xslr.x)={vdd} v(xcore.xslr.y)=0
 
-* KLU, a 500 ps step cap and a truncation tolerance of 2 for the XSPICE bridges
-* (ngspice lowers it to 1) cut the CPU time by about 30% against the 200 ps cap at
-* 1, and read access up to 38 ps slower and margins within 9 mV of it (see the
-* note on the macro time step). A tolerance of 7 reads wrong.
-.options klu xtrtol=2
 .tran 500p {tstop}
 .control
 run
