@@ -9,7 +9,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 LEAVES := $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
-SEQUENCES := macro reset_write supply_step_lower supply_step_upper upset
+SEQUENCES := macro model reset_write supply_step_lower supply_step_upper upset
 TESTS := $(wildcard tests/*.test)
 # A run of the whole macro holds 3.7 GB, so at most five may run at once in 24 GB.
 # The five corner runs of the macro go first, the short benches fill the other

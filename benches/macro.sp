@@ -1,4 +1,6 @@
 * faintleak-sram macro: calibration, checkerboard on all words, each read before its inverse is written, inverse read back
+.include netlist/faintleak_array.spice
+.include netlist/faintleak_core.spice
 .include benches/macro_rig.spice
 .include benches/macro.stim.spice
 vdd vdd 0 {vdd}

@@ -1,6 +1,4 @@
 * Macro bench rig: the core at its pins, the calibration logic and the bench's sources and loads
-.include netlist/faintleak_array.spice
-.include netlist/faintleak_core.spice
 
 * Ground, clock and analog inputs. The deck gives the supply, and every source
 * takes its level from v(vdd), so a supply step moves the pins and vref with it.

@@ -1,4 +1,6 @@
 * faintleak-sram macro: reset 0.5 ns into a write, and a cycle with we and re together
+.include netlist/faintleak_array.spice
+.include netlist/faintleak_core.spice
 .include benches/macro_rig.spice
 .include benches/reset_write.stim.spice
 vdd vdd 0 {vdd}

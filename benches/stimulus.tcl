@@ -99,6 +99,12 @@ proc sequence {name} {
             lappend ops {R 12} {R 3} {W 7 0x0FF0} {R 7}
             return [dict create resets [list [list 0 $release] $reset] start $start ops $ops calibrated [list $start $after]]
         }
+        model {
+            # Calibration and a write and a read at each end of the word lines, the
+            # short transistor run that the model bench compares its model with
+            set ops {{W 0 0x5555} {W 15 0xAAAA} {R 0} {R 15}}
+            return [dict create resets [list $power_up] start $start ops $ops]
+        }
         default {
             error "unknown sequence $name"
         }

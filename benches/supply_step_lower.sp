@@ -1,4 +1,6 @@
 * faintleak-sram macro: calibrate and write words 0 to 7 at cal_vdd, move the supply to the corner's, read them
+.include netlist/faintleak_array.spice
+.include netlist/faintleak_core.spice
 .include benches/macro_rig.spice
 .include benches/supply_step_lower.stim.spice
 

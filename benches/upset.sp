@@ -1,4 +1,6 @@
 * faintleak-sram macro: power-up with the read latch set and rep_q at 0, rst_n released 20 ps before a clock edge, then a clean reset
+.include netlist/faintleak_array.spice
+.include netlist/faintleak_core.spice
 .include benches/macro_rig.spice
 .include benches/upset.stim.spice
 vdd vdd 0 {vdd}
