@@ -17,7 +17,7 @@ TESTS := $(wildcard tests/*.test)
 # whole-macro runs back until the corner runs end.
 SIGNOFF_JOBS ?= 8
 
-.PHONY: all netlists rtl macro test check symbols schematics stimulus array layout bitlines picture crossings read_slice_bias clean
+.PHONY: all netlists rtl march macro test check symbols schematics stimulus array layout bitlines picture crossings read_slice_bias clean
 all: netlists rtl macro
 
 netlists: $(NETLISTS) build/netlist/faintleak_array.spice
@@ -54,6 +54,16 @@ rtl: build/rtl/faintleak_ctrl.vvp
 build/rtl/faintleak_ctrl.vvp: rtl/faintleak_ctrl.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $<
+
+# The model's March C- on the placeholder tt parameters
+MODEL := model/faintleak_model.sv rtl/faintleak_ctrl.sv
+
+march: build/model/march_tb.vvp
+	vvp -n $< +params=tests/cases/model_tt.params
+
+build/model/%.vvp: model/%.sv $(MODEL)
+	@mkdir -p build/model
+	iverilog -g2012 -Wall -o $@ $^
 
 # The macro bench at typical, its figures printed
 macro: netlists rtl
