@@ -17,7 +17,7 @@ TESTS := $(wildcard tests/*.test)
 # whole-macro runs back until the corner runs end.
 SIGNOFF_JOBS ?= 8
 
-.PHONY: all netlists rtl march macro test check symbols schematics stimulus array layout bitlines picture crossings read_slice_bias clean
+.PHONY: all netlists rtl march logic macro test check symbols schematics stimulus array layout bitlines picture crossings read_slice_bias clean
 all: netlists rtl macro
 
 netlists: $(NETLISTS) build/netlist/faintleak_array.spice
@@ -59,6 +59,10 @@ build/rtl/faintleak_ctrl.vvp: rtl/faintleak_ctrl.sv
 MODEL := model/faintleak_model.sv rtl/faintleak_ctrl.sv
 
 march: build/model/march_tb.vvp
+	vvp -n $< +params=tests/cases/model_tt.params
+
+# The calibration logic's self-checking bench
+logic: build/model/logic_tb.vvp
 	vvp -n $< +params=tests/cases/model_tt.params
 
 build/model/%.vvp: model/%.sv $(MODEL)

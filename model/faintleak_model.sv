@@ -170,6 +170,7 @@ module faintleak_model (
     // carries a number and its latches act only while it is still the latest.
     int unsigned read_id;
 
+    // latches taken as cleared at power-up
     initial begin
         read_id = 0;
         rep_q   = 1'b1;
@@ -185,7 +186,7 @@ module faintleak_model (
         fork
             begin
                 #(sae + t_sae_rep);
-                if (id == read_id) rep_q = (window >= t_replica) ? 1'b0 : 1'b1;
+                if (id == read_id && window >= t_replica) rep_q = 1'b0;
             end
             begin
                 #(sae + t_sae_dout);
@@ -200,16 +201,18 @@ module faintleak_model (
     logic        data_read;
 
     always @(posedge clk) begin
-        if (write) begin
-            memory[addr] <= din;
-        end else if (read) begin
+        if (write) memory[addr] <= din;
+
+        if (read) begin
             read_id++;
             sae_time  = t_clk_start + stage[code] + t_mux;
             window_ns = sae_time - t_clk_ren;
             access_ns = sae_time + t_sae_dout;
             word      = memory[addr];
             data_read = !cal_read;
-            rep_q     = 1'b1;
+
+            // replica latch cleared to fail, so only this read's decision can pass
+            rep_q = 1'b1;
             fork
                 sense(read_id, data_read, word, sae_time, window_ns);
             join_none
