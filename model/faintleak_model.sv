@@ -17,8 +17,8 @@ module faintleak_model (
     output logic [3:0]  code,
     output logic        cal_read,
     output logic        rep_q,
-    // The analog pins carry no timing here: the parameter file already holds
-    // what the corner's supply, reference and bias do to the delays.
+    // The analog pins carry no timing here, because the parameter file already
+    // holds what the corner's supply, reference and bias do to the delays.
     input  real         vref,
     input  real         ibias,
     input  real         vdd
