@@ -11,11 +11,11 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
 SEQUENCES := macro model reset_write supply_step_lower supply_step_upper upset
 TESTS := $(wildcard tests/*.test)
-# A run of the whole macro holds 3.7 GB, so at most five may run at once in 24 GB.
-# The five corner runs of the macro go first, the short benches fill the other
-# three jobs, and the order of the rows in signoff/faintleak.toml holds the other
-# whole-macro runs back until the corner runs end.
-SIGNOFF_JOBS ?= 8
+# A run of the whole macro holds 3.7 GB, so scripts/run_deck.tcl lets at most five
+# run at once in 24 GB, at a higher priority than the short benches. A whole-macro
+# run that waits for its turn holds a job but no core, so signoff gets more jobs
+# than the machine has cores.
+SIGNOFF_JOBS ?= 12
 
 .PHONY: all netlists rtl march logic macro test check symbols schematics stimulus array layout bitlines picture crossings read_slice_bias clean
 all: netlists rtl macro

@@ -11,7 +11,7 @@ vdd vdd 0 {vdd}
 .csparam power_start={power_from}
 .csparam power_end={power_to}
 
-.tran 500p {tstop}
+.tran 1n {tstop}
 .control
 run
 set power_start = $&power_start

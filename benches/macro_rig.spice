@@ -89,9 +89,11 @@ rcal_read cal_read_src cal_read 2k
 + xcore.xsl14.rbl_s xcore.xsl14.vref_s xcore.xsl14.sae_d
 + xcore.xsl15.rbl_s xcore.xsl15.vref_s xcore.xsl15.sae_d
 
-* Solver for every macro-level deck. KLU, a 500 ps step cap (in each deck's .tran)
-* and a truncation tolerance of 2 for the XSPICE bridges (ngspice lowers it to 1)
-* cut the CPU time by about 30% against the 200 ps cap at 1, and read access up to
-* 38 ps slower and margins within 9 mV of it (see the note on the macro time step).
-* A tolerance of 7 reads wrong.
-.options klu xtrtol=2
+* Solver for every macro-level deck. KLU, a 1 ns step cap (in each deck's .tran), a
+* truncation tolerance of 2 for the XSPICE bridges (ngspice lowers it to 1) and
+* device bypass together cost about 45% less CPU than the 200 ps cap at 1 without
+* bypass, and read access within 30 ps and margins within 9 mV of it (see the note
+* on the macro time step). A tolerance of 7 reads wrong. Bypass can settle an
+* initial solution falsely where ngspice has to step gmin, so the upset deck, whose
+* power-up state is its subject, turns it off.
+.options klu xtrtol=2 bypass=1

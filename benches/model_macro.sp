@@ -5,7 +5,7 @@
 .include benches/model.stim.spice
 vdd vdd 0 {vdd}
 
-.tran 500p {tstop}
+.tran 1n {tstop}
 .control
 run
 rusage all

@@ -5,7 +5,7 @@
 .include benches/reset_write.stim.spice
 vdd vdd 0 {vdd}
 
-.tran 500p {tstop}
+.tran 1n {tstop}
 .control
 run
 set wr_singlescale

@@ -7,7 +7,7 @@
 .param cal_vdd=1.95
 vdd vdd 0 pwl(0 {cal_vdd} {ramp_from} {cal_vdd} {ramp_to} {vdd})
 
-.tran 500p {tstop}
+.tran 1n {tstop}
 .control
 run
 set wr_singlescale

@@ -3,12 +3,13 @@
 .include netlist/faintleak_core.spice
 .include benches/macro_rig.spice
 .include benches/upset.stim.spice
+.options bypass=0
 vdd vdd 0 {vdd}
 
 * Power-up state: read latch set (precharge off), replica latch reporting a pass
 .ic v(xcore.xtc.read_q)={vdd} v(xcore.xtc.read_qb)=0 v(xcore.xslr.x)={vdd} v(xcore.xslr.y)=0
 
-.tran 500p {tstop}
+.tran 1n {tstop}
 .control
 run
 set wr_singlescale

@@ -41,3 +41,19 @@ The macro-level decks now use the 500 ps cap with tolerance 2 (`.options klu xtr
 
 
 These runs were copies of the macro deck that signoff wrote for tt and ss_cold (extracted array), cut to 600 ns and run with ngspice directly, each read by `scripts/macro_measure.tcl` against the schedule cut to the same reads. The copies are not kept.
+
+## Third cut, with the model bench in the budget
+
+The model bench and its planted fault add ten short whole-macro runs to every CI run. The short sequence of the model bench (calibration, two writes and two reads, 280 ns) was run with `signoff sim` at tt and ss_cold, two to five runs at once. CPU is the total time that `rusage` prints.
+
+| Settings | tt CPU (s) | tt access (ns) | tt '0' / '1' margin (mV) | ss_cold CPU (s) | ss_cold access (ns) | ss_cold '0' / '1' margin (mV) |
+|---|---|---|---|---|---|---|
+| KLU, 500 ps cap, tolerance 2 | 333 | 2.3625 | 216.1 / 266.5 | 339 | 3.9485 | 182.8 / 259.4 |
+| the same, Gear | 428 | 2.3574 | 218.3 / 266.1 | | | |
+| the same, device bypass | 260 | 2.3618 | 215.0 / 266.5 | | | |
+| bypass, `reltol=2e-3` | 215 | 2.4147 | 216.7 / 266.4 | | | |
+| bypass, 1 ns cap | 240 | 2.3622 | 215.3 / 266.2 | 268 | 3.9212 | 180.6 / 259.2 |
+
+The macro-level decks now use device bypass and a 1 ns cap, which cost 21% to 28% less CPU. At ss_cold access reads 27 ps faster than with the 500 ps cap, which brings it back to within about 11 ps of the 200 ps cap at tolerance 1 in the table above. A looser `reltol` moved `clk` to `ren` by 26 ps at tt and was dropped.
+
+Bypass has one hazard. In a read-slice sample at sf_cold whose initial solution needs gmin stepping, bypass let that solution settle falsely (the addressed word line at 0.64 V and `vref` 140 mV high), and the search stopped. The macro-level decks settle without gmin stepping, and the reset at power-up clears every node that matters, except in the `upset` deck, whose power-up state is its subject. That deck turns bypass off again. The read slice keeps it off.
