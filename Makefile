@@ -17,7 +17,7 @@ TESTS := $(wildcard tests/*.test)
 # whole-macro runs back until the corner runs end.
 SIGNOFF_JOBS ?= 8
 
-.PHONY: all netlists rtl macro test check symbols schematics stimulus array layout bitlines picture crossings read_slice_bias clean
+.PHONY: all netlists rtl macro flow reset test check symbols schematics stimulus array layout bitlines picture crossings read_slice_bias clean
 all: netlists rtl macro
 
 netlists: $(NETLISTS) build/netlist/faintleak_array.spice
@@ -58,6 +58,13 @@ build/rtl/faintleak_ctrl.vvp: rtl/faintleak_ctrl.sv
 # The macro bench at typical, its figures printed
 macro: netlists rtl
 	signoff sim signoff/faintleak.toml macro --corner tt
+
+# The calibration logic through the stock OpenROAD flow, and its reset test in Icarus
+flow:
+	tclsh flow/flow.tcl build/flow
+
+reset:
+	tclsh benches/reset.tcl build/reset
 
 test:
 	@for test in $(TESTS); do echo "== $$test"; tclsh $$test || exit 1; done
