@@ -17,7 +17,7 @@ TESTS := $(wildcard tests/*.test)
 # than the machine has cores.
 SIGNOFF_JOBS ?= 12
 
-.PHONY: all netlists rtl march logic macro test check symbols schematics stimulus array layout bitlines picture crossings read_slice_bias clean
+.PHONY: all netlists rtl march logic macro flow reset test check symbols schematics stimulus array layout bitlines picture crossings read_slice_bias clean
 all: netlists rtl macro
 
 netlists: $(NETLISTS) build/netlist/faintleak_array.spice
@@ -72,6 +72,13 @@ build/model/%.vvp: model/%.sv $(MODEL)
 # The macro bench at typical, its figures printed
 macro: netlists rtl
 	signoff sim signoff/faintleak.toml macro --corner tt
+
+# The calibration logic through the stock OpenROAD flow, and its reset test in Icarus
+flow:
+	tclsh flow/flow.tcl build/flow
+
+reset:
+	tclsh benches/reset.tcl build/reset
 
 test:
 	@for test in $(TESTS); do echo "== $$test"; tclsh $$test || exit 1; done
