@@ -12,8 +12,8 @@ set_timing_derate -late 1.05
 set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y [get_ports {clk rst_n rep_q}]
 set_load 0.02 [all_outputs]
 
-# A read that passes at code 10 or below drops rep_q by 6 ns at ss_cold (start 1.4 ns, line 4.1 ns at 8 uA, latch 0.5 ns)
-set_input_delay -clock clk -max 6.0 [get_ports rep_q]
+# A read that passes at code 14, the last that is read, drops rep_q by 7.3 ns at ss_cold and 8 uA (start 1.4 ns, line 5.4 ns, latch 0.5 ns)
+set_input_delay -clock clk -max 7.5 [get_ports rep_q]
 # The replica latch is cleared at the start of each read, 0.96 ns after the edge at ff_hot
 set_input_delay -clock clk -min 0.5 [get_ports rep_q]
 

@@ -6,7 +6,9 @@
 // read tries found + weight - 1, a pass keeps the bit clear and a fail adds the
 // weight to found. After four reads the code is set to found + 1 (15 at most) and
 // cal_done rises. The replica latch is sampled, and the code moved, on the falling
-// edge, half a cycle after each read and half a cycle before the next.
+// edge, half a cycle after each read and half a cycle before the next. Both
+// outcomes of each read are worked out ahead, so rep_q, which can settle late in
+// the first half of the cycle, only picks between them.
 module faintleak_ctrl (
     input  logic       clk,
     input  logic       rst_n,
@@ -26,7 +28,6 @@ module faintleak_ctrl (
     state_t     state;
     logic [3:0] found;
     logic [3:0] weight;
-    logic [3:0] decided;
 
     // reset release
     always_ff @(posedge clk or negedge rst_n) begin
@@ -34,8 +35,21 @@ module faintleak_ctrl (
         else        release_sync <= {release_sync[0], 1'b1};
     end
 
-    // rep_q high: the replica bitline was still above vref at sae, a fail
-    assign decided = rep_q ? found + weight : found;
+    // Next found, code and final code for a pass and for a fail. rep_q high means
+    // the replica bitline was still above vref at sae, a fail. Outside the search
+    // rep_q is masked, as the replica latch holds no fresh result then.
+    logic       fail;
+    logic [3:0] found_pass, found_fail;
+    logic [3:0] code_pass, code_fail;
+    logic [3:0] final_pass, final_fail;
+
+    assign fail       = rep_q & (state == SEARCH);
+    assign found_pass = found;
+    assign found_fail = found + weight;
+    assign code_pass  = found + (weight >> 1) - 4'd1;
+    assign code_fail  = found + weight + (weight >> 1) - 4'd1;
+    assign final_pass = (found_pass == 4'd15) ? 4'd15 : found_pass + 4'd1;
+    assign final_fail = (found_fail == 4'd15) ? 4'd15 : found_fail + 4'd1;
 
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -58,15 +72,15 @@ module faintleak_ctrl (
                 end
 
                 SEARCH: begin
-                    found <= decided;
+                    found <= fail ? found_fail : found_pass;
                     if (weight == 4'd1) begin
                         state    <= DONE;
                         cal_done <= 1'b1;
                         cal_read <= 1'b0;
-                        code     <= (decided == 4'd15) ? 4'd15 : decided + 4'd1;
+                        code     <= fail ? final_fail : final_pass;
                     end else begin
                         weight <= weight >> 1;
-                        code   <= decided + (weight >> 1) - 4'd1;
+                        code   <= fail ? code_fail : code_pass;
                     end
                 end
 

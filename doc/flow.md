@@ -9,17 +9,17 @@ The flow figures come from the routed layout with its extracted parasitics (`sig
 | Figure | Value | Limit |
 |---|---|---|
 | Routing violations: detailed router, antenna check, the flow's KLayout DRC of the GDS | 0 (0, 0, 0) | at most 0 |
-| Setup slack, worst of slow and fast | 0.204 ns, slow, `rep_q` to `code[3]` | at least 0 |
-| Hold slack, worst of slow and fast | 0.158 ns, fast, `release_sync[0]` to `release_sync[1]` | at least 0 |
-| Setup slack at fast, hold slack at slow | 2.943 ns, 0.646 ns | |
-| Standard-cell area | 1586.5 um2 in 179 cells, on a die of 58.8 um by 58.8 um | |
+| Setup slack, worst of slow and fast | 0.199 ns, slow, `rep_q` to `code[0]` | at least 0 |
+| Hold slack, worst of slow and fast | 0.160 ns, fast, `release_sync[0]` to `release_sync[1]` | at least 0 |
+| Setup slack at fast, hold slack at slow | 1.786 ns, 0.656 ns | |
+| Standard-cell area | 1547.7 um2 in 187 cells, on a die of 58.8 um by 58.8 um | |
 | Unknown output bits after reset, RTL / gate netlist | 0 / 0, over 445 clock edges each | at most 0 |
 
 The area counts every placed cell except fill, tap cells and antenna diodes, so it includes the clock tree, the port buffers and the cells that timing repair added. The same RTL synthesised alone onto the typical Liberty takes 962 um2 in 100 cells.
 
 | Bench | CPU time | Command |
 |---|---|---|
-| `flow` | 111 s of one core (110 s wall) | `signoff sim signoff/faintleak.toml flow --corner tt`, or `make flow` into `build/flow/` |
+| `flow` | 111 s of one core (109 s wall) | `signoff sim signoff/faintleak.toml flow --corner tt`, or `make flow` into `build/flow/` |
 | `reset` | 1.6 s | `signoff sim signoff/faintleak.toml reset --corner tt`, or `make reset` into `build/reset/` |
 
 ## The flow
@@ -40,7 +40,7 @@ The logic samples `rep_q` and moves `code` on the falling edge, so every port pa
 
 | Port | Delay (ns) | Reason |
 |---|---|---|
-| `rep_q` | 6.0 latest, 0.5 earliest | The latest covers a read that passes at code 10 or below at ss_cold (table below). The earliest change is the replica latch's clear at the start of the next read, after `ren` (0.96 ns at ff_hot). |
+| `rep_q` | 7.5 latest, 0.5 earliest | The latest covers a read that passes at code 14, the last code a search reads, at ss_cold and 8 uA (table below). The earliest change is the replica latch's clear at the start of the next read, after `ren` (0.96 ns at ff_hot). |
 | `code` | settled 2.0 before the edge, held 7.0 after it | The delay line's select inverters need the code before `start`, and the code must not move before `sae` of the read that uses it, 6.8 ns after the edge at code 14, ss_cold and 8 uA. |
 | `cal_done`, `cal_read` | settled 2.0 before the edge, no hold beyond it | They reach the macro's input registers through the enable gates. |
 | `rst_n` | 10.0 at most, no hold | Asserted asynchronously. The rising-edge flops synchronise its release, and the falling-edge flops hold their reset values until `release_sync` passes it on, so no recovery or removal check can upset a value. |
@@ -56,7 +56,7 @@ A read that fails leaves `rep_q` high from its clear on, so the arrival that mat
 | 11 | 4.25 | 6.1 / 6.3 |
 | 14 | 5.18 | 7.0 / 7.3 |
 
-A read passes at code 11 or above only on a die whose shortest passing code is 11 or more, against 4 at ss_cold. The logic behind `rep_q` takes about 4 ns at the slow corner, since `rep_q` selects the sum that the next code is then built from. In a trial run with `rep_q` at 7.5 ns, the flow missed setup by 1.36 ns. That case stands on the pending list (`ctrl_rep_q_timing`).
+A read passes at code 11 or above only on a die whose shortest passing code is 11 or more, against 4 at ss_cold, but the logic must still take it. In the first cut `rep_q` selected the sum that the next code was then built from, about 4 ns of logic at the slow corner, and with `rep_q` at 7.5 ns the flow missed setup by 1.36 ns. The logic now works out the next `found`, the next code and the final code for a pass and for a fail ahead of the read, and `rep_q` (masked outside the search) only picks between them, so it meets setup with `rep_q` at 7.5 ns.
 
 ## Reset test
 

@@ -15,3 +15,7 @@ The flow maps additions onto the platform's half and full adders. Three of them 
 ## Runs
 
 `make -C $FLOW_HOME finish` on `flow/config.mk` and on trial copies of it, each judged by the flow's `6_finish.rpt`, then `signoff sim signoff/faintleak.toml flow --corner tt` on the fix.
+
+## Second miss, at the latest rep_q
+
+With `rep_q` at 7.5 ns, which covers a read that passes at code 14 at ss_cold and 8 uA, the same path missed setup by 1.36 ns in a trial run. `rep_q` selected `found + weight` or `found`, and the next code and the final code were then added up from that choice. The logic now forms both outcomes of each read ahead (`found_pass`, `code_pass`, `final_pass` and their `fail` twins) and `rep_q` picks between them last. In the gate netlist of the reset test, that multiplexer let the unknown `rep_q` of power-up through into the registers while the logic sat idle (788 unknown output bits), so `rep_q` is masked by the search state before it selects. The flow then met setup with 0.199 ns to spare at the slow corner, with `rep_q` at 7.5 ns, and the reset test and the logic bench gave zero unknown bits and zero failures. The planted logic fault was redrawn against the new code.
