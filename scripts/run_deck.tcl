@@ -5,9 +5,9 @@
 #
 # A run of the whole macro holds 3.7 GB, so five fill the machine's memory, and a
 # run of the array alone holds 1.9 GB. Every deck that holds them goes through
-# here: it waits for one of the lock files of its group under build/locks before
-# ngspice starts, whatever bench or fault it runs for. The default group is the
-# whole macro's, five at once.
+# here: it waits for one of the lock files of its group before ngspice starts,
+# whatever bench, fault or checkout it runs for. The default group is the whole
+# macro's, five at once.
 
 set root [pwd]
 set group macro
@@ -47,10 +47,14 @@ foreach line [split [slurp $::env(SIGNOFF_HEADER)] \n] {
     if {[regexp -nocase {^\.param\s+(\w+)\s*=} $line -> name]} { lappend header_params [string tolower $name] }
 }
 
+# The extracted array is flat, so a cell's own net is named xrRcC_NET in it where
+# the schematic has xrRcC.NET
+set flat_array [regexp {\mxr0c0_q\M} [slurp $::env(SIGNOFF_NETLIST)]]
+
 # Project files are copied in whole, with $ROOT filled in. The estimated array is
 # left out, as the extracted one comes with the cells.
 proc expand {path} {
-    global root header_params
+    global root header_params flat_array
     set lines {}
     foreach line [split [slurp [file join $root $path]] \n] {
         if {[regexp -nocase {^\.include\s+"?([^"\s]+)"?} $line -> included]} {
@@ -62,6 +66,7 @@ proc expand {path} {
             lappend lines "* $name from the header: $line"
             continue
         }
+        if {$flat_array} { regsub -all {\m(xarray\.xr\d+c\d+)\.(\w+)} $line {\1_\2} line }
         lappend lines [string map [list {$ROOT} $root] $line]
     }
     return $lines
@@ -84,12 +89,14 @@ close $channel
 # One slot of the group, held for the whole run. The run is raised above the short
 # benches that share the cores with it (where the user may), since the whole-macro
 # runs are the longest of a sign-off run.
-file mkdir [file join $root build locks]
+# The locks are the machine's, not the checkout's, since memory is shared
+set locks [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] faintleak-sram-locks]
+file mkdir $locks
 cd $folder
 set started 0
 while {!$started} {
     for {set slot 1} {$slot <= $slots} {incr slot} {
-        set lock [file join $root build locks $group-$slot]
+        set lock [file join $locks $group-$slot]
         set status [catch {exec flock -n -E 75 $lock nice -n -5 ngspice -b run.sp > run.log 2>@1} result options]
         set code 0
         if {$status} {
