@@ -17,7 +17,7 @@ TESTS := $(wildcard tests/*.test)
 # whole-macro runs back until the corner runs end.
 SIGNOFF_JOBS ?= 8
 
-.PHONY: all netlists rtl march logic macro test check symbols schematics stimulus array layout bitlines picture crossings read_slice_bias clean
+.PHONY: all netlists rtl march logic macro test check symbols schematics stimulus array layout bitlines picture crossings read_slice_bias plots plot_runs clean
 all: netlists rtl macro
 
 netlists: $(NETLISTS) build/netlist/faintleak_array.spice
@@ -100,6 +100,19 @@ read_slice_bias: netlists rtl
 	@for corner in $(CORNERS); do \
 	    signoff sim signoff/faintleak.toml read_slice --corner $$corner --at ibias_ua=8,12 2>&1 | tee -a build/crossings/read_slice_bias.log; \
 	done
+
+# The datasheet's plots. Each takes its figures from the first source that holds
+# them, so the folder of a whole signoff run goes first and the CI run's macro
+# figures in doc/macro_corners.txt last.
+PLOT_SOURCES ?= build/signoff/faintleak build/plots/blocks build/plots/sequence doc/macro_corners.txt
+plots:
+	tclsh doc/plots.tcl $(PLOT_SOURCES)
+
+# Runs for the plots outside CI: the hold and delay-line benches at every corner,
+# and the model's short sequence on the macro at typical (3.7 GB, about 6 minutes)
+plot_runs: netlists layout rtl
+	signoff sim signoff/faintleak.toml hold delay_line --samples 0 -j 2 --out build/plots/blocks
+	signoff sim benches/plots.toml timing_diagram --corner tt --out build/plots/sequence
 
 # Generated sources, committed beside their generators
 symbols:

@@ -138,7 +138,7 @@ make          # netlists, the calibration logic, then the macro bench at typical
 make check    # netlists, the drawn array, the measurement tests, then signoff run on each configuration in signoff/
 ```
 
-Outside CI, `make layout` draws the array into `build/layout/`, and `make bitlines` extracts it and prints each read bitline's capacitance beside its estimate. `make picture` redraws `doc/faintleak_array.png`, `make crossings` runs each block's shortest bench at the crossings of the operating ranges, and `make read_slice_bias` runs the read slice at 8 uA and 12 uA of `ibias`.
+Outside CI, `make layout` draws the array into `build/layout/`, and `make bitlines` extracts it and prints each read bitline's capacitance beside its estimate. `make picture` redraws `doc/faintleak_array.png`, `make crossings` runs each block's shortest bench at the crossings of the operating ranges, and `make read_slice_bias` runs the read slice at 8 uA and 12 uA of `ibias`. `make plot_runs` runs the hold and delay-line benches and the model's short sequence on the macro for the plots of "faintleak-sram datasheet" under `doc/`, and `make plots` draws them with gnuplot.
 
 The project needs these tools on `PATH`: xschem, ngspice 45 with the `ivlng` code model for `d_cosim`, Icarus Verilog, Magic, tclsh with tcltest, and `signoff`, the sign-off command installed on the machine. `PDK_ROOT` must hold sky130A (`/opt/pdk` by default). `.ci/run` installs the Debian packages it uses (make, tcl, rsync), checks for the rest and runs `make check`.
 
@@ -174,8 +174,8 @@ The CI run before this one, with the same decks except the read slice's source s
 | `layout/` | The Magic Tcl scripts that draw the bit cells and tile the array, the bitline capacitance report and the layout picture's script |
 | `netlist/` | `faintleak_array` with estimated wire loads and without them for LVS (both typed by `gen_array.tcl`, committed beside it) and the hand-written `faintleak_core` |
 | `rtl/` | `faintleak_ctrl.sv`, the calibration logic |
-| `benches/` | ngspice decks; the macro sequences and their schedules are typed by `stimulus.tcl`; `crossings.toml` adds the crossing corners for `make crossings` |
+| `benches/` | ngspice decks; the macro sequences and their schedules are typed by `stimulus.tcl`; `crossings.toml` adds the crossing corners for `make crossings`, and `plots.toml` the datasheet's timing diagram for `make plot_runs` |
 | `scripts/` | Measurements (`snm.tcl`, `macro_measure.tcl`) and schematic generators |
 | `tests/` | tcltest tests of the measurements, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | Sign-off configurations, locked limits and the pending list |
-| `doc/` | The design review table, the crossings record, the layout picture and a note on each design failure met |
+| `doc/` | The datasheet with its plots and their script, the design review table, the crossings record, the layout picture and a note on each design failure met |
