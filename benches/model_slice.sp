@@ -1,0 +1,325 @@
+model slice: earliest sae after ren at which the replica and a data column read their discharge, the multiplexer, and the latch outputs
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+* vref: bench source through 1 kOhm, the wire and the 1 pF of MIM, as in the core
+vvref vdd vref_src 0.25
+rvref vref_src vref 1k
+cvref vref vss 30f
+xcvref vref vss sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1
+
+* The replica latch cleared to 'fail' for 0.5 ns as the timing control does,
+* precharge off at 0.5 ns, then rpulse at 0.6 ns. The decoder replica drives
+* ren into the 16 row drivers, so the ren edge is the core's.
+vclr clr_src 0 pwl(0 {vdd} 0.05n {vdd} 0.15n 0 0.6n 0 0.7n {vdd})
+rclr clr_src clr_rep_n 1k
+vpre pre_src 0 pwl(0 0 0.45n 0 0.55n {vdd})
+rpre pre_src pre_n 200
+vrpulse rpulse_src 0 pwl(0 0 0.55n 0 0.65n {vdd})
+rrpulse rpulse_src rpulse 1k
+xdr rpulse vss ren wen vdd vss decoder_replica
+cren ren vss 20f
+cwen wen vss 20f
+
+* Row 0 addressed
+rpa0 vdd pa0 1k
+rpa1 vss pa1 1k
+rpa2 vss pa2 1k
+rpa3 vss pa3 1k
+rpb0 vdd pb0 1k
+rpb1 vss pb1 1k
+rpb2 vss pb2 1k
+rpb3 vss pb3 1k
+xrow0 pa0 pb0 wen ren wl0 rwl0 vdd vss row_driver
+xrow1 pa1 pb0 wen ren wl1 rwl1 vdd vss row_driver
+xrow2 pa2 pb0 wen ren wl2 rwl2 vdd vss row_driver
+xrow3 pa3 pb0 wen ren wl3 rwl3 vdd vss row_driver
+xrow4 pa0 pb1 wen ren wl4 rwl4 vdd vss row_driver
+xrow5 pa1 pb1 wen ren wl5 rwl5 vdd vss row_driver
+xrow6 pa2 pb1 wen ren wl6 rwl6 vdd vss row_driver
+xrow7 pa3 pb1 wen ren wl7 rwl7 vdd vss row_driver
+xrow8 pa0 pb2 wen ren wl8 rwl8 vdd vss row_driver
+xrow9 pa1 pb2 wen ren wl9 rwl9 vdd vss row_driver
+xrow10 pa2 pb2 wen ren wl10 rwl10 vdd vss row_driver
+xrow11 pa3 pb2 wen ren wl11 rwl11 vdd vss row_driver
+xrow12 pa0 pb3 wen ren wl12 rwl12 vdd vss row_driver
+xrow13 pa1 pb3 wen ren wl13 rwl13 vdd vss row_driver
+xrow14 pa2 pb3 wen ren wl14 rwl14 vdd vss row_driver
+xrow15 pa3 pb3 wen ren wl15 rwl15 vdd vss row_driver
+
+* Row 0's word lines carry their extracted wiring. The extraction has no
+* resistance, so each is one node.
+cwl0 wl0 vss {cwl}
+crwl0 rwl0 vss {crwl}
+
+* Columns 0 to 13 of row 0 load the word lines; their bitlines stay precharged
+xr0c0 wl0 rwl0 vss vss vdd vdd vss ppn10t
+xr0c1 wl0 rwl0 vss vss vdd vdd vss ppn10t
+xr0c2 wl0 rwl0 vss vss vdd vdd vss ppn10t
+xr0c3 wl0 rwl0 vss vss vdd vdd vss ppn10t
+xr0c4 wl0 rwl0 vss vss vdd vdd vss ppn10t
+xr0c5 wl0 rwl0 vss vss vdd vdd vss ppn10t
+xr0c6 wl0 rwl0 vss vss vdd vdd vss ppn10t
+xr0c7 wl0 rwl0 vss vss vdd vdd vss ppn10t
+xr0c8 wl0 rwl0 vss vss vdd vdd vss ppn10t
+xr0c9 wl0 rwl0 vss vss vdd vdd vss ppn10t
+xr0c10 wl0 rwl0 vss vss vdd vdd vss ppn10t
+xr0c11 wl0 rwl0 vss vss vdd vdd vss ppn10t
+xr0c12 wl0 rwl0 vss vss vdd vdd vss ppn10t
+xr0c13 wl0 rwl0 vss vss vdd vdd vss ppn10t
+
+* Column 14 reads a '1', so its latch output rises
+xr0c14 wl0 rwl0 vss vss rbl14 vdd vss ppn10t
+xpc14 pre_n rbl14 vdd precharge
+crbl14 rbl14 vss {cbl14}
+
+* Data column 15: the addressed cell holds '0' and discharges rbl15, and its 15
+* neighbours hold '0' as well, so each leaks through its off read device
+xr0c15 wl0 rwl0 vss vss rbl15 vdd vss ppn10t
+xr1c15 vss vss vss vss rbl15 vdd vss ppn10t
+xr2c15 vss vss vss vss rbl15 vdd vss ppn10t
+xr3c15 vss vss vss vss rbl15 vdd vss ppn10t
+xr4c15 vss vss vss vss rbl15 vdd vss ppn10t
+xr5c15 vss vss vss vss rbl15 vdd vss ppn10t
+xr6c15 vss vss vss vss rbl15 vdd vss ppn10t
+xr7c15 vss vss vss vss rbl15 vdd vss ppn10t
+xr8c15 vss vss vss vss rbl15 vdd vss ppn10t
+xr9c15 vss vss vss vss rbl15 vdd vss ppn10t
+xr10c15 vss vss vss vss rbl15 vdd vss ppn10t
+xr11c15 vss vss vss vss rbl15 vdd vss ppn10t
+xr12c15 vss vss vss vss rbl15 vdd vss ppn10t
+xr13c15 vss vss vss vss rbl15 vdd vss ppn10t
+xr14c15 vss vss vss vss rbl15 vdd vss ppn10t
+xr15c15 vss vss vss vss rbl15 vdd vss ppn10t
+xpc15 pre_n rbl15 vdd precharge
+crbl15 rbl15 vss {cbl15}
+
+* Replica column at the far end, write bitlines tied as in the array
+xr0cr wl0 rwl0 vss vdd rbl_rep vdd vss ppn10t_replica
+xr1cr vss vss vss vdd rbl_rep vdd vss ppn10t_replica
+xr2cr vss vss vss vdd rbl_rep vdd vss ppn10t_replica
+xr3cr vss vss vss vdd rbl_rep vdd vss ppn10t_replica
+xr4cr vss vss vss vdd rbl_rep vdd vss ppn10t_replica
+xr5cr vss vss vss vdd rbl_rep vdd vss ppn10t_replica
+xr6cr vss vss vss vdd rbl_rep vdd vss ppn10t_replica
+xr7cr vss vss vss vdd rbl_rep vdd vss ppn10t_replica
+xr8cr vss vss vss vdd rbl_rep vdd vss ppn10t_replica
+xr9cr vss vss vss vdd rbl_rep vdd vss ppn10t_replica
+xr10cr vss vss vss vdd rbl_rep vdd vss ppn10t_replica
+xr11cr vss vss vss vdd rbl_rep vdd vss ppn10t_replica
+xr12cr vss vss vss vdd rbl_rep vdd vss ppn10t_replica
+xr13cr vss vss vss vdd rbl_rep vdd vss ppn10t_replica
+xr14cr vss vss vss vdd rbl_rep vdd vss ppn10t_replica
+xr15cr vss vss vss vdd rbl_rep vdd vss ppn10t_replica
+xpcr pre_n rbl_rep vdd precharge
+crbl_rep rbl_rep vss {cbl_rep}
+
+* Only q is set in each cell, and qb follows from its own inverters. The data
+* latch starts at '1' and the '1' column's at '0', so both outputs move.
+.ic v(xr0c15.q)=0 v(xr1c15.q)=0 v(xr2c15.q)=0 v(xr3c15.q)=0 v(xr4c15.q)=0 v(xr5c15.q)=0
++ v(xr6c15.q)=0 v(xr7c15.q)=0 v(xr8c15.q)=0 v(xr9c15.q)=0 v(xr10c15.q)=0 v(xr11c15.q)=0
++ v(xr12c15.q)=0 v(xr13c15.q)=0 v(xr14c15.q)=0 v(xr15c15.q)=0 v(xr0c14.q)={vdd}
++ v(xr0c0.q)=0 v(xr0c1.q)=0 v(xr0c2.q)=0 v(xr0c3.q)=0 v(xr0c4.q)=0 v(xr0c5.q)=0 v(xr0c6.q)=0
++ v(xr0c7.q)=0 v(xr0c8.q)=0 v(xr0c9.q)=0 v(xr0c10.q)=0 v(xr0c11.q)=0 v(xr0c12.q)=0 v(xr0c13.q)=0
++ v(xsl15.x)=0 v(xsl14.x)={vdd}
+
+* Delay line at code 0, started by a source at the time under test
+iibias vdd ibias 10u
+vstart start_src 0 pwl(0 0 4.95n 0 5.05n {vdd})
+rstart start_src start 1k
+xdl start vss vss vss vss ibias sae vdd vss delay_line
+
+* sae as in the core: the two latches read here and the '1' column's, the wire,
+* and the other 14 latches and the timing control's input as the charge they
+* draw on a rising sae at tt, 4.3 fF a latch and 7.1 fF
+xsl14 sae rbl14 vref vdd dout14 vdd vss sense_latch
+xsl15 sae rbl15 vref vdd dout15 vdd vss sense_latch
+xslr sae rbl_rep vref clr_rep_n rep_q vdd vss sense_latch
+csae sae vss 30f
+csae_loads sae vss 67f
+cdout14 dout14 vss 10f
+cdout15 dout15 vss 10f
+crep_q rep_q vss 5f
+
+.options trtol=1 klu
+.csparam vdd_level={vdd}
+
+* Every run below moves start by alter, so the netlist is parsed once. Times are
+* windows, sae 50% less ren 50%; start is placed from the line's own delay.
+.control
+save ren sae start dout14 dout15 rep_q vdd xdl.tap0 xsl15.rbl_s xsl15.vref_s xslr.rbl_s xslr.vref_s
+set vdd_level = $&vdd_level
+
+* A late sae: ren, the line's delay and the mux, and where each latch's sampled
+* bitline crosses its sampled vref, which starts each search
+alter @vstart[pwl] = [ 0 0 4.95n 0 5.05n $vdd_level ]
+tran 5p 7n 0 20p
+meas tran vdd_v find v(vdd) at=0.1n
+let half = vdd_v / 2
+set half = $&half
+meas tran ren_at when v(ren)=$half rise=1
+meas tran start_at when v(start)=$half rise=1
+meas tran sae_at when v(sae)=$half rise=1
+meas tran tap0_at when v(xdl.tap0)=$half rise=1
+meas tran data_cross when v(xsl15.rbl_s)=v(xsl15.vref_s) fall=1
+meas tran replica_cross when v(xslr.rbl_s)=v(xslr.vref_s) fall=1
+set ren_at = $&ren_at
+let line_delay = sae_at - start_at
+set line_delay = $&line_delay
+let t_mux = 1e9 * (sae_at - tap0_at)
+set t_mux = $&t_mux
+let early = data_cross - ren_at - 0.15e-9
+let late = data_cross - ren_at + 0.15e-9
+if replica_cross lt data_cross
+  let early = replica_cross - ren_at - 0.15e-9
+end
+if replica_cross gt data_cross
+  let late = replica_cross - ren_at + 0.15e-9
+end
+set low_data = $&early
+set high_data = $&late
+set low_rep = $&early
+set high_rep = $&late
+
+* Earliest window at which each latch reads the discharge. Both latches sit on
+* the one sae, so every run tests one window for both: the first two runs check
+* the ends, and each run after them halves the wider bracket and narrows the
+* other where it can, to 8 ps.
+set probe = 0
+while $probe < 20
+  if $probe eq 0
+    set w = $low_data
+  end
+  if $probe eq 1
+    set w = $high_data
+  end
+  if $probe gt 1
+    let width_data = $high_data - $low_data
+    let width_rep = $high_rep - $low_rep
+    if width_data lt 8e-12
+      if width_rep lt 8e-12
+        break
+      end
+    end
+    if width_data ge width_rep
+      let mid = ($low_data + $high_data) / 2
+    else
+      let mid = ($low_rep + $high_rep) / 2
+    end
+    set w = $&mid
+  end
+  let edge = $ren_at + $w - $line_delay
+  let edge_from = edge - 50e-12
+  let edge_to = edge + 50e-12
+  alter @vstart[pwl] = [ 0 0 $&edge_from 0 $&edge_to $vdd_level ]
+  let last = $ren_at + $w + 1e-9
+  set last = $&last
+  tran 5p $last 0 20p
+  meas tran ren_run when v(ren)=$half rise=1
+  meas tran sae_run when v(sae)=$half rise=1
+  let measured = sae_run - ren_run
+  set w = $&measured
+  let sample = $last - 20e-12
+  meas tran data_decided find v(dout15) at=$&sample
+  meas tran rep_decided find v(rep_q) at=$&sample
+  let data_pass = data_decided lt $half
+  let rep_pass = rep_decided lt $half
+  if $probe lt 2
+    let wanted = ($probe eq 1)
+    if data_pass ne wanted
+      echo "model_slice: the data latch gives the wrong decision at an end of its search window"
+      quit 1
+    end
+    if rep_pass ne wanted
+      echo "model_slice: the replica latch gives the wrong decision at an end of its search window"
+      quit 1
+    end
+  else
+    if $w gt $low_data
+      if $w lt $high_data
+        if data_pass
+          set high_data = $w
+        else
+          set low_data = $w
+        end
+      end
+    end
+    if $w gt $low_rep
+      if $w lt $high_rep
+        if rep_pass
+          set high_rep = $w
+        else
+          set low_rep = $w
+        end
+      end
+    end
+  end
+  let probe = $probe + 1
+  set probe = $&probe
+end
+let width_data = $high_data - $low_data
+let width_rep = $high_rep - $low_rep
+if width_data ge 8e-12
+  echo "model_slice: the data latch's search did not close within its runs"
+  quit 1
+end
+if width_rep ge 8e-12
+  echo "model_slice: the replica latch's search did not close within its runs"
+  quit 1
+end
+let t_data = 1e9 * ($low_data + $high_data) / 2
+let t_replica = 1e9 * ($low_rep + $high_rep) / 2
+
+* The window of the code that calibration would leave, the first passing code
+* plus one, from the timing run's figures (ns) given to the deck as t_clk_start,
+* t_clk_ren and stage_0 to stage_15
+let windows = vector(16)
+let k = 0
+while k < 16
+  set n = $&k
+  let windows[$&k] = t_clk_start + stage_$n + $t_mux - t_clk_ren
+  let k = k + 1
+end
+let code = 15
+let k = 15
+while k ge 0
+  if windows[$&k] ge t_replica
+    let code = k + 1
+  end
+  let k = k - 1
+end
+if code gt 15
+  let code = 15
+end
+set code = $&code
+set t_replica = $&t_replica
+set t_data = $&t_data
+let w = 1e-9 * windows[$&code]
+let edge = $ren_at + w - $line_delay
+let edge_from = edge - 50e-12
+let edge_to = edge + 50e-12
+alter @vstart[pwl] = [ 0 0 $&edge_from 0 $&edge_to $vdd_level ]
+let last = $ren_at + w + 1.5e-9
+tran 5p $&last 0 20p
+meas tran sae_run when v(sae)=$half rise=1
+meas tran data_out when v(dout15)=$half fall=1
+meas tran one_out when v(dout14)=$half rise=1
+meas tran rep_out when v(rep_q)=$half fall=1
+let t_sae_dout = 1e9 * (data_out - sae_run)
+let one_ns = 1e9 * (one_out - sae_run)
+if one_ns gt t_sae_dout
+  let t_sae_dout = one_ns
+end
+let t_sae_rep = 1e9 * (rep_out - sae_run)
+let runs = $probe + 2
+
+echo "t_replica = $t_replica"
+echo "t_data = $t_data"
+echo "t_mux = $t_mux"
+echo "t_sae_dout = $&t_sae_dout"
+echo "t_sae_rep = $&t_sae_rep"
+echo "slice_code = $code"
+echo "slice_runs = $&runs"
+rusage totcputime
+.endc

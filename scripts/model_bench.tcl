@@ -1,0 +1,291 @@
+#!/usr/bin/env tclsh
+# The model bench: block runs at the corner, the model's March C- on their figures, and a short macro run beside it.
+# Usage: tclsh scripts/model_bench.tcl [blocks]   (from the project root, as the command of a signoff bench;
+# with "blocks" only the block runs and the parameter file)
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root layout bitline_cap.tcl]
+
+# Parameters that the model reads, in the order of its parameter file
+set block_names {t_clk_start t_clk_ren}
+for {set tap 0} {$tap < 16} {incr tap} { lappend block_names stage$tap }
+lappend block_names t_mux t_replica t_data t_sae_dout t_sae_rep leak_ua
+
+# Array nets whose extracted wiring the read slice takes, and its names for them
+set slice_nets {wl0 cwl rwl0 crwl rbl14 cbl14 rbl15 cbl15 rbl_rep cbl_rep}
+
+# Total capacitance (F) on each of the given nets in one subcircuit of a netlist:
+# every capacitor with a terminal on the net, whatever the other terminal
+proc net_caps {path subckt nets} {
+    if {![file exists $path]} { error "no netlist $path" }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set totals [dict create]
+    set inside 0
+    set found 0
+    foreach line [split [regsub -all {\n\+} $text " "] \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $fields 0]]
+        if {$first eq ".subckt"} {
+            set inside [expr {[lindex $fields 1] eq $subckt}]
+            if {$inside} { set found 1 }
+            continue
+        }
+        if {$first eq ".ends"} { set inside 0; continue }
+        if {!$inside || ![string match c* $first]} continue
+        if {[llength $fields] < 4} { error "$path: capacitor with fewer than two nets and a value: $line" }
+        lassign $fields name a b value
+        if {[catch {spice_value $value} farads]} { error "$path: $name: $farads" }
+        foreach net [lsort -unique [list $a $b]] {
+            if {$net ni $nets} continue
+            if {![dict exists $totals $net]} { dict set totals $net 0.0 }
+            dict set totals $net [expr {[dict get $totals $net] + $farads}]
+        }
+    }
+    if {!$found} { error "$path holds no subcircuit $subckt" }
+    foreach net $nets {
+        if {![dict exists $totals $net]} { error "$path: no capacitance on $net in $subckt" }
+    }
+    return $totals
+}
+
+# The figures of a run's log: the last 'name = number' line of each name asked for
+proc figures {text names source} {
+    set found [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S*)\s*$} $line -> name value] && $name in $names} {
+            dict set found $name $value
+        }
+    }
+    foreach name $names {
+        if {![dict exists $found $name]} { error "$source gives no $name" }
+        if {![string is double -strict [dict get $found $name]]} {
+            error "$source: $name is '[dict get $found $name]', not a number"
+        }
+    }
+    return $found
+}
+
+# Lines of an ngspice log that void its run
+proc spice_errors {text} {
+    set bad {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*error\y|timestep too small|simulation\(s\) aborted|no such vector|not a valid .* line} $line]} {
+            lappend bad [string trim $line]
+        }
+    }
+    return $bad
+}
+
+# A deck for the run folder: the bench file's title line, the corner's header,
+# the cells, any extra lines, then the rest of the bench file. Includes are
+# taken from the project root, except the array's own netlist, whose extraction
+# comes with the cells, and an include that names $ROOT is copied with the root
+# written in. The extraction is flat and names a cell's inner node xrRcC_q where
+# the schematic has xrRcC.q, so initial conditions on the array are renamed.
+proc write_deck {path bench extra} {
+    global root env
+    set channel [open [file join $root $bench] r]
+    set lines [split [regsub -all {\n\+} [read $channel] " "] \n]
+    close $channel
+    set out [list [lindex $lines 0] ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)" {*}$extra]
+    foreach line [lrange $lines 1 end] {
+        if {[regexp -nocase {^\.include\s+(\S+)\s*$} $line -> included]} {
+            if {$included eq "netlist/faintleak_array.spice"} continue
+            set source [file join $root $included]
+            set channel [open $source r]
+            set text [read $channel]
+            close $channel
+            if {[string first {$ROOT} $text] >= 0} {
+                set copy [file join [file dirname $path] [file tail $included]]
+                set channel [open $copy w]
+                puts -nonewline $channel [string map [list {$ROOT} $root] $text]
+                close $channel
+                set source $copy
+            }
+            lappend out ".include $source"
+            continue
+        }
+        if {[regexp -nocase {^\.ic\s} $line]} {
+            set line [regsub -all {(xarray\.xr\d+c\d+)\.(\w+)} $line {\1_\2}]
+        }
+        lappend out $line
+    }
+    set channel [open $path w]
+    puts $channel [join $out \n]
+    close $channel
+}
+
+# CPU seconds of every finished child process so far
+proc child_cpu {} {
+    set channel [open /proc/[pid]/stat r]
+    set stat [read $channel]
+    close $channel
+    set fields [split [string trim [string range $stat [string last ")" $stat]+2 end]]]
+    # cutime and cstime, fields 16 and 17 of the whole line
+    return [expr {([lindex $fields 13] + [lindex $fields 14]) / double([exec getconf CLK_TCK])}]
+}
+
+proc run_spice {name} {
+    global env
+    set dir $env(SIGNOFF_DIR)
+    set status [catch {exec -ignorestderr sh -c "cd '$dir' && exec ngspice -b $name.sp > $name.log 2>&1"} message]
+    set channel [open [file join $dir $name.log] r]
+    set text [read $channel]
+    close $channel
+    if {$status} { error "ngspice $name.sp failed ($message); see [file join $dir $name.log]" }
+    set bad [spice_errors $text]
+    if {[llength $bad]} { error "ngspice $name.sp: [lindex $bad 0]; see [file join $dir $name.log]" }
+    return $text
+}
+
+# sae less ren of each code, as the model reads it
+proc code_windows {params} {
+    set windows {}
+    for {set code 0} {$code < 16} {incr code} {
+        lappend windows [expr {[dict get $params t_clk_start] + [dict get $params stage$code]
+                               + [dict get $params t_mux] - [dict get $params t_clk_ren]}]
+    }
+    return $windows
+}
+
+proc write_params {path params} {
+    global env block_names
+    set channel [open $path w]
+    puts $channel "# Block runs at $env(SIGNOFF_CORNER), written by scripts/model_bench.tcl. Times in ns, currents in uA, volts in V."
+    puts $channel "corner $env(SIGNOFF_CORNER)"
+    puts $channel "vdd $env(SIGNOFF_VDD)"
+    puts $channel "temp $env(SIGNOFF_TEMP)"
+    foreach name $block_names {
+        puts $channel [format "%s %.6g" $name [dict get $params $name]]
+    }
+    close $channel
+}
+
+proc access_error_pct {model macro} {
+    if {$macro <= 0} { error "transistor access of $macro ns" }
+    return [expr {100.0 * abs($model - $macro) / $macro}]
+}
+
+# The block runs of one corner, into a parameter file in the run folder. Returns the parameters.
+proc block_runs {} {
+    global env block_names slice_nets
+    set dir $env(SIGNOFF_DIR)
+    set params [dict create]
+
+    # Timing control, decoder replica and every tap
+    write_deck [file join $dir model_timing.sp] benches/model_timing.sp {}
+    set names {t_clk_start t_clk_ren}
+    for {set tap 0} {$tap < 16} {incr tap} { lappend names stage$tap }
+    set params [dict merge $params [figures [run_spice model_timing] $names model_timing.log]]
+
+    # Read slice on the extracted wiring of the array's row 0 and far columns
+    set caps [net_caps $env(SIGNOFF_NETLIST) faintleak_array [dict keys $slice_nets]]
+    set extra {}
+    dict for {net name} $slice_nets {
+        lappend extra [format ".param %s=%.5gf" $name [expr {[dict get $caps $net] * 1e15}]]
+    }
+    # The slice places its last run at the window of the code that calibration
+    # would leave, from these and its own t_mux
+    for {set code 0} {$code < 16} {incr code} {
+        lappend extra [format ".csparam stage_%d=%.6g" $code [dict get $params stage$code]]
+    }
+    lappend extra [format ".csparam t_clk_start=%.6g" [dict get $params t_clk_start]]
+    lappend extra [format ".csparam t_clk_ren=%.6g" [dict get $params t_clk_ren]]
+    write_deck [file join $dir model_slice.sp] benches/model_slice.sp $extra
+    set slice [figures [run_spice model_slice] {t_mux t_replica t_data t_sae_dout t_sae_rep} model_slice.log]
+    set params [dict merge $params $slice]
+
+    # The array at standby, as the standby bench holds it. KLU solves its 2,700
+    # devices about five times faster and reads the same current to 0.5%.
+    write_deck [file join $dir model_standby.sp] benches/standby.sp [list ".options klu"]
+    dict set params leak_ua [dict get [figures [run_spice model_standby] array_ua model_standby.log] array_ua]
+
+    foreach name $block_names {
+        if {![dict exists $params $name]} { error "no block run gives $name" }
+    }
+    return $params
+}
+
+# The model's March C- on one parameter file
+proc run_model {params_path} {
+    global root env
+    set dir $env(SIGNOFF_DIR)
+    set image [file join $dir march_tb.vvp]
+    set sources {}
+    foreach source {model/faintleak_model.sv model/march_tb.sv rtl/faintleak_ctrl.sv} {
+        lappend sources [file join $root $source]
+    }
+    exec -ignorestderr iverilog -g2012 -s march_tb -o $image {*}$sources 2>@1
+    set status [catch {exec vvp -n $image +params=$params_path 2>@1} text]
+    set channel [open [file join $dir march.log] w]
+    puts $channel $text
+    close $channel
+    if {$status} { error "the model's March bench failed; see [file join $dir march.log]" }
+    return [figures $text {model_code cal_cycles march_errors model_access_ns leak_ua window_ns t_data_ns} march.log]
+}
+
+proc main {mode} {
+    global root env block_names
+    if {$mode ni {all blocks}} { error "usage: tclsh scripts/model_bench.tcl \[blocks\]" }
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_TEMP} {
+        if {![info exists env($name)] || $env($name) eq ""} { error "$name is not set: run this as a signoff command bench" }
+    }
+    set dir $env(SIGNOFF_DIR)
+
+    set start [child_cpu]
+    set params [block_runs]
+    set params_path [file join $dir model.params]
+    write_params $params_path $params
+    set block_cpu [expr {[child_cpu] - $start}]
+    if {$mode eq "blocks"} {
+        foreach name $block_names {
+            puts [format "%s = %.6g" $name [dict get $params $name]]
+        }
+        puts [format "block_cpu_s = %.1f" $block_cpu]
+        return
+    }
+
+    set model [run_model $params_path]
+
+    # Short macro run: calibration, two writes and two reads on transistors
+    set start [child_cpu]
+    write_deck [file join $dir model_macro.sp] benches/model_macro.sp {}
+    run_spice model_macro
+    set macro_cpu [expr {[child_cpu] - $start}]
+    set measure [file join $root scripts macro_measure.tcl]
+    set schedule [file join $root benches model.schedule]
+    set status [catch {exec tclsh $measure $schedule [file join $dir model_macro_waves.txt]} text]
+    if {$status} { error "macro_measure: $text" }
+    set macro [figures $text {access_ns cal_code bit_errors} macro_measure]
+
+    set lines {}
+    lappend lines [format "access_error_pct = %.3f" [access_error_pct [dict get $model model_access_ns] [dict get $macro access_ns]]]
+    lappend lines "march_errors = [dict get $model march_errors]"
+    lappend lines "code_difference = [expr {abs([dict get $model model_code] - [dict get $macro cal_code])}]"
+    lappend lines "model_access_ns = [dict get $model model_access_ns]"
+    lappend lines "macro_access_ns = [dict get $macro access_ns]"
+    lappend lines "model_code = [dict get $model model_code]"
+    lappend lines "macro_code = [dict get $macro cal_code]"
+    lappend lines "macro_bit_errors = [dict get $macro bit_errors]"
+    lappend lines "model_window_ns = [dict get $model window_ns]"
+    lappend lines "cal_cycles = [dict get $model cal_cycles]"
+    foreach name $block_names {
+        lappend lines [format "%s = %.6g" $name [dict get $params $name]]
+    }
+    lappend lines [format "block_cpu_s = %.1f" $block_cpu]
+    lappend lines [format "macro_cpu_s = %.1f" $macro_cpu]
+    puts [join $lines \n]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] > 1} {
+        puts stderr "usage: tclsh scripts/model_bench.tcl \[blocks\]"
+        exit 2
+    }
+    if {[catch {main [expr {[llength $argv] ? [lindex $argv 0] : "all"}]} message]} {
+        puts stderr "model_bench: $message"
+        exit 1
+    }
+}
