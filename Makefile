@@ -17,7 +17,7 @@ TESTS := $(wildcard tests/*.test)
 # whole-macro runs back until the corner runs end.
 SIGNOFF_JOBS ?= 8
 
-.PHONY: all netlists rtl march logic macro test check symbols schematics stimulus array layout bitlines picture crossings read_slice_bias clean
+.PHONY: all netlists rtl march logic macro test check symbols schematics stimulus array layout bitlines picture crossings read_slice_bias temperature_window clean
 all: netlists rtl macro
 
 netlists: $(NETLISTS) build/netlist/faintleak_array.spice
@@ -100,6 +100,19 @@ read_slice_bias: netlists rtl
 	@for corner in $(CORNERS); do \
 	    signoff sim signoff/faintleak.toml read_slice --corner $$corner --at ibias_ua=8,12 2>&1 | tee -a build/crossings/read_slice_bias.log; \
 	done
+
+# Outside CI: the model bench's block runs at five temperatures for each process
+# at its supply, two at a time, then the model calibrated at each temperature and
+# read at every other; logs, parameter files and tables in build/temperature
+TEMPERATURE_CORNERS := $(foreach process,tt ss ff sf fs,$(foreach temp,m40 0 27 85 125,$(process)_$(temp)))
+temperature_window: netlists layout rtl
+	@rm -rf build/temperature
+	@mkdir -p build/temperature
+	@printf '%s\n' $(TEMPERATURE_CORNERS) | xargs -P 2 -I{} sh -c \
+	    'signoff sim benches/temperature.toml model_blocks --corner {} --out build/temperature/{} > build/temperature/{}.log 2>&1; \
+	     test -f build/temperature/{}/spec/model_blocks/{}/model.params || { cat build/temperature/{}.log; exit 1; }'
+	tclsh scripts/temperature_window.tcl build/temperature > build/temperature/window.md
+	@cat build/temperature/window.md
 
 # Generated sources, committed beside their generators
 symbols:

@@ -208,22 +208,29 @@ proc block_runs {} {
     return $params
 }
 
-# The model's March C- on one parameter file
-proc run_model {params_path} {
-    global root env
-    set dir $env(SIGNOFF_DIR)
+# The model's March bench, compiled into a folder
+proc compile_model {dir} {
+    global root
     set image [file join $dir march_tb.vvp]
     set sources {}
     foreach source {model/faintleak_model.sv model/march_tb.sv rtl/faintleak_ctrl.sv} {
         lappend sources [file join $root $source]
     }
     exec -ignorestderr iverilog -g2012 -s march_tb -o $image {*}$sources 2>@1
-    set status [catch {exec vvp -n $image +params=$params_path 2>@1} text]
-    set channel [open [file join $dir march.log] w]
+    return $image
+}
+
+# March C- on the model with one parameter file, or with a second one for every
+# access after calibration; its log is written beside the image
+proc run_model {image log params_path {after_path ""}} {
+    set arguments [list +params=$params_path]
+    if {$after_path ne ""} { lappend arguments +params_after_cal=$after_path }
+    set status [catch {exec vvp -n $image {*}$arguments 2>@1} text]
+    set channel [open $log w]
     puts $channel $text
     close $channel
-    if {$status} { error "the model's March bench failed; see [file join $dir march.log]" }
-    return [figures $text {model_code cal_cycles march_errors model_access_ns leak_ua window_ns t_data_ns} march.log]
+    if {$status} { error "the model's March bench failed; see $log" }
+    return [figures $text {model_code cal_cycles march_errors model_access_ns leak_ua window_ns t_data_ns} [file tail $log]]
 }
 
 proc main {mode} {
@@ -247,7 +254,7 @@ proc main {mode} {
         return
     }
 
-    set model [run_model $params_path]
+    set model [run_model [compile_model $dir] [file join $dir march.log] $params_path]
 
     # Short macro run: calibration, two writes and two reads on transistors
     set start [child_cpu]
