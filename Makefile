@@ -17,7 +17,7 @@ TESTS := $(wildcard tests/*.test)
 # than the machine has cores.
 SIGNOFF_JOBS ?= 12
 
-.PHONY: all netlists rtl march logic macro flow reset test check symbols schematics stimulus array layout bitlines picture crossings read_slice_bias plots plot_runs clean
+.PHONY: all netlists rtl march logic macro flow reset test check symbols schematics stimulus array layout bitlines picture crossings read_slice_bias temperature_window plots plot_runs clean
 all: netlists rtl macro
 
 netlists: $(NETLISTS) build/netlist/faintleak_array.spice
@@ -120,6 +120,19 @@ plots:
 plot_runs: netlists layout rtl
 	signoff sim signoff/faintleak.toml hold delay_line --samples 0 -j 2 --out build/plots/blocks
 	signoff sim benches/plots.toml timing_diagram --corner tt --out build/plots/sequence
+
+# Outside CI: the model bench's block runs at five temperatures for each process
+# at its supply, two at a time, then the model calibrated at each temperature and
+# read at every other; logs, parameter files and tables in build/temperature
+TEMPERATURE_CORNERS := $(foreach process,tt ss ff sf fs,$(foreach temp,m40 0 27 85 125,$(process)_$(temp)))
+temperature_window: netlists layout rtl
+	@rm -rf build/temperature
+	@mkdir -p build/temperature
+	@printf '%s\n' $(TEMPERATURE_CORNERS) | xargs -P 2 -I{} sh -c \
+	    'signoff sim benches/temperature.toml model_blocks --corner {} --out build/temperature/{} > build/temperature/{}.log 2>&1; \
+	     test -f build/temperature/{}/spec/model_blocks/{}/model.params || { cat build/temperature/{}.log; exit 1; }'
+	tclsh scripts/temperature_window.tcl build/temperature > build/temperature/window.md
+	@cat build/temperature/window.md
 
 # Generated sources, committed beside their generators
 symbols:
