@@ -5,6 +5,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root layout bitline_cap.tcl]
+source [file join $root scripts deck.tcl]
 
 # Parameters that the model reads, in the order of its parameter file
 set block_names {t_clk_start t_clk_ren}
@@ -67,56 +68,6 @@ proc figures {text names source} {
     return $found
 }
 
-# Lines of an ngspice log that void its run
-proc spice_errors {text} {
-    set bad {}
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*error\y|timestep too small|simulation\(s\) aborted|no such vector|not a valid .* line} $line]} {
-            lappend bad [string trim $line]
-        }
-    }
-    return $bad
-}
-
-# A deck for the run folder: the bench file's title line, the corner's header,
-# the cells, any extra lines, then the rest of the bench file. Includes are
-# taken from the project root, except the array's own netlist, whose extraction
-# comes with the cells, and an include that names $ROOT is copied with the root
-# written in. The extraction is flat and names a cell's inner node xrRcC_q where
-# the schematic has xrRcC.q, so initial conditions on the array are renamed.
-proc write_deck {path bench extra} {
-    global root env
-    set channel [open [file join $root $bench] r]
-    set lines [split [regsub -all {\n\+} [read $channel] " "] \n]
-    close $channel
-    set out [list [lindex $lines 0] ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)" {*}$extra]
-    foreach line [lrange $lines 1 end] {
-        if {[regexp -nocase {^\.include\s+(\S+)\s*$} $line -> included]} {
-            if {$included eq "netlist/faintleak_array.spice"} continue
-            set source [file join $root $included]
-            set channel [open $source r]
-            set text [read $channel]
-            close $channel
-            if {[string first {$ROOT} $text] >= 0} {
-                set copy [file join [file dirname $path] [file tail $included]]
-                set channel [open $copy w]
-                puts -nonewline $channel [string map [list {$ROOT} $root] $text]
-                close $channel
-                set source $copy
-            }
-            lappend out ".include $source"
-            continue
-        }
-        if {[regexp -nocase {^\.ic\s} $line]} {
-            set line [regsub -all {(xarray\.xr\d+c\d+)\.(\w+)} $line {\1_\2}]
-        }
-        lappend out $line
-    }
-    set channel [open $path w]
-    puts $channel [join $out \n]
-    close $channel
-}
-
 # CPU seconds of every finished child process so far
 proc child_cpu {} {
     set channel [open /proc/[pid]/stat r]
@@ -125,19 +76,6 @@ proc child_cpu {} {
     set fields [split [string trim [string range $stat [string last ")" $stat]+2 end]]]
     # cutime and cstime, fields 16 and 17 of the whole line
     return [expr {([lindex $fields 13] + [lindex $fields 14]) / double([exec getconf CLK_TCK])}]
-}
-
-proc run_spice {name} {
-    global env
-    set dir $env(SIGNOFF_DIR)
-    set status [catch {exec -ignorestderr sh -c "cd '$dir' && exec ngspice -b $name.sp > $name.log 2>&1"} message]
-    set channel [open [file join $dir $name.log] r]
-    set text [read $channel]
-    close $channel
-    if {$status} { error "ngspice $name.sp failed ($message); see [file join $dir $name.log]" }
-    set bad [spice_errors $text]
-    if {[llength $bad]} { error "ngspice $name.sp: [lindex $bad 0]; see [file join $dir $name.log]" }
-    return $text
 }
 
 # sae less ren of each code, as the model reads it
@@ -175,10 +113,10 @@ proc block_runs {} {
     set params [dict create]
 
     # Timing control, decoder replica and every tap
-    write_deck [file join $dir model_timing.sp] benches/model_timing.sp {}
+    deck::write model_timing benches/model_timing.sp
     set names {t_clk_start t_clk_ren}
     for {set tap 0} {$tap < 16} {incr tap} { lappend names stage$tap }
-    set params [dict merge $params [figures [run_spice model_timing] $names model_timing.log]]
+    set params [dict merge $params [figures [deck::run model_timing] $names model_timing.log]]
 
     # Read slice on the extracted wiring of the array's row 0 and far columns
     set caps [net_caps $env(SIGNOFF_NETLIST) faintleak_array [dict keys $slice_nets]]
@@ -193,14 +131,14 @@ proc block_runs {} {
     }
     lappend extra [format ".csparam t_clk_start=%.6g" [dict get $params t_clk_start]]
     lappend extra [format ".csparam t_clk_ren=%.6g" [dict get $params t_clk_ren]]
-    write_deck [file join $dir model_slice.sp] benches/model_slice.sp $extra
-    set slice [figures [run_spice model_slice] {t_mux t_replica t_data t_sae_dout t_sae_rep} model_slice.log]
+    deck::write model_slice benches/model_slice.sp $extra
+    set slice [figures [deck::run model_slice] {t_mux t_replica t_data t_sae_dout t_sae_rep} model_slice.log]
     set params [dict merge $params $slice]
 
     # The array at standby, as the standby bench holds it. KLU solves its 2,700
     # devices about five times faster and reads the same current to 0.5%.
-    write_deck [file join $dir model_standby.sp] benches/standby.sp [list ".options klu"]
-    dict set params leak_ua [dict get [figures [run_spice model_standby] array_ua model_standby.log] array_ua]
+    deck::write model_standby benches/standby.sp [list ".options klu"]
+    dict set params leak_ua [dict get [figures [deck::run model_standby array 1] array_ua model_standby.log] array_ua]
 
     foreach name $block_names {
         if {![dict exists $params $name]} { error "no block run gives $name" }
@@ -258,8 +196,8 @@ proc main {mode} {
 
     # Short macro run: calibration, two writes and two reads on transistors
     set start [child_cpu]
-    write_deck [file join $dir model_macro.sp] benches/model_macro.sp {}
-    run_spice model_macro
+    deck::write model_macro benches/model_macro.sp
+    deck::run model_macro macro 5
     set macro_cpu [expr {[child_cpu] - $start}]
     set measure [file join $root scripts macro_measure.tcl]
     set schedule [file join $root benches model.schedule]

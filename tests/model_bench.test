@@ -55,16 +55,6 @@ test figures-4 {a measure's own line is not a figure} -body {
     figures "delay = 1.2e-09 targ= 3e-09 trig= 1.8e-09\n" {delay} log
 } -returnCodes error -result {log gives no delay}
 
-# ngspice logs
-
-test errors-1 {errors and a stopped transient void a run} -body {
-    llength [spice_errors "Warning: singular matrix\nError: measure x failed\ndoAnalyses: TRAN:  Timestep too small\n"]
-} -result 2
-
-test errors-2 {a clean log has no error} -body {
-    spice_errors "Note: Starting dynamic gmin stepping\nt_mux = 0.39\n"
-} -result {}
-
 # Agreement
 
 test agreement-1 {model slower than the transistors} -body {
@@ -85,29 +75,6 @@ test windows-1 {sae less ren of each code} -body {
     set windows [code_windows $params]
     list [near [lindex $windows 0] 0.2 1e-9] [near [lindex $windows 15] 3.2 1e-9]
 } -result {1 1}
-
-# Decks in the run folder
-
-test deck-1 {title, corner, cells, no copy of the array, root written into the rig, array names flattened} -setup {
-    set folder [makeDirectory model_deck]
-    set env(SIGNOFF_HEADER) /corner/header.spice
-    set env(SIGNOFF_NETLIST) /corner/cells.spice
-} -body {
-    write_deck [file join $folder deck.sp] tests/cases/model_deck.sp [list ".param cbl=19f"]
-    set channel [open [file join $folder deck.sp] r]
-    set lines [split [read $channel] \n]
-    close $channel
-    set channel [open [file join $folder model_rig.spice] r]
-    set rig [read $channel]
-    close $channel
-    list [lindex $lines 0] [lindex $lines 1] [lindex $lines 2] [lindex $lines 3] \
-        [lindex $lines 4] [lindex $lines 5] [string match "*$root/build/rtl*" $rig] [string match {*$ROOT*} $rig]
-} -cleanup {
-    removeDirectory model_deck
-} -result [list {model deck case: a title line, two includes and a rig that names the root} \
-    {.include /corner/header.spice} {.include /corner/cells.spice} {.param cbl=19f} \
-    ".include [file join [temporaryDirectory] model_deck model_rig.spice]" \
-    {.ic v(xarray.xr0c15_q)=0 v(xarray.xr12c3_qb)={vdd}  v(xcell.q)=0} 1 0]
 
 set failed $::tcltest::numTests(Failed)
 cleanupTests
