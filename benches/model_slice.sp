@@ -48,26 +48,30 @@ xrow13 pa1 pb3 wen ren wl13 rwl13 vdd vss row_driver
 xrow14 pa2 pb3 wen ren wl14 rwl14 vdd vss row_driver
 xrow15 pa3 pb3 wen ren wl15 rwl15 vdd vss row_driver
 
-* Row 0's word lines carry their extracted wiring. The extraction has no
-* resistance, so each is one node.
+* Row 0's word lines and the three bitlines carry their wiring as extracted
+* from the drawn array; the model bench reads cwl, crwl, cbl14, cbl15 and
+* cbl_rep from the extraction. It has no resistance, so each line is one node.
 cwl0 wl0 vss {cwl}
 crwl0 rwl0 vss {crwl}
 
-* Columns 0 to 13 of row 0 load the word lines; their bitlines stay precharged
-xr0c0 wl0 rwl0 vss vss vdd vdd vss ppn10t
-xr0c1 wl0 rwl0 vss vss vdd vdd vss ppn10t
-xr0c2 wl0 rwl0 vss vss vdd vdd vss ppn10t
-xr0c3 wl0 rwl0 vss vss vdd vdd vss ppn10t
-xr0c4 wl0 rwl0 vss vss vdd vdd vss ppn10t
-xr0c5 wl0 rwl0 vss vss vdd vdd vss ppn10t
-xr0c6 wl0 rwl0 vss vss vdd vdd vss ppn10t
-xr0c7 wl0 rwl0 vss vss vdd vdd vss ppn10t
-xr0c8 wl0 rwl0 vss vss vdd vdd vss ppn10t
-xr0c9 wl0 rwl0 vss vss vdd vdd vss ppn10t
-xr0c10 wl0 rwl0 vss vss vdd vdd vss ppn10t
-xr0c11 wl0 rwl0 vss vss vdd vdd vss ppn10t
-xr0c12 wl0 rwl0 vss vss vdd vdd vss ppn10t
-xr0c13 wl0 rwl0 vss vss vdd vdd vss ppn10t
+* Columns 0 to 13 of row 0 load the read word line, their read ports on vdd.
+* Every cell that is not read holds '0' through its own write port, with wl
+* high, wbl low and wblb high, because each node under .ic slows the initial
+* solution of every run (about twice as slow at -40 C with 33 nodes as with 4).
+xr0c0 vdd rwl0 vss vdd vdd vdd vss ppn10t
+xr0c1 vdd rwl0 vss vdd vdd vdd vss ppn10t
+xr0c2 vdd rwl0 vss vdd vdd vdd vss ppn10t
+xr0c3 vdd rwl0 vss vdd vdd vdd vss ppn10t
+xr0c4 vdd rwl0 vss vdd vdd vdd vss ppn10t
+xr0c5 vdd rwl0 vss vdd vdd vdd vss ppn10t
+xr0c6 vdd rwl0 vss vdd vdd vdd vss ppn10t
+xr0c7 vdd rwl0 vss vdd vdd vdd vss ppn10t
+xr0c8 vdd rwl0 vss vdd vdd vdd vss ppn10t
+xr0c9 vdd rwl0 vss vdd vdd vdd vss ppn10t
+xr0c10 vdd rwl0 vss vdd vdd vdd vss ppn10t
+xr0c11 vdd rwl0 vss vdd vdd vdd vss ppn10t
+xr0c12 vdd rwl0 vss vdd vdd vdd vss ppn10t
+xr0c13 vdd rwl0 vss vdd vdd vdd vss ppn10t
 
 * Column 14 reads a '1', so its latch output rises
 xr0c14 wl0 rwl0 vss vss rbl14 vdd vss ppn10t
@@ -77,21 +81,21 @@ crbl14 rbl14 vss {cbl14}
 * Data column 15: the addressed cell holds '0' and discharges rbl15, and its 15
 * neighbours hold '0' as well, so each leaks through its off read device
 xr0c15 wl0 rwl0 vss vss rbl15 vdd vss ppn10t
-xr1c15 vss vss vss vss rbl15 vdd vss ppn10t
-xr2c15 vss vss vss vss rbl15 vdd vss ppn10t
-xr3c15 vss vss vss vss rbl15 vdd vss ppn10t
-xr4c15 vss vss vss vss rbl15 vdd vss ppn10t
-xr5c15 vss vss vss vss rbl15 vdd vss ppn10t
-xr6c15 vss vss vss vss rbl15 vdd vss ppn10t
-xr7c15 vss vss vss vss rbl15 vdd vss ppn10t
-xr8c15 vss vss vss vss rbl15 vdd vss ppn10t
-xr9c15 vss vss vss vss rbl15 vdd vss ppn10t
-xr10c15 vss vss vss vss rbl15 vdd vss ppn10t
-xr11c15 vss vss vss vss rbl15 vdd vss ppn10t
-xr12c15 vss vss vss vss rbl15 vdd vss ppn10t
-xr13c15 vss vss vss vss rbl15 vdd vss ppn10t
-xr14c15 vss vss vss vss rbl15 vdd vss ppn10t
-xr15c15 vss vss vss vss rbl15 vdd vss ppn10t
+xr1c15 vdd vss vss vdd rbl15 vdd vss ppn10t
+xr2c15 vdd vss vss vdd rbl15 vdd vss ppn10t
+xr3c15 vdd vss vss vdd rbl15 vdd vss ppn10t
+xr4c15 vdd vss vss vdd rbl15 vdd vss ppn10t
+xr5c15 vdd vss vss vdd rbl15 vdd vss ppn10t
+xr6c15 vdd vss vss vdd rbl15 vdd vss ppn10t
+xr7c15 vdd vss vss vdd rbl15 vdd vss ppn10t
+xr8c15 vdd vss vss vdd rbl15 vdd vss ppn10t
+xr9c15 vdd vss vss vdd rbl15 vdd vss ppn10t
+xr10c15 vdd vss vss vdd rbl15 vdd vss ppn10t
+xr11c15 vdd vss vss vdd rbl15 vdd vss ppn10t
+xr12c15 vdd vss vss vdd rbl15 vdd vss ppn10t
+xr13c15 vdd vss vss vdd rbl15 vdd vss ppn10t
+xr14c15 vdd vss vss vdd rbl15 vdd vss ppn10t
+xr15c15 vdd vss vss vdd rbl15 vdd vss ppn10t
 xpc15 pre_n rbl15 vdd precharge
 crbl15 rbl15 vss {cbl15}
 
@@ -115,14 +119,9 @@ xr15cr vss vss vss vdd rbl_rep vdd vss ppn10t_replica
 xpcr pre_n rbl_rep vdd precharge
 crbl_rep rbl_rep vss {cbl_rep}
 
-* Only q is set in each cell, and qb follows from its own inverters. The data
-* latch starts at '1' and the '1' column's at '0', so both outputs move.
-.ic v(xr0c15.q)=0 v(xr1c15.q)=0 v(xr2c15.q)=0 v(xr3c15.q)=0 v(xr4c15.q)=0 v(xr5c15.q)=0
-+ v(xr6c15.q)=0 v(xr7c15.q)=0 v(xr8c15.q)=0 v(xr9c15.q)=0 v(xr10c15.q)=0 v(xr11c15.q)=0
-+ v(xr12c15.q)=0 v(xr13c15.q)=0 v(xr14c15.q)=0 v(xr15c15.q)=0 v(xr0c14.q)={vdd}
-+ v(xr0c0.q)=0 v(xr0c1.q)=0 v(xr0c2.q)=0 v(xr0c3.q)=0 v(xr0c4.q)=0 v(xr0c5.q)=0 v(xr0c6.q)=0
-+ v(xr0c7.q)=0 v(xr0c8.q)=0 v(xr0c9.q)=0 v(xr0c10.q)=0 v(xr0c11.q)=0 v(xr0c12.q)=0 v(xr0c13.q)=0
-+ v(xsl15.x)=0 v(xsl14.x)={vdd}
+* The addressed cells hold their own data. The data latch starts at '1' and the
+* '1' column's at '0', so both outputs move.
+.ic v(xr0c15.q)=0 v(xr0c14.q)={vdd} v(xsl15.x)=0 v(xsl14.x)={vdd}
 
 * Delay line at code 0, started by a source at the time under test
 iibias vdd ibias 10u
@@ -169,32 +168,35 @@ let line_delay = sae_at - start_at
 set line_delay = $&line_delay
 let t_mux = 1e9 * (sae_at - tap0_at)
 set t_mux = $&t_mux
-let early = data_cross - ren_at - 0.15e-9
-let late = data_cross - ren_at + 0.15e-9
+let early = data_cross - ren_at
+let late = data_cross - ren_at + 0.1e-9
 if replica_cross lt data_cross
-  let early = replica_cross - ren_at - 0.15e-9
+  let early = replica_cross - ren_at
 end
 if replica_cross gt data_cross
-  let late = replica_cross - ren_at + 0.15e-9
+  let late = replica_cross - ren_at + 0.1e-9
 end
-set low_data = $&early
-set high_data = $&late
-set low_rep = $&early
-set high_rep = $&late
+set low = $&early
+set high = $&late
 
+* Phases of the search: 0 the low end, 1 the high end, 2 halving
 * Earliest window at which each latch reads the discharge. Both latches sit on
-* the one sae, so every run tests one window for both: the first two runs check
-* the ends, and each run after them halves the wider bracket and narrows the
-* other where it can, to 8 ps.
+* the one sae, so every run tests one window for both. The search starts from
+* the sampled crossing, which the pass lies 30 ps to 60 ps after: first the low
+* end, moved down by 0.1 ns while either latch still passes there, then the
+* high end, moved up while either fails. Each run after them halves the wider
+* bracket and narrows the other where it can, to 8 ps.
+set phase = 0
+set moves = 0
 set probe = 0
-while $probe < 20
-  if $probe eq 0
-    set w = $low_data
+while $probe < 24
+  if $phase eq 0
+    set w = $low
   end
-  if $probe eq 1
-    set w = $high_data
+  if $phase eq 1
+    set w = $high
   end
-  if $probe gt 1
+  if $phase eq 2
     let width_data = $high_data - $low_data
     let width_rep = $high_rep - $low_rep
     if width_data lt 8e-12
@@ -225,17 +227,9 @@ while $probe < 20
   meas tran rep_decided find v(rep_q) at=$&sample
   let data_pass = data_decided lt $half
   let rep_pass = rep_decided lt $half
-  if $probe lt 2
-    let wanted = ($probe eq 1)
-    if data_pass ne wanted
-      echo "model_slice: the data latch gives the wrong decision at an end of its search window"
-      quit 1
-    end
-    if rep_pass ne wanted
-      echo "model_slice: the replica latch gives the wrong decision at an end of its search window"
-      quit 1
-    end
-  else
+  let probe = $probe + 1
+  set probe = $&probe
+  if $phase eq 2
     if $w gt $low_data
       if $w lt $high_data
         if data_pass
@@ -255,8 +249,34 @@ while $probe < 20
       end
     end
   end
-  let probe = $probe + 1
-  set probe = $&probe
+  if $phase eq 1
+    if data_pass & rep_pass
+      set high_data = $w
+      set high_rep = $w
+      set phase = 2
+    else
+      let moved = $high + 0.1e-9
+      set high = $&moved
+      let moves = $moves + 1
+      set moves = $&moves
+    end
+  end
+  if $phase eq 0
+    if data_pass | rep_pass
+      let moved = $low - 0.1e-9
+      set low = $&moved
+      let moves = $moves + 1
+      set moves = $&moves
+    else
+      set low_data = $w
+      set low_rep = $w
+      set phase = 1
+    end
+  end
+  if $moves gt 4
+    echo "model_slice: the search window's ends do not give a fail and a pass within 0.5 ns of the crossing"
+    quit 1
+  end
 end
 let width_data = $high_data - $low_data
 let width_rep = $high_rep - $low_rep
@@ -321,5 +341,4 @@ echo "t_sae_dout = $&t_sae_dout"
 echo "t_sae_rep = $&t_sae_rep"
 echo "slice_code = $code"
 echo "slice_runs = $&runs"
-rusage totcputime
 .endc

@@ -8,7 +8,9 @@ vclk clk_src 0 pwl(0 0 4.95n 0 5.05n {vdd})
 rclk clk_src clk 200
 
 * One read after reset, at code 15 so that start stays high until every tap has
-* risen. Mode inputs come through the pins' 1 kOhm and the logic's 2 kOhm.
+* risen. A tap node does not depend on the code, because each tap feeds the
+* multiplexer through its own inverter. Mode inputs come through the pins'
+* 1 kOhm and the logic's 2 kOhm.
 vrst rst_src 0 pwl(0 0 1n 0 1.1n {vdd})
 rrst rst_src rst_n 1k
 rwe vss we 1k
@@ -124,8 +126,7 @@ crbl15 rbl15 vss 19f
 crbl_rep rbl_rep vss 19f
 
 * sae: the wire and the 17 latches as the charge they draw on a rising sae at
-* tt, 4.3 fF each. The taps do not see this load, as each feeds the multiplexer
-* through its own inverter.
+* tt, 4.3 fF each. The taps do not see this load.
 csae sae vss 30f
 csae_latches sae vss 73f
 
@@ -133,7 +134,8 @@ csae_latches sae vss 73f
 iibias vdd ibias 10u
 xdl start code0 code1 code2 code3 ibias sae vdd vss delay_line
 
-* Sharp edges matter here: a tap's 50% point moves with the truncation limit
+* With trtol=1 and a 20 ps step cap every tap lands within 5 ps of a 5 ps cap's,
+* where a 50 ps cap put the last one 22 ps late
 .options trtol=1 klu
 
 .control
@@ -163,5 +165,4 @@ while tap < 16
   echo "stage$t = $&value"
   let tap = tap + 1
 end
-rusage totcputime
 .endc

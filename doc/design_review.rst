@@ -110,7 +110,9 @@ finding today, or the step of the work that will.
      - serious
      - The model takes the replica's pass time and the taps from block
        runs, and the model bench compares codes.
-     - Not built yet: the model bench and its planted one-tap shift.
+     - ``model`` bench at every corner (row ``model_code``), and the
+       planted fault ``mux_taps_swapped``, which swaps the multiplexer
+       inputs of taps 1 and 2.
    * - DR13
      - Precharge returned inside the latch's own resolution time, so the
        bitline swung back while the latch was still deciding.
