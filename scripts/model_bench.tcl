@@ -267,8 +267,15 @@ proc main {mode} {
     if {$status} { error "macro_measure: $text" }
     set macro [figures $text {access_ns cal_code bit_errors} macro_measure]
 
+    # A macro run in which no output bit moved has no access to compare with, so
+    # the agreement figure is left out and its row fails as not measured, while
+    # the code and error figures still show what went wrong
     set lines {}
-    lappend lines [format "access_error_pct = %.3f" [access_error_pct [dict get $model model_access_ns] [dict get $macro access_ns]]]
+    if {[dict get $macro access_ns] > 0} {
+        lappend lines [format "access_error_pct = %.3f" [access_error_pct [dict get $model model_access_ns] [dict get $macro access_ns]]]
+    } else {
+        puts stderr "model_bench: no output bit moved in the macro run's reads, so there is no transistor access to compare with"
+    }
     lappend lines "march_errors = [dict get $model march_errors]"
     lappend lines "code_difference = [expr {abs([dict get $model model_code] - [dict get $macro cal_code])}]"
     lappend lines "model_access_ns = [dict get $model model_access_ns]"

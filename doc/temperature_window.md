@@ -1,0 +1,37 @@
+# Temperature window after calibration
+
+The macro chooses its sense code once, at reset, and keeps it until the next reset. If the die then warms or cools, the read path and the delay line change speed by different amounts, and the sense window that the code leaves moves with them. ngspice holds one temperature for a whole run, so no transistor bench can calibrate at one temperature and read at another. The model can: it calibrates on the parameter file of one temperature (`+params=`) and, once `cal_done` has risen, reads on the file of another (`+params_after_cal=`), with the same code.
+
+Every parameter file comes from the model bench's block runs (timing control and delay line, read slice and standby array on the schematic cells, with the drawn array's extracted wiring), at five temperatures for each process corner at its sign-off supply and passives: tt at 1.8 V, ss and sf at 1.6 V with the high resistor and capacitor corners, fs at 1.6 V and ff at 1.95 V with the low ones. For each process, the model then runs March C- (both data backgrounds) for every pair of calibration and read temperature. The window left is the smallest sense window of the data reads less `t_data`, the window that the slowest data column needs at the read temperature. It is negative where a stored '0' reads as '1'.
+
+## Result
+
+Every pair of every process returned zero March C- errors, so with nominal devices the temperature may move anywhere in -40 C to 125 C after a calibration at any temperature. Heating narrows the window and cooling widens it, because the read path slows with temperature more than the delay line, whose bias is set by `ibias` and its own resistor leg.
+
+| Process | Calibrated at | Code | Reads with no error | Least window left (ns), read at 125 C |
+|---|---|---|---|---|
+| tt | -40 C to 27 C | 3 | -40 C to 125 C | 0.133 |
+| tt | 85 C, 125 C | 4 | -40 C to 125 C | 0.333 |
+| ss | -40 C to 85 C | 4 | -40 C to 125 C | 0.190 |
+| ss | 125 C | 5 | -40 C to 125 C | 0.444 |
+| ff | -40 C to 125 C | 3 | -40 C to 125 C | 0.242 |
+| sf | -40 C to 125 C | 4 | -40 C to 125 C | 0.300 |
+| fs | -40 C | 3 | -40 C to 125 C | 0.018 |
+| fs | 0 C to 125 C | 4 | -40 C to 125 C | 0.224 |
+
+The window left depends only on the code and the read temperature. For fs, the process with the least:
+
+| fs, code | Read at -40 C | 0 C | 27 C | 85 C | 125 C |
+|---|---|---|---|---|---|
+| 3 (calibrated at -40 C) | 0.262 | 0.196 | 0.152 | 0.070 | 0.018 |
+| 4 (calibrated at 0 C to 125 C) | 0.500 | 0.422 | 0.373 | 0.280 | 0.224 |
+
+The model has no mismatch, and the one code of guard is also there to cover the spread between the replica and the slowest data column. At fs_hot that spread is 0.150 delay steps sigma and 0.405 steps at mean plus three sigma (the `read_slice` rows in the README), so mean plus four sigma is about 0.56 of the 0.206 ns step at 125 C, 0.114 ns. Only a calibration at -40 C on fs leaves less than that, once the die has warmed past about 55 C (0.152 ns at 27 C, 0.070 ns at 85 C). We therefore state the window as a rise of at most 90 C after calibration: a system that has seen its die warm by more than 90 C since the last reset must reset the macro to recalibrate. A fall in temperature never needs a reset, though it leaves a code longer than needed, so access stays at the calibration temperature's. The stored words survive the reset, because calibration never writes.
+
+## Runs
+
+```
+make temperature_window
+```
+
+The target runs `signoff sim benches/temperature.toml model_blocks` at the 25 corners of `benches/temperature.toml` (tt, ss, ff, sf and fs at -40 C, 0 C, 27 C, 85 C and 125 C), two at a time, and then `tclsh scripts/temperature_window.tcl build/temperature`, which prints the tables of every process into `build/temperature/window.md`. The block runs took 31 minutes of CPU in all and 16 minutes on two cores. A corner at -40 C takes up to 2.5 minutes of CPU, because the delay line's operating point needs gmin stepping there in every transient of the read slice.
