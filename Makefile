@@ -105,10 +105,11 @@ read_slice_bias: netlists rtl
 # at its supply, two at a time, then the model calibrated at each temperature and
 # read at every other; logs, parameter files and tables in build/temperature
 TEMPERATURE_CORNERS := $(foreach process,tt ss ff sf fs,$(foreach temp,m40 0 27 85 125,$(process)_$(temp)))
+TEMPERATURE_JOBS ?= 2
 temperature_window: netlists layout rtl
 	@rm -rf build/temperature
 	@mkdir -p build/temperature
-	@printf '%s\n' $(TEMPERATURE_CORNERS) | xargs -P 2 -I{} sh -c \
+	@printf '%s\n' $(TEMPERATURE_CORNERS) | xargs -P $(TEMPERATURE_JOBS) -I{} sh -c \
 	    'signoff sim benches/temperature.toml model_blocks --corner {} --out build/temperature/{} > build/temperature/{}.log 2>&1; \
 	     test -f build/temperature/{}/spec/model_blocks/{}/model.params || { cat build/temperature/{}.log; exit 1; }'
 	tclsh scripts/temperature_window.tcl build/temperature > build/temperature/window.md

@@ -22,7 +22,8 @@ xdr rpulse vss ren wen vdd vss decoder_replica
 cren ren vss 20f
 cwen wen vss 20f
 
-* Row 0 addressed
+* Row 0 addressed. The 16 row drivers load ren as in the core; their write word
+* lines are left open, as the array's are held high below.
 rpa0 vdd pa0 1k
 rpa1 vss pa1 1k
 rpa2 vss pa2 1k
@@ -48,80 +49,41 @@ xrow13 pa1 pb3 wen ren wl13 rwl13 vdd vss row_driver
 xrow14 pa2 pb3 wen ren wl14 rwl14 vdd vss row_driver
 xrow15 pa3 pb3 wen ren wl15 rwl15 vdd vss row_driver
 
-* Row 0's word lines and the three bitlines carry their wiring as extracted
-* from the drawn array; the model bench reads cwl, crwl, cbl14, cbl15 and
-* cbl_rep from the extraction. It has no resistance, so each line is one node.
-cwl0 wl0 vss {cwl}
-crwl0 rwl0 vss {crwl}
-
-* Columns 0 to 13 of row 0 load the read word line, their read ports on vdd.
-* Every cell that is not read holds '0' through its own write port, with wl
-* high, wbl low and wblb high, because each node under .ic slows the initial
-* solution of every run (about twice as slow at -40 C with 33 nodes as with 4).
-xr0c0 vdd rwl0 vss vdd vdd vdd vss ppn10t
-xr0c1 vdd rwl0 vss vdd vdd vdd vss ppn10t
-xr0c2 vdd rwl0 vss vdd vdd vdd vss ppn10t
-xr0c3 vdd rwl0 vss vdd vdd vdd vss ppn10t
-xr0c4 vdd rwl0 vss vdd vdd vdd vss ppn10t
-xr0c5 vdd rwl0 vss vdd vdd vdd vss ppn10t
-xr0c6 vdd rwl0 vss vdd vdd vdd vss ppn10t
-xr0c7 vdd rwl0 vss vdd vdd vdd vss ppn10t
-xr0c8 vdd rwl0 vss vdd vdd vdd vss ppn10t
-xr0c9 vdd rwl0 vss vdd vdd vdd vss ppn10t
-xr0c10 vdd rwl0 vss vdd vdd vdd vss ppn10t
-xr0c11 vdd rwl0 vss vdd vdd vdd vss ppn10t
-xr0c12 vdd rwl0 vss vdd vdd vdd vss ppn10t
-xr0c13 vdd rwl0 vss vdd vdd vdd vss ppn10t
-
-* Column 14 reads a '1', so its latch output rises
-xr0c14 wl0 rwl0 vss vss rbl14 vdd vss ppn10t
+* The drawn array's extraction, cut down by the model bench to the cells on
+* rwl0, rbl15 and rbl_rep (faintleak_array_slice): row 0, data column 15 and
+* the replica column, with the wiring of every line. Every cell holds its data
+* through its write port (wl high, the data on wbl and its inverse on wblb),
+* because each node under .ic slows the initial solution of every run, about
+* twice at -40 C with 33 nodes. Row 0 holds '0' but in column 14, so all but
+* one of its bitlines discharge with the replica's, the slowest case for rwl0,
+* and column 14's latch output rises. Bitlines 0 to 13 carry no latch. The other
+* cells of column 15 hold '0', so each leaks through its off read device.
+xarray vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ vss vss vss vss vss vss vss vss vss vss vss vss vss vss vdd vss
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vss vdd
++ rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15 rbl_rep
++ vdd vss faintleak_array_slice
+xpc0 pre_n rbl0 vdd precharge
+xpc1 pre_n rbl1 vdd precharge
+xpc2 pre_n rbl2 vdd precharge
+xpc3 pre_n rbl3 vdd precharge
+xpc4 pre_n rbl4 vdd precharge
+xpc5 pre_n rbl5 vdd precharge
+xpc6 pre_n rbl6 vdd precharge
+xpc7 pre_n rbl7 vdd precharge
+xpc8 pre_n rbl8 vdd precharge
+xpc9 pre_n rbl9 vdd precharge
+xpc10 pre_n rbl10 vdd precharge
+xpc11 pre_n rbl11 vdd precharge
+xpc12 pre_n rbl12 vdd precharge
+xpc13 pre_n rbl13 vdd precharge
 xpc14 pre_n rbl14 vdd precharge
-crbl14 rbl14 vss {cbl14}
-
-* Data column 15: the addressed cell holds '0' and discharges rbl15, and its 15
-* neighbours hold '0' as well, so each leaks through its off read device
-xr0c15 wl0 rwl0 vss vss rbl15 vdd vss ppn10t
-xr1c15 vdd vss vss vdd rbl15 vdd vss ppn10t
-xr2c15 vdd vss vss vdd rbl15 vdd vss ppn10t
-xr3c15 vdd vss vss vdd rbl15 vdd vss ppn10t
-xr4c15 vdd vss vss vdd rbl15 vdd vss ppn10t
-xr5c15 vdd vss vss vdd rbl15 vdd vss ppn10t
-xr6c15 vdd vss vss vdd rbl15 vdd vss ppn10t
-xr7c15 vdd vss vss vdd rbl15 vdd vss ppn10t
-xr8c15 vdd vss vss vdd rbl15 vdd vss ppn10t
-xr9c15 vdd vss vss vdd rbl15 vdd vss ppn10t
-xr10c15 vdd vss vss vdd rbl15 vdd vss ppn10t
-xr11c15 vdd vss vss vdd rbl15 vdd vss ppn10t
-xr12c15 vdd vss vss vdd rbl15 vdd vss ppn10t
-xr13c15 vdd vss vss vdd rbl15 vdd vss ppn10t
-xr14c15 vdd vss vss vdd rbl15 vdd vss ppn10t
-xr15c15 vdd vss vss vdd rbl15 vdd vss ppn10t
 xpc15 pre_n rbl15 vdd precharge
-crbl15 rbl15 vss {cbl15}
-
-* Replica column at the far end, write bitlines tied as in the array
-xr0cr wl0 rwl0 vss vdd rbl_rep vdd vss ppn10t_replica
-xr1cr vss vss vss vdd rbl_rep vdd vss ppn10t_replica
-xr2cr vss vss vss vdd rbl_rep vdd vss ppn10t_replica
-xr3cr vss vss vss vdd rbl_rep vdd vss ppn10t_replica
-xr4cr vss vss vss vdd rbl_rep vdd vss ppn10t_replica
-xr5cr vss vss vss vdd rbl_rep vdd vss ppn10t_replica
-xr6cr vss vss vss vdd rbl_rep vdd vss ppn10t_replica
-xr7cr vss vss vss vdd rbl_rep vdd vss ppn10t_replica
-xr8cr vss vss vss vdd rbl_rep vdd vss ppn10t_replica
-xr9cr vss vss vss vdd rbl_rep vdd vss ppn10t_replica
-xr10cr vss vss vss vdd rbl_rep vdd vss ppn10t_replica
-xr11cr vss vss vss vdd rbl_rep vdd vss ppn10t_replica
-xr12cr vss vss vss vdd rbl_rep vdd vss ppn10t_replica
-xr13cr vss vss vss vdd rbl_rep vdd vss ppn10t_replica
-xr14cr vss vss vss vdd rbl_rep vdd vss ppn10t_replica
-xr15cr vss vss vss vdd rbl_rep vdd vss ppn10t_replica
 xpcr pre_n rbl_rep vdd precharge
-crbl_rep rbl_rep vss {cbl_rep}
 
-* The addressed cells hold their own data. The data latch starts at '1' and the
-* '1' column's at '0', so both outputs move.
-.ic v(xr0c15.q)=0 v(xr0c14.q)={vdd} v(xsl15.x)=0 v(xsl14.x)={vdd}
+* The data latch starts at '1' and the '1' column's at '0', so both outputs move
+.ic v(xsl15.x)=0 v(xsl14.x)={vdd}
 
 * Delay line at code 0, started by a source at the time under test
 iibias vdd ibias 10u
@@ -179,13 +141,13 @@ end
 set low = $&early
 set high = $&late
 
-* Phases of the search: 0 the low end, 1 the high end, 2 halving
 * Earliest window at which each latch reads the discharge. Both latches sit on
 * the one sae, so every run tests one window for both. The search starts from
-* the sampled crossing, which the pass lies 30 ps to 60 ps after: first the low
-* end, moved down by 0.1 ns while either latch still passes there, then the
-* high end, moved up while either fails. Each run after them halves the wider
-* bracket and narrows the other where it can, to 8 ps.
+* the sampled crossing, which the pass lies about 35 ps (tt) to 60 ps (ss_cold)
+* after. The low end is moved down by 0.1 ns while either latch still passes
+* there, then the high end up while either fails, and each run after them
+* halves the wider bracket and narrows the other where it can, to 8 ps.
+* phase 0: low end, 1: high end, 2: halving
 set phase = 0
 set moves = 0
 set probe = 0

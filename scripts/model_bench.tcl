@@ -11,43 +11,103 @@ set block_names {t_clk_start t_clk_ren}
 for {set tap 0} {$tap < 16} {incr tap} { lappend block_names stage$tap }
 lappend block_names t_mux t_replica t_data t_sae_dout t_sae_rep leak_ua
 
-# Array nets whose extracted wiring the read slice takes, and its names for them
-set slice_nets {wl0 cwl rwl0 crwl rbl14 cbl14 rbl15 cbl15 rbl_rep cbl_rep}
+# Lines of the array whose cells the read slice holds
+set slice_seeds {rwl0 rbl15 rbl_rep}
 
-# Total capacitance (F) on each of the given nets in one subcircuit of a netlist:
-# every capacitor with a terminal on the net, whatever the other terminal
-proc net_caps {path subckt nets} {
+# The part of the extracted array that the read slice holds: every device of
+# each cell on one of the seed nets, found through the cells' inner nets, and
+# every capacitor on a kept net. The array's ports stay ports, and an inner net
+# of a cell left out is taken as ground. Written as the subcircuit NAME; returns
+# the count of devices kept.
+proc array_slice {path subckt seeds name out} {
     if {![file exists $path]} { error "no netlist $path" }
     set channel [open $path r]
     set text [read $channel]
     close $channel
-    set totals [dict create]
+    set ports {}
+    set devices {}
+    set caps {}
     set inside 0
-    set found 0
     foreach line [split [regsub -all {\n\+} $text " "] \n] {
         set fields [regexp -all -inline {\S+} $line]
         set first [string tolower [lindex $fields 0]]
         if {$first eq ".subckt"} {
             set inside [expr {[lindex $fields 1] eq $subckt}]
-            if {$inside} { set found 1 }
+            if {$inside} { set ports [lrange $fields 2 end] }
             continue
         }
         if {$first eq ".ends"} { set inside 0; continue }
-        if {!$inside || ![string match c* $first]} continue
-        if {[llength $fields] < 4} { error "$path: capacitor with fewer than two nets and a value: $line" }
-        lassign $fields name a b value
-        if {[catch {spice_value $value} farads]} { error "$path: $name: $farads" }
-        foreach net [lsort -unique [list $a $b]] {
-            if {$net ni $nets} continue
-            if {![dict exists $totals $net]} { dict set totals $net 0.0 }
-            dict set totals $net [expr {[dict get $totals $net] + $farads}]
+        if {!$inside} continue
+        switch -glob -- $first {
+            x* {
+                if {[llength $fields] < 6} { error "$path: device with fewer than four terminals: $line" }
+                lappend devices $fields
+            }
+            c* {
+                if {[llength $fields] < 4} { error "$path: capacitor with fewer than two nets and a value: $line" }
+                if {[catch {spice_value [lindex $fields 3]} message]} { error "$path: [lindex $fields 0]: $message" }
+                lappend caps $fields
+            }
         }
     }
-    if {!$found} { error "$path holds no subcircuit $subckt" }
-    foreach net $nets {
-        if {![dict exists $totals $net]} { error "$path: no capacitance on $net in $subckt" }
+    if {[llength $ports] == 0} { error "$path holds no subcircuit $subckt" }
+    foreach net $seeds {
+        if {$net ni $ports} { error "$subckt has no port $net" }
     }
-    return $totals
+
+    # devices on each inner net
+    set on [dict create]
+    set index 0
+    foreach device $devices {
+        foreach net [lrange $device 1 4] {
+            if {$net ni $ports} { dict lappend on $net $index }
+        }
+        incr index
+    }
+    set kept [dict create]
+    set index 0
+    set todo {}
+    foreach device $devices {
+        foreach net [lrange $device 1 4] {
+            if {$net in $seeds} { dict set kept $index 1; lappend todo $index; break }
+        }
+        incr index
+    }
+    set nets [dict create]
+    while {[llength $todo]} {
+        set todo [lassign $todo index]
+        foreach net [lrange [lindex $devices $index] 1 4] {
+            if {$net in $ports || [dict exists $nets $net]} continue
+            dict set nets $net 1
+            foreach other [dict get $on $net] {
+                if {![dict exists $kept $other]} { dict set kept $other 1; lappend todo $other }
+            }
+        }
+    }
+    if {[dict size $kept] == 0} { error "no device of $subckt is on [join $seeds {, }]" }
+
+    set lines [list "* $subckt, only the cells on [join $seeds {, }]: written from $path by scripts/model_bench.tcl" \
+                   ".subckt $name [join $ports]"]
+    foreach index [lsort -integer [dict keys $kept]] {
+        lappend lines [join [lindex $devices $index]]
+    }
+    set ground vss
+    if {$ground ni $ports} { error "$subckt has no port vss" }
+    foreach cap $caps {
+        lassign $cap capacitor a b value
+        set kept_a [expr {$a in $ports || [dict exists $nets $a]}]
+        set kept_b [expr {$b in $ports || [dict exists $nets $b]}]
+        if {!$kept_a && !$kept_b} continue
+        if {!$kept_a} { set a $ground }
+        if {!$kept_b} { set b $ground }
+        if {$a eq $b} continue
+        lappend lines "$capacitor $a $b $value"
+    }
+    lappend lines ".ends $name"
+    set channel [open $out w]
+    puts $channel [join $lines \n]
+    close $channel
+    return [dict size $kept]
 }
 
 # The figures of a run's log: the last 'name = number' line of each name asked for
@@ -170,7 +230,7 @@ proc access_error_pct {model macro} {
 
 # The block runs of one corner, into a parameter file in the run folder. Returns the parameters.
 proc block_runs {} {
-    global env block_names slice_nets
+    global env block_names slice_seeds
     set dir $env(SIGNOFF_DIR)
     set params [dict create]
 
@@ -180,12 +240,10 @@ proc block_runs {} {
     for {set tap 0} {$tap < 16} {incr tap} { lappend names stage$tap }
     set params [dict merge $params [figures [run_spice model_timing] $names model_timing.log]]
 
-    # Read slice on the extracted wiring of the array's row 0 and far columns
-    set caps [net_caps $env(SIGNOFF_NETLIST) faintleak_array [dict keys $slice_nets]]
-    set extra {}
-    dict for {net name} $slice_nets {
-        lappend extra [format ".param %s=%.5gf" $name [expr {[dict get $caps $net] * 1e15}]]
-    }
+    # Read slice on the extracted cells and wiring of row 0, data column 15 and the replica
+    set slice [file join $dir array_slice.spice]
+    array_slice $env(SIGNOFF_NETLIST) faintleak_array $slice_seeds faintleak_array_slice $slice
+    set extra [list ".include $slice"]
     # The slice places its last run at the window of the code that calibration
     # would leave, from these and its own t_mux
     for {set code 0} {$code < 16} {incr code} {
@@ -194,8 +252,8 @@ proc block_runs {} {
     lappend extra [format ".csparam t_clk_start=%.6g" [dict get $params t_clk_start]]
     lappend extra [format ".csparam t_clk_ren=%.6g" [dict get $params t_clk_ren]]
     write_deck [file join $dir model_slice.sp] benches/model_slice.sp $extra
-    set slice [figures [run_spice model_slice] {t_mux t_replica t_data t_sae_dout t_sae_rep} model_slice.log]
-    set params [dict merge $params $slice]
+    set names {t_mux t_replica t_data t_sae_dout t_sae_rep}
+    set params [dict merge $params [figures [run_spice model_slice] $names model_slice.log]]
 
     # The array at standby, as the standby bench holds it. KLU solves its 2,700
     # devices about five times faster and reads the same current to 0.5%.

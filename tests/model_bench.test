@@ -10,30 +10,49 @@ proc near {value expected tolerance} {
     return [expr {abs($value - $expected) <= $tolerance}]
 }
 
-# Extracted capacitance on a net
+# Cells of the extracted array
 
-# rwl0: 10 fF to ground, 2.5 fF to rbl15 and 0.5 fF on a continued line; the
-# 1 pF capacitors outside faintleak_array do not count
-test caps-1 {every capacitor on a net, coupling counted on both sides} -body {
-    set caps [net_caps [file join $cases model_caps.spice] faintleak_array {rwl0 rbl15 rbl_rep}]
-    list [near [dict get $caps rwl0] 13e-15 1e-20] [near [dict get $caps rbl15] 2.75e-15 1e-20] \
-        [near [dict get $caps rbl_rep] 4e-15 1e-20]
-} -result {1 1 1}
+proc slice_lines {seeds} {
+    set out [file join [temporaryDirectory] slice.spice]
+    set count [array_slice [file join $::cases model_array.spice] faintleak_array $seeds slice $out]
+    set channel [open $out r]
+    set lines [lrange [split [string trim [read $channel]] \n] 1 end]
+    close $channel
+    file delete $out
+    return [list $count $lines]
+}
 
-test caps-2 {a net with no capacitor fails} -body {
-    net_caps [file join $cases model_caps.spice] faintleak_array {rwl0 wl0}
-} -returnCodes error -match glob -result {*no capacitance on wl0*}
+# rwl0 reaches cells 0 and 1 of row 0 and, through xr0c0_qb, the device on
+# net_7; the cell of row 1 and the strap are left out. C1 keeps rbl1 and takes
+# the dropped xr1c0_qb as ground, C3 and C5 lie wholly in the dropped cell.
+test slice-1 {the cells on a seed line, whole, with the capacitors on what is kept} -body {
+    slice_lines rwl0
+} -result [list 5 [list {.subckt slice rwl0 rwl1 rbl0 rbl1 vdd vss} \
+    {X0 rbl0 rwl0 xr0c0_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35} \
+    {X1 xr0c0_mid xr0c0_qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35} \
+    {X2 xr0c0_qb net_7 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15} \
+    {X3 rbl1 rwl0 xr0c1_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35} \
+    {X4 xr0c1_mid xr0c1_qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35} \
+    {C0 rwl0 vss 10f} {C1 rbl1 vss 2f} {C2 xr0c0_qb net_7 1f} {C4 rbl0 rbl1 0.5f} {.ends slice}]]
 
-test caps-3 {a netlist without the array fails} -body {
-    net_caps [file join $cases model_caps.spice] faintleak_core {rwl0}
+test slice-2 {a bitline seed takes the cells on that column} -body {
+    lmap line [lindex [slice_lines rbl0] 1] { lindex $line 0 }
+} -result {.subckt X0 X1 X2 X5 X6 C0 C1 C2 C3 C4 C5 .ends}
+
+test slice-3 {a seed that is not a port fails} -body {
+    slice_lines xr0c0_qb
+} -returnCodes error -result {faintleak_array has no port xr0c0_qb}
+
+test slice-4 {a netlist without the array fails} -body {
+    array_slice [file join $cases model_array.spice] faintleak_core rwl0 slice [file join [temporaryDirectory] slice.spice]
 } -returnCodes error -match glob -result {*no subcircuit faintleak_core}
 
-test caps-4 {a garbled value fails} -body {
-    net_caps [file join $cases model_caps_garbled.spice] faintleak_array {rwl0}
+test slice-5 {a garbled capacitor fails} -body {
+    array_slice [file join $cases model_array_garbled.spice] faintleak_array rwl0 slice [file join [temporaryDirectory] slice.spice]
 } -returnCodes error -match glob -result {*C0: not a number: tenf}
 
-test caps-5 {a missing netlist fails} -body {
-    net_caps [file join $cases no_such.spice] faintleak_array {rwl0}
+test slice-6 {a missing netlist fails} -body {
+    array_slice [file join $cases no_such.spice] faintleak_array rwl0 slice [file join [temporaryDirectory] slice.spice]
 } -returnCodes error -match glob -result {no netlist *}
 
 # Figures of a log

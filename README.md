@@ -125,7 +125,7 @@ The delay line's bias diode now also takes a current from `vdd` through a 60 kOh
 
 The opposite step, calibration at 1.6 V and reads after the supply has risen to 1.95 V, was run outside CI with `signoff sim signoff/faintleak.toml supply_step_lower --corner ss_cold --at vdd=1.95 --at cal_vdd=1.6` (extracted array). It calibrates to code 4, one code later than a calibration at 1.95 V picks, and reads its eight words with zero bit errors, a '0' margin of 417.5 mV and 2.635 ns of access. So a rising supply only costs access time. The opposite step has not been run at the other corners.
 
-A temperature change after calibration is not simulated yet, because ngspice holds one temperature for a whole run. The temperature window after which the system must reset the macro to recalibrate is therefore not set yet. It stands on the pending list until the model bench covers it, with calibration on one temperature's block figures and reads on another's. The stored words survive a reset, because calibration never writes.
+A temperature change after calibration cannot be simulated on transistors, because ngspice holds one temperature for a whole run, so the model covers it. The model bench's block runs were made at -40 C, 0 C, 27 C, 85 C and 125 C for each process at its supply, and the model calibrated on each temperature's parameters and ran March C- on every other's (`make temperature_window`, outside CI). Every pair of every process gave zero errors. Heating narrows the sense window and cooling widens it, and the least window left over `t_data` is 0.018 ns, at fs calibrated at -40 C and read at 125 C. That is less than the read slice's spread at fs_hot asks of the guard code, so the window is set at a rise of at most 90 C after calibration. A system whose die has warmed by more than 90 C since the last reset must reset the macro to recalibrate, and a fall in temperature never needs it. The stored words survive a reset, because calibration never writes. The tables and the reasoning are in "Temperature window after calibration" under `doc/`.
 
 ## Crossings
 
@@ -138,7 +138,7 @@ make          # netlists, the calibration logic, then the macro bench at typical
 make check    # netlists, the drawn array, the measurement tests, then signoff run on each configuration in signoff/
 ```
 
-Outside CI, `make layout` draws the array into `build/layout/`, and `make bitlines` extracts it and prints each read bitline's capacitance beside its estimate. `make picture` redraws `doc/faintleak_array.png`, `make crossings` runs each block's shortest bench at the crossings of the operating ranges, and `make read_slice_bias` runs the read slice at 8 uA and 12 uA of `ibias`.
+Outside CI, `make layout` draws the array into `build/layout/`, and `make bitlines` extracts it and prints each read bitline's capacitance beside its estimate. `make picture` redraws `doc/faintleak_array.png`, `make crossings` runs each block's shortest bench at the crossings of the operating ranges, and `make read_slice_bias` runs the read slice at 8 uA and 12 uA of `ibias`. `make temperature_window` runs the model bench's block runs at five temperatures of each process, two at a time, and the model on every pair of them.
 
 The project needs these tools on `PATH`: xschem, ngspice 45 with the `ivlng` code model for `d_cosim`, Icarus Verilog, Magic, tclsh with tcltest, and `signoff`, the sign-off command installed on the machine. `PDK_ROOT` must hold sky130A (`/opt/pdk` by default). `.ci/run` installs the Debian packages it uses (make, tcl, rsync), checks for the rest and runs `make check`.
 
@@ -174,8 +174,9 @@ The CI run before this one, with the same decks except the read slice's source s
 | `layout/` | The Magic Tcl scripts that draw the bit cells and tile the array, the bitline capacitance report and the layout picture's script |
 | `netlist/` | `faintleak_array` with estimated wire loads and without them for LVS (both typed by `gen_array.tcl`, committed beside it) and the hand-written `faintleak_core` |
 | `rtl/` | `faintleak_ctrl.sv`, the calibration logic |
-| `benches/` | ngspice decks; the macro sequences and their schedules are typed by `stimulus.tcl`; `crossings.toml` adds the crossing corners for `make crossings` |
-| `scripts/` | Measurements (`snm.tcl`, `macro_measure.tcl`) and schematic generators |
+| `model/` | The real-number model of the macro and its March C- and logic benches |
+| `benches/` | ngspice decks; the macro sequences and their schedules are typed by `stimulus.tcl`; `crossings.toml` adds the crossing corners for `make crossings`, and `temperature.toml` the temperatures of `make temperature_window` |
+| `scripts/` | Measurements (`snm.tcl`, `macro_measure.tcl`), the model bench (`model_bench.tcl`, `temperature_window.tcl`) and schematic generators |
 | `tests/` | tcltest tests of the measurements, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | Sign-off configurations, locked limits and the pending list |
 | `doc/` | The design review table, the crossings record, the layout picture and a note on each design failure met |
