@@ -53,11 +53,12 @@ xrow15 pa3 pb3 wen ren wl15 rwl15 vdd vss row_driver
 * rwl0, rbl15 and rbl_rep (faintleak_array_slice): row 0, data column 15 and
 * the replica column, with the wiring of every line. Every cell holds its data
 * through its write port (wl high, the data on wbl and its inverse on wblb),
-* because each node under .ic slows the initial solution of every run, about
-* twice at -40 C with 33 nodes. Row 0 holds '0' but in column 14, so all but
-* one of its bitlines discharge with the replica's, the slowest case for rwl0,
-* and column 14's latch output rises. Bitlines 0 to 13 carry no latch. The other
-* cells of column 15 hold '0', so each leaks through its off read device.
+* because each node under .ic slows the initial solution of every run (about
+* twice as slow at -40 C with 33 nodes). Row 0 holds '0' but in column 14, so
+* all but one of its bitlines discharge with the replica's, the slowest case
+* for rwl0, and column 14's latch output rises. Bitlines 0 to 13 carry no
+* latch. The other cells of column 15 hold '0', so each leaks through its off
+* read device.
 xarray vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + vss vss vss vss vss vss vss vss vss vss vss vss vss vss vdd vss

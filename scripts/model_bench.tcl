@@ -200,16 +200,6 @@ proc run_spice {name} {
     return $text
 }
 
-# sae less ren of each code, as the model reads it
-proc code_windows {params} {
-    set windows {}
-    for {set code 0} {$code < 16} {incr code} {
-        lappend windows [expr {[dict get $params t_clk_start] + [dict get $params stage$code]
-                               + [dict get $params t_mux] - [dict get $params t_clk_ren]}]
-    }
-    return $windows
-}
-
 proc write_params {path params} {
     global env block_names
     set channel [open $path w]

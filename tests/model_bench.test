@@ -98,13 +98,6 @@ test agreement-3 {no transistor access fails} -body {
     access_error_pct 2.0 0
 } -returnCodes error -match glob -result {transistor access*}
 
-test windows-1 {sae less ren of each code} -body {
-    set params [dict create t_clk_start 0.8 t_clk_ren 1.2 t_mux 0.4]
-    for {set code 0} {$code < 16} {incr code} { dict set params stage$code [expr {0.2 * ($code + 1)}] }
-    set windows [code_windows $params]
-    list [near [lindex $windows 0] 0.2 1e-9] [near [lindex $windows 15] 3.2 1e-9]
-} -result {1 1}
-
 # Decks in the run folder
 
 test deck-1 {title, corner, cells, no copy of the array, root written into the rig, array names flattened} -setup {

@@ -98,6 +98,20 @@ The estimate in `netlist/faintleak_array.spice` put 28.8 fF of wiring on each re
 
 ![faintleak_array](doc/faintleak_array.png)
 
+### Model against the transistors
+
+The real-number model (`model/faintleak_model.sv`) times every read from parameters that the `model` bench measures in block runs at the same corner, and the bench holds it to a short macro run with the extracted array (calibration, two writes, two reads). The block runs are the timing control with its mode registers, the decoder replica and the core's loads (clk to `ren` and `start`, every delay-line tap), a read slice on the extraction's own cells of row 0, data column 15 and the replica column (the earliest `sae` at which the replica and the data column pass, the multiplexer, the latch outputs), and the extracted array at standby for the leakage. The model then runs March C- on those parameters. Figures from `signoff sim signoff/faintleak.toml model --corner CORNER`, run at each corner outside CI:
+
+| Corner | Code, model / macro | Access, model / macro (ns) | Access error (%) | March C- errors | `t_replica` (ns) | Windows of the first passing code and the one below (ns) | CPU, block runs / macro run (s) |
+|---|---|---|---|---|---|---|---|
+| tt | 3 / 3 | 2.347 / 2.363 | 0.66 | 0 | 0.552 | 0.579 / 0.374 | 64 / 312 |
+| ss_cold | 4 / 4 | 3.918 / 3.949 | 0.76 | 0 | 0.874 | 1.084 / 0.777 | 71 / 334 |
+| ff_hot | 3 / 3 | 1.913 / 1.940 | 1.37 | 0 | 0.438 | 0.508 / 0.332 | 77 / 283 |
+| sf_cold | 4 / 4 | 3.543 / 3.588 | 1.27 | 0 | 0.767 | 0.969 / 0.682 | 80 / 347 |
+| fs_hot | 4 / 4 | 2.956 / 2.989 | 1.10 | 0 | 0.795 | 0.826 / 0.620 | 44 / 293 |
+
+A window is `sae` less `ren` at a code, and the replica passes where it is at least `t_replica`, so the code lies 27 ps inside its step at tt and 31 ps at fs_hot. That is why the slice holds the extraction's cells and not the schematic's, whose bitline discharged about 20 ps slower than the macro's ("Model's replica pass time 15 ps to 25 ps late against the macro" under `doc/failures/`). The planted fault `mux_taps_swapped` swaps the multiplexer inputs of taps 1 and 2, so at tt the transistors calibrate to code 2 and read 16 bit errors, while the model stays at code 3 (`model_code` missed by 1 in a copy with the patch applied).
+
 ### Runs for the review's findings
 
 | Run | Corner | Result |
@@ -125,7 +139,7 @@ The delay line's bias diode now also takes a current from `vdd` through a 60 kOh
 
 The opposite step, calibration at 1.6 V and reads after the supply has risen to 1.95 V, was run outside CI with `signoff sim signoff/faintleak.toml supply_step_lower --corner ss_cold --at vdd=1.95 --at cal_vdd=1.6` (extracted array). It calibrates to code 4, one code later than a calibration at 1.95 V picks, and reads its eight words with zero bit errors, a '0' margin of 417.5 mV and 2.635 ns of access. So a rising supply only costs access time. The opposite step has not been run at the other corners.
 
-A temperature change after calibration cannot be simulated on transistors, because ngspice holds one temperature for a whole run, so the model covers it. The model bench's block runs were made at -40 C, 0 C, 27 C, 85 C and 125 C for each process at its supply, and the model calibrated on each temperature's parameters and ran March C- on every other's (`make temperature_window`, outside CI). Every pair of every process gave zero errors. Heating narrows the sense window and cooling widens it, and the least window left over `t_data` is 0.018 ns, at fs calibrated at -40 C and read at 125 C. That is less than the read slice's spread at fs_hot asks of the guard code, so the window is set at a rise of at most 90 C after calibration. A system whose die has warmed by more than 90 C since the last reset must reset the macro to recalibrate, and a fall in temperature never needs it. The stored words survive a reset, because calibration never writes. The tables and the reasoning are in "Temperature window after calibration" under `doc/`.
+A temperature change after calibration cannot be simulated on transistors, because ngspice holds one temperature for a whole run, so the model covers it. The model bench's block runs were made at -40 C, 0 C, 27 C, 85 C and 125 C for each process at its supply, and the model calibrated on each temperature's parameters and ran March C- on every other's (`make temperature_window`, outside CI). Every pair of every process gave zero errors. Heating narrows the sense window and cooling widens it, and the least window left over `t_data` is 0.031 ns, at fs calibrated at -40 C and read at 125 C. That is less than the read slice's spread at fs_hot asks of the guard code, so the window is set at a rise of at most 100 C after calibration. A system whose die has warmed by more than 100 C since the last reset must reset the macro to recalibrate, and a fall in temperature never needs it. The stored words survive a reset, because calibration never writes. The tables and the reasoning are in "Temperature window after calibration" under `doc/`.
 
 ## Crossings
 

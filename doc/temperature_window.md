@@ -10,23 +10,23 @@ Every pair of every process returned zero March C- errors, so with nominal devic
 
 | Process | Calibrated at | Code | Reads with no error | Least window left (ns), read at 125 C |
 |---|---|---|---|---|
-| tt | -40 C to 27 C | 3 | -40 C to 125 C | 0.133 |
-| tt | 85 C, 125 C | 4 | -40 C to 125 C | 0.333 |
-| ss | -40 C to 85 C | 4 | -40 C to 125 C | 0.190 |
-| ss | 125 C | 5 | -40 C to 125 C | 0.444 |
-| ff | -40 C to 125 C | 3 | -40 C to 125 C | 0.242 |
-| sf | -40 C to 125 C | 4 | -40 C to 125 C | 0.300 |
-| fs | -40 C | 3 | -40 C to 125 C | 0.018 |
-| fs | 0 C to 125 C | 4 | -40 C to 125 C | 0.224 |
+| tt | -40 C to 27 C | 3 | -40 C to 125 C | 0.150 |
+| tt | 85 C, 125 C | 4 | -40 C to 125 C | 0.350 |
+| ss | -40 C to 85 C | 4 | -40 C to 125 C | 0.205 |
+| ss | 125 C | 5 | -40 C to 125 C | 0.459 |
+| ff | -40 C to 125 C | 3 | -40 C to 125 C | 0.254 |
+| sf | -40 C to 125 C | 4 | -40 C to 125 C | 0.311 |
+| fs | -40 C | 3 | -40 C to 125 C | 0.031 |
+| fs | 0 C to 125 C | 4 | -40 C to 125 C | 0.237 |
 
 The window left depends only on the code and the read temperature. For fs, the process with the least:
 
 | fs, code | Read at -40 C | 0 C | 27 C | 85 C | 125 C |
 |---|---|---|---|---|---|
-| 3 (calibrated at -40 C) | 0.262 | 0.196 | 0.152 | 0.070 | 0.018 |
-| 4 (calibrated at 0 C to 125 C) | 0.500 | 0.422 | 0.373 | 0.280 | 0.224 |
+| 3 (calibrated at -40 C) | 0.277 | 0.211 | 0.171 | 0.081 | 0.031 |
+| 4 (calibrated at 0 C to 125 C) | 0.514 | 0.438 | 0.393 | 0.292 | 0.237 |
 
-The model has no mismatch, and the one code of guard is also there to cover the spread between the replica and the slowest data column. At fs_hot that spread is 0.150 delay steps sigma and 0.405 steps at mean plus three sigma (the `read_slice` rows in the README), so mean plus four sigma is about 0.56 of the 0.206 ns step at 125 C, 0.114 ns. Only a calibration at -40 C on fs leaves less than that, once the die has warmed past about 55 C (0.152 ns at 27 C, 0.070 ns at 85 C). We therefore state the window as a rise of at most 90 C after calibration: a system that has seen its die warm by more than 90 C since the last reset must reset the macro to recalibrate. A fall in temperature never needs a reset, though it leaves a code longer than needed, so access stays at the calibration temperature's. The stored words survive the reset, because calibration never writes.
+The model has no mismatch, and the one code of guard is also there to cover the spread between the replica and the slowest data column. At fs_hot that spread is 0.150 delay steps sigma and 0.405 steps at mean plus three sigma (the `read_slice` rows in the README), so mean plus four sigma is about 0.56 of the 0.206 ns step at 125 C, 0.114 ns. Only a calibration at -40 C on fs leaves less than that, once the die has warmed past about 65 C (0.171 ns left at 27 C, 0.081 ns at 85 C). We therefore state the window as a rise of at most 100 C after calibration: a system whose die has warmed by more than 100 C since the last reset must reset the macro to recalibrate. A fall in temperature never needs a reset, though it leaves a code longer than needed, so access stays at the calibration temperature's. The stored words survive the reset, because calibration never writes.
 
 ## Runs
 
@@ -34,4 +34,4 @@ The model has no mismatch, and the one code of guard is also there to cover the 
 make temperature_window
 ```
 
-The target runs `signoff sim benches/temperature.toml model_blocks` at the 25 corners of `benches/temperature.toml` (tt, ss, ff, sf and fs at -40 C, 0 C, 27 C, 85 C and 125 C), two at a time, and then `tclsh scripts/temperature_window.tcl build/temperature`, which prints the tables of every process into `build/temperature/window.md`. The block runs took 31 minutes of CPU in all and 16 minutes on two cores. A corner at -40 C takes up to 2.5 minutes of CPU, because the delay line's operating point needs gmin stepping there in every transient of the read slice.
+The target runs `signoff sim benches/temperature.toml model_blocks` at the 25 corners of `benches/temperature.toml` (tt, ss, ff, sf and fs at -40 C, 0 C, 27 C, 85 C and 125 C), two at a time (`TEMPERATURE_JOBS`), and then `tclsh scripts/temperature_window.tcl build/temperature`, which prints the tables of every process into `build/temperature/window.md`. The figures above are from a run with `TEMPERATURE_JOBS=1`, beside a macro-level run, which took 27 minutes and 26.5 minutes of CPU. A corner took 44 s to 73 s of CPU, and the three at -40 C other than ss 80 s to 110 s, because the delay line's operating point needs gmin stepping in every transient of the read slice.
