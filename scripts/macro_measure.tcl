@@ -88,7 +88,7 @@ proc measure_read {waves schedule read} {
     set t_clk [lindex $clk 0]
     set window_end [expr {$edge + $period - 0.5e-9}]
 
-    set result [dict create errors 0 access 0.0 margin0 Inf margin1 Inf]
+    set result [dict create errors 0 access 0.0 moved 0 margin0 Inf margin1 Inf]
     foreach {name signal} {ren xcore.ren rwl xcore.rwl$addr sae xcore.sae} {
         set signal [subst $signal]
         set rise [crossings $times [column $waves $signal] $half $t_clk $window_end rise]
@@ -103,6 +103,7 @@ proc measure_read {waves schedule read} {
         if {$got != $want} { dict incr result errors }
         set moves [crossings $times $dout $half $t_clk $window_end]
         if {[llength $moves]} {
+            dict incr result moved
             dict set result access [expr {max([dict get $result access], [lindex $moves end] - $t_clk)}]
         }
         set margin [latch_margin $waves $bit $t_clk $window_end]
@@ -189,10 +190,11 @@ proc measure_macro {schedule_path waves_path} {
         lappend needed dout$bit xcore.wl$bit xcore.rwl$bit xcore.xsl$bit.rbl_s xcore.xsl$bit.vref_s xcore.xsl$bit.sae_d
     }
     foreach name $needed { column $waves $name }
-    set totals [dict create errors 0 access 0.0 margin0 Inf margin1 Inf ren 0.0 rwl 0.0 sae 0.0]
+    set totals [dict create errors 0 access 0.0 moved 0 margin0 Inf margin1 Inf ren 0.0 rwl 0.0 sae 0.0]
     foreach read [dict get $schedule reads] {
         set one [measure_read $waves $schedule $read]
         dict incr totals errors [dict get $one errors]
+        dict incr totals moved [dict get $one moved]
         foreach key {access ren rwl sae} {
             dict set totals $key [expr {max([dict get $totals $key], [dict get $one $key])}]
         }
@@ -225,7 +227,11 @@ proc measure_macro {schedule_path waves_path} {
     set lines {}
     lappend lines "reads = [llength [dict get $schedule reads]]"
     lappend lines "bit_errors = [dict get $totals errors]"
-    lappend lines [format "access_ns = %.4f" [expr {[dict get $totals access] * 1e9}]]
+    # Access is timed on the output bits that move, so a run in which none moves
+    # has no access figure at all, not an access of zero
+    if {[dict get $totals moved]} {
+        lappend lines [format "access_ns = %.4f" [expr {[dict get $totals access] * 1e9}]]
+    }
     lappend lines [format "margin0_mv = %.1f" [expr {[dict get $totals margin0] * 1e3}]]
     lappend lines [format "margin1_mv = %.1f" [expr {[dict get $totals margin1] * 1e3}]]
     lappend lines [format "sense_margin_mv = %.1f" [expr {min([dict get $totals margin0], [dict get $totals margin1]) * 1e3}]]

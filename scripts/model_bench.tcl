@@ -251,13 +251,15 @@ proc main {mode} {
     set schedule [file join $root benches model.schedule]
     set status [catch {exec tclsh $measure $schedule [file join $dir model_macro_waves.txt]} text]
     if {$status} { error "macro_measure: $text" }
-    set macro [figures $text {access_ns cal_code bit_errors} macro_measure]
+    set macro [figures $text {cal_code bit_errors} macro_measure]
 
-    # A macro run in which no output bit moved has no access to compare with, so
-    # the agreement figure is left out and its row fails as not measured, while
-    # the code and error figures still show what went wrong
+    # A macro run in which no output bit moved has no access figure, so the
+    # agreement figure is left out and its row fails as not measured, while the
+    # code and error figures still show what went wrong
     set lines {}
-    if {[dict get $macro access_ns] > 0} {
+    set measured [regexp -line {^access_ns = } $text]
+    if {$measured} {
+        set macro [dict merge $macro [figures $text {access_ns} macro_measure]]
         lappend lines [format "access_error_pct = %.3f" [access_error_pct [dict get $model model_access_ns] [dict get $macro access_ns]]]
     } else {
         puts stderr "model_bench: no output bit moved in the macro run's reads, so there is no transistor access to compare with"
@@ -265,7 +267,7 @@ proc main {mode} {
     lappend lines "march_errors = [dict get $model march_errors]"
     lappend lines "code_difference = [expr {abs([dict get $model model_code] - [dict get $macro cal_code])}]"
     lappend lines "model_access_ns = [dict get $model model_access_ns]"
-    lappend lines "macro_access_ns = [dict get $macro access_ns]"
+    if {$measured} { lappend lines "macro_access_ns = [dict get $macro access_ns]" }
     lappend lines "model_code = [dict get $model model_code]"
     lappend lines "macro_code = [dict get $macro cal_code]"
     lappend lines "macro_bit_errors = [dict get $macro bit_errors]"

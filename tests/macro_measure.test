@@ -20,7 +20,7 @@ proc case {name} {
 proc synthetic_run {options} {
     global vdd period first_edge
     set defaults {access1 2.0e-9 late_bit 5 late_extra 0.5e-9 rbl0_low 0.3 rbl1_high 0.2 glitch 0.25 wrong_bit -1
-                  rbl0_low_second 0.3 rbl1_high_second 0.2 release 1e-9 done 11e-9 changes {}}
+                  rbl0_low_second 0.3 rbl1_high_second 0.2 release 1e-9 done 11e-9 changes {} frozen 0}
     set o [dict merge $defaults $options]
     set edges [list [expr {$first_edge + 2 * $period}] [expr {$first_edge + 3 * $period}]]
     set data {0xAAAA 0x5555}
@@ -79,6 +79,7 @@ proc synthetic_run {options} {
             dict lappend signals xcore.xsl$b.rbl_s [list [expr {$edge + 1.0e-9}] $vdd] [list $t_start $level] \
                 [list [expr {$t_start + 0.1e-9}] $after] [list [expr {$edge + 3.2e-9}] $after] [list [expr {$edge + 3.6e-9}] $vdd]
             if {$b == [dict get $o wrong_bit] && $read == 2} continue
+            if {[dict get $o frozen]} continue
             set move [expr {$edge + [dict get $o access1] + ($b == [dict get $o late_bit] ? [dict get $o late_extra] : 0)}]
             set from [expr {$bit ? 0.0 : $vdd}]
             dict lappend signals dout$b [list [expr {$move - 25e-12}] $from] [list [expr {$move + 25e-12}] [expr {$bit * $vdd}]]
@@ -137,6 +138,11 @@ test access-2 {a later bit in the second read sets the worst access} -body {
     set text [measure_macro [schedule_file] [synthetic_run {late_bit 20 access1 3.2e-9}]]
     format %.2f [figure $text access_ns]
 } -result 3.20
+
+test access-3 {outputs that never move give no access figure, and every wrong bit} -body {
+    set text [measure_macro [schedule_file] [synthetic_run {frozen 1}]]
+    list [regexp -line {^access_ns = } $text] [figure $text bit_errors]
+} -result {0 16}
 
 test errors-1 {clean reads give no bit errors} -body {
     figure [measure_macro [schedule_file] [synthetic_run {}]] bit_errors
