@@ -83,8 +83,11 @@ xpc14 pre_n rbl14 vdd precharge
 xpc15 pre_n rbl15 vdd precharge
 xpcr pre_n rbl_rep vdd precharge
 
-* The data latch starts at '1' and the '1' column's at '0', so both outputs move
-.ic v(xsl15.x)=0 v(xsl14.x)={vdd}
+* The data latch starts at '1' and the '1' column's at '0', so both outputs move.
+* The replica's starts at 'fail', as its clear leaves it: where the initial
+* solution settles it at 'pass', the bench's clear pulse is too short at ss_cold
+* to turn the weak holding pair over, and rep_q then never falls.
+.ic v(xsl15.x)=0 v(xsl14.x)={vdd} v(xslr.x)=0
 
 * Delay line at code 0, started by a source at the time under test
 iibias vdd ibias 10u

@@ -46,17 +46,15 @@ The `macro` bench resets the macro and lets it calibrate. It then writes the che
 
 | Corner | Bit errors | Access (ns) | Code | `cal_done` after release (cycles) | '0' margin (mV) | '1' margin (mV) | clk to ren / rwl / sae (ns) | Unaddressed word line (mV) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0 | 2.3737 | 3 | 6.05 | 212.4 | 267.0 | 1.2467 / 1.3866 / 2.0498 | 12.7 |
-| ss_cold | 0 | 3.9537 | 4 | 6.05 | 178.2 | 260.0 | 2.0522 / 2.2653 / 3.4716 | 7.0 |
-| ff_hot | 0 | 1.9485 | 3 | 6.05 | 303.4 | 274.8 | 0.9634 / 1.0773 / 1.6735 | 19.9 |
-| sf_cold | 0 | 3.5851 | 4 | 6.05 | 173.2 | 261.8 | 1.8997 / 2.0861 / 3.1816 | 6.8 |
-| fs_hot | 0 | 3.0019 | 4 | 6.05 | 132.6 | 268.5 | 1.4863 / 1.6618 / 2.5513 | 15.1 |
+| tt | 0 | 2.3729 | 3 | 6.05 | 212.1 | 266.8 | 1.2465 / 1.3867 / 2.0491 | 12.7 |
+| ss_cold | 0 | 3.9576 | 4 | 6.05 | 178.7 | 259.8 | 2.0525 / 2.2647 / 3.4780 | 7.0 |
+| ff_hot | 0 | 1.9480 | 3 | 6.05 | 302.6 | 274.7 | 0.9634 / 1.0777 / 1.6731 | 19.9 |
+| sf_cold | 0 | 3.5790 | 4 | 6.05 | 173.6 | 261.6 | 1.8997 / 2.0862 / 3.1753 | 6.8 |
+| fs_hot | 0 | 3.0014 | 4 | 6.05 | 131.5 | 268.2 | 1.4863 / 1.6614 / 2.5510 | 15.1 |
 
-Supply power over the 30 strictly alternating cycles at tt is 0.480 mW (limit 0.6 mW). The specification sets power at typical only. The same bench prints 0.800 mW at ff_hot (1.95 V, 125 C), 0.437 mW at fs_hot, 0.365 mW at ss_cold and 0.354 mW at sf_cold. The worst access, 3.954 ns at ss_cold, is inside the 5 ns limit, and access at tt (2.37 ns) meets the 3.5 ns stretch. The worst '0' margin is 132.6 mV at fs_hot. It covers four sigma of the latch's own offset (24.3 mV from the 6.08 mV sigma at tt below) with room to spare.
+Supply power over the 30 strictly alternating cycles at tt is 0.480 mW (limit 0.6 mW). The specification sets power at typical only. The same bench prints 0.800 mW at ff_hot (1.95 V, 125 C), 0.437 mW at fs_hot, 0.365 mW at ss_cold and 0.354 mW at sf_cold. The worst access, 3.958 ns at ss_cold, is inside the 5 ns limit, and access at tt (2.37 ns) meets the 3.5 ns stretch. The worst '0' margin is 131.5 mV at fs_hot. It covers four sigma of the latch's own offset (24.3 mV from the 6.08 mV sigma at tt below) with room to spare.
 
-The macro-level decks run with a 500 ps step cap and a truncation tolerance of 2 for the XSPICE bridges. Against a 200 ps cap at tolerance 1, that setting reads access 20 ps slow at tt and 38 ps slow at ss_cold, and it moves the margins by up to 8.5 mV ("Whole-macro runs too slow, and a looser time step that read wrong" under `doc/failures/`).
-
-Three changes since the previous CI run moved these figures. The latch's cross-coupled and input pairs were widened, which halves its offset but adds about 40 ps to its resolution. The delay line's bias now takes a supply-tracking leg, which lengthens its steps at 1.6 V by up to 18%. The calibration follows both, so fs_hot now picks code 4 where it picked 5. Access grew by 0.07 ns at tt and 0.34 ns at ss_cold against the previous run, and power at tt grew from 0.415 mW to 0.480 mW.
+The macro-level decks run with device bypass, a 1 ns step cap and a truncation tolerance of 2 for the XSPICE bridges (the `upset` deck without bypass). On the model bench's short sequence at ss_cold this setting read access 27 ps faster than the 500 ps cap without bypass, and the margins within 3 mV. The 500 ps cap had read 38 ps slow against a 200 ps cap at tolerance 1 on the macro bench's first 600 ns, so the present setting is estimated to lie within about 11 ps of that tighter run ("Whole-macro runs too slow, and a looser time step that read wrong" under `doc/failures/`). Against the previous CI run, which used the 500 ps cap without bypass, the figures above moved by at most 6.1 ps of access and 1.1 mV of margin, and the codes did not move.
 
 ### Cell and blocks (schematic)
 
@@ -112,6 +110,21 @@ The real-number model (`model/faintleak_model.sv`) times every read from paramet
 
 A window is `sae` less `ren` at a code, and the replica passes where it is at least `t_replica`, so the code lies 27 ps inside its step at tt and 31 ps at fs_hot. That is why the slice holds the extraction's cells and not the schematic's, whose bitline discharged about 20 ps slower than the macro's ("Model's replica pass time 15 ps to 25 ps late against the macro" under `doc/failures/`). The planted fault `mux_taps_swapped` swaps the multiplexer inputs of taps 1 and 2, so at tt the transistors calibrate to code 2 and read 16 bit errors, while the model stays at code 3 (`model_code` missed by 1 in a copy with the patch applied).
 
+### Calibration logic
+
+The calibration logic, `rtl/faintleak_ctrl.sv`, is checked three ways, none of which depends on a transistor corner. The self-checking bench `model/logic_tb.sv` runs the logic inside the model in Icarus and sets the replica's pass time itself, so that the first passing code is each of 0 to 15 in turn, then no code at all. It checks the four codes that each search tries, the final code (the first passing code plus one, or 15), `cal_done` within eight cycles of the release, a reset in mid-search, a pass left on `rep_q` from the read before, `we` with `re`, and accesses before `cal_done`. The reset test (`benches/reset.tcl`) starts the RTL and a gate netlist that Yosys makes from it on sky130_fd_sc_hd from power-up with every flip-flop unknown, and counts unknown output bits at every clock edge after the first reset. The stock OpenROAD flow on sky130hd (`flow/flow.tcl`) routes the logic and times the routed result at the slow (ss, -40 C, 1.6 V) and the fast (ff, -40 C, 1.95 V) standard-cell corners with a 5% derate. Its settings and port constraints are in "Calibration logic: layout flow and reset test" under `doc/`.
+
+| Figure | Value | Limit | Run |
+|---|---|---|---|
+| Failures of the logic bench | 0 | 0 | `logic`, in the CI run |
+| Unknown output bits after reset, RTL / gate netlist | 0 / 0 over 445 clock edges each | 0 | `reset`, in the CI run |
+| Routing violations (router, antenna, KLayout DRC of the GDS) | 0 (0, 0, 0) | 0 | `flow`, in the CI run |
+| Setup slack, worst of slow and fast | 0.199 ns, slow, `rep_q` to `code[0]` | at least 0 | `flow`, in the CI run |
+| Hold slack, worst of slow and fast | 0.160 ns, fast, `release_sync[0]` to `release_sync[1]` | at least 0 | `flow`, in the CI run |
+| Standard-cell area | 1547.7 um2 in 187 cells | | `flow`, in the CI run |
+
+The flow times `rep_q` as arriving 7.5 ns after the rising edge, which covers a read that passes at code 14, the last code a search reads, at ss_cold and 8 uA. To meet that, the logic works out the next code for a pass and for a fail ahead of each read, and `rep_q` only picks between them ("Calibration logic missed setup in the stock flow" under `doc/failures/`).
+
 ### Runs for the review's findings
 
 | Run | Corner | Result |
@@ -120,11 +133,12 @@ A window is `sae` less `ren` at a code, and the replica passes where it is at le
 | DR2: shortest step between neighbouring codes, `ibias` 8 to 12 uA (`delay_line`) | ss_cold, sf_cold | 0.248 ns (sf_cold), limit 0.2 ns; every code slower than the one below at all five corners, by at least 0.166 ns (ff_hot) |
 | DR3: highest level of any unaddressed word line (`macro`) | all five | 19.9 mV (ff_hot), limit 300 mV |
 | DR4: far-end `wl` closed before either write bitline has fallen 10% (`write`) | all five | 128.6 ps to spare (ff_hot) |
-| DR5 and R3-3: both sense margins after calibration, as the latch decides (`macro`) | all five | '0' side 132.6 mV (fs_hot), limit 60 mV; '1' side 260.0 mV (ss_cold) |
+| DR5 and R3-3: both sense margins after calibration, as the latch decides (`macro`) | all five | '0' side 131.5 mV (fs_hot), limit 60 mV; '1' side 259.8 mV (ss_cold) |
 | DR6: start with the read latch set, `rep_q` at 0 and `rst_n` released 20 ps before an edge (`upset`) | tt | same code as a clean reset (3), 0 bit errors |
 | DR7: reset 0.5 ns into a write, and a cycle with `we` and `re` (`reset_write`; `timing`) | tt; all five | 0 bit errors; 0 mode-gate errors |
+| DR12: the model's code against the transistors' (`model`, row `model_code`) | all five | the same code at every corner, access within 1.66% (ff_hot); the planted `mux_taps_swapped` is caught |
 | DR13: `sae` to precharge on again (`timing`) | ss_cold | 1.219 ns, limit 1.0 ns (twice the latch's 499 ps resolution at ss_cold) |
-| R2-1 and R3-4: calibration and writes at 1.95 V, reads after the supply settles at 1.6 V, every source following the supply (`supply_step_lower`, `supply_step_upper`) | ss_cold | 0 bit errors, code 3, '0' margin 96.5 mV in both halves, limit 60 mV |
+| R2-1 and R3-4: calibration and writes at 1.95 V, reads after the supply settles at 1.6 V, every source following the supply (`supply_step_lower`, `supply_step_upper`) | ss_cold | 0 bit errors, code 3, '0' margin 94.2 mV and 95.6 mV in the two halves, limit 60 mV |
 | R3-1 and R3-5: latch threshold and decisions with the bitline at its extracted value and 30% either side (`latch`) | all five | within 6.2 mV of `vref`, every decision right |
 | R3-2: data read slice against the replica's on one `sae`, 30 fixed-seed samples (`read_slice`) | all five | sigma 0.073 (ff_hot) to 0.150 (fs_hot) delay steps, limit 0.25; mean plus three sigma at most 0.405 (fs_hot), limit 0.75 |
 | R3-7 and R3-9: replica latch on the data `sae`, calibration time (`macro`) | all five | 0 bit errors, `cal_done` 6.05 cycles after release |
@@ -135,7 +149,7 @@ Open items, with their reasons, are listed in `signoff/pending`, which `signoff 
 
 A code chosen at 1.95 V could strobe too early once the supply has settled at 1.6 V, because the word line, the read stack and the sampled latch slow down more than a delay line on a fixed current does. The two `supply_step` benches check that case at ss_cold. Each calibrates and writes eight words at 1.95 V, then lets the supply ramp to 1.6 V with no new reset, every pin source and `vref` following it, and reads its words back. With the delay line on a fixed bias, the reads returned zero bit errors with code 3, but the worst '0' margin fell to 8.7 mV. That is under the 60 mV of latch offset at four sigma that the sense window of faintleak-sram architecture, section Budgets, allows for.
 
-The delay line's bias diode now also takes a current from `vdd` through a 60 kOhm `res_high_po_0p35` resistor, so the stages speed up with the supply as the read path does. At ss_cold its code 3 takes 1.40 times as long at 1.6 V as at 1.95 V, where the fixed-bias line took 1.30 times. In the CI run above both halves give zero bit errors, code 3 and a worst '0' margin of 96.5 mV. The sizing and the block runs are in "'0' margin lost when the supply falls after calibration" under `doc/failures/`.
+The delay line's bias diode now also takes a current from `vdd` through a 60 kOhm `res_high_po_0p35` resistor, so the stages speed up with the supply as the read path does. At ss_cold its code 3 takes 1.40 times as long at 1.6 V as at 1.95 V, where the fixed-bias line took 1.30 times. In the CI run above both halves give zero bit errors, code 3 and a worst '0' margin of 94.2 mV and 95.6 mV. The sizing and the block runs are in "'0' margin lost when the supply falls after calibration" under `doc/failures/`.
 
 The opposite step, calibration at 1.6 V and reads after the supply has risen to 1.95 V, was run outside CI with `signoff sim signoff/faintleak.toml supply_step_lower --corner ss_cold --at vdd=1.95 --at cal_vdd=1.6` (extracted array). It calibrates to code 4, one code later than a calibration at 1.95 V picks, and reads its eight words with zero bit errors, a '0' margin of 417.5 mV and 2.635 ns of access. So a rising supply only costs access time. The opposite step has not been run at the other corners.
 
@@ -154,7 +168,7 @@ make check    # netlists, the drawn array, the measurement tests, then signoff r
 
 Outside CI, `make layout` draws the array into `build/layout/`, and `make bitlines` extracts it and prints each read bitline's capacitance beside its estimate. `make picture` redraws `doc/faintleak_array.png`, `make crossings` runs each block's shortest bench at the crossings of the operating ranges, and `make read_slice_bias` runs the read slice at 8 uA and 12 uA of `ibias`. `make temperature_window` runs the model bench's block runs at five temperatures of each process, two at a time, and the model on every pair of them. `make plot_runs` runs the hold and delay-line benches and the model's short sequence on the macro for the plots of "faintleak-sram datasheet" under `doc/`, and `make plots` draws them with gnuplot.
 
-The project needs these tools on `PATH`: xschem, ngspice 45 with the `ivlng` code model for `d_cosim`, Icarus Verilog, Magic, tclsh with tcltest, and `signoff`, the sign-off command installed on the machine. `PDK_ROOT` must hold sky130A (`/opt/pdk` by default). `.ci/run` installs the Debian packages it uses (make, tcl, rsync), checks for the rest and runs `make check`.
+The project needs these tools on `PATH`: xschem, ngspice 45 with the `ivlng` code model for `d_cosim`, Icarus Verilog, Magic, Yosys, OpenROAD with OpenSTA (`sta`) and OpenROAD-flow-scripts (`$FLOW_HOME`, `/opt/orfs/flow` by default), KLayout, tclsh with tcltest, `flock` and `nice`, and `signoff`, the sign-off command installed on the machine. `PDK_ROOT` must hold sky130A (`/opt/pdk` by default). `.ci/run` installs the Debian packages it uses (make, tcl, rsync, util-linux), checks for the rest and runs `make check`. gnuplot, for `make plots` only, is not needed in CI. `make march` runs the model's March C- bench on a placeholder parameter file, and `make logic`, `make reset` and `make flow` run the logic bench, the reset test and the flow into `build/`.
 
 `signoff` builds nothing. It runs the benches of `signoff/faintleak.toml` at every corner and holds each figure to the limits in `signoff/faintleak.limits.toml`. It checks the drawn array (DRC, LVS, extraction, the standby row on the extraction, the layout fault) against `signoff/faintleak_array.limits.toml`. Both limits files are copied unchanged from the project's locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
@@ -188,6 +202,7 @@ The CI run before this one, with the same decks except the read slice's source s
 | `layout/` | The Magic Tcl scripts that draw the bit cells and tile the array, the bitline capacitance report and the layout picture's script |
 | `netlist/` | `faintleak_array` with estimated wire loads and without them for LVS (both typed by `gen_array.tcl`, committed beside it) and the hand-written `faintleak_core` |
 | `rtl/` | `faintleak_ctrl.sv`, the calibration logic |
+| `flow/` | The stock OpenROAD flow's settings, constraints and script for the calibration logic |
 | `model/` | The real-number model of the macro and its March C- and logic benches |
 | `benches/` | ngspice decks; the macro sequences and their schedules are typed by `stimulus.tcl`; `crossings.toml` adds the crossing corners for `make crossings`, `temperature.toml` the temperatures of `make temperature_window`, and `plots.toml` the datasheet's timing diagram for `make plot_runs` |
 | `scripts/` | Measurements (`snm.tcl`, `macro_measure.tcl`), the model bench (`model_bench.tcl`, `temperature_window.tcl`), the deck writer and lock of the command benches (`deck.tcl`, `run_deck.tcl`) and schematic generators |
