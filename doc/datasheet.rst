@@ -162,12 +162,39 @@ Supply steps
    ``--at vdd=1.95 --at cal_vdd=1.6``, run outside CI at ss_cold only).
 
 Temperature
-   **Temperature window after calibration: not yet in.** ngspice holds one
-   temperature for a whole run, so no transistor bench calibrates at one
-   temperature and reads at another. The window after which the system must
-   reset the macro to recalibrate comes from the model bench's make target
-   ``temperature_window``, which calibrates on one temperature's block figures
-   and reads on another's. Its figure will be entered here from that run.
+   The code fits the die temperature at the time of calibration. A rise of at
+   most 100 C after calibration needs no reset, and a fall never does. A
+   system whose die has warmed by more than 100 C since the last reset must
+   reset the macro to recalibrate, and the stored words survive it. After a
+   fall the code is longer than needed, so access stays at the calibration
+   temperature's.
+
+   ngspice holds one temperature for a whole run, so the window comes from the
+   model. The model bench's block runs were made at -40 C, 0 C, 27 C, 85 C and
+   125 C for each process at its sign-off supply, and the model calibrated on
+   each temperature's parameters and ran March C- on every other's, with zero
+   errors in every pair. Heating narrows the sense window, because the read
+   path slows with temperature more than the delay line does. The least window
+   left over the slowest data column's need is 0.031 ns, on fs calibrated at
+   -40 C and read at 125 C. The model has no mismatch, and the read slice's
+   spread at fs_hot asks about 0.114 ns of the guard code (mean plus four
+   sigma). The fs case calibrated at -40 C keeps that much up to about 65 C,
+   so the window is set at a rise of 100 C. The figures are from the model on
+   the model bench's block runs (read slice on the extracted array's own
+   cells), ``make temperature_window``, run outside CI. The tables are in
+   "Temperature window after calibration", section Result.
+
+Calibration logic
+   The logic is a block of its own beside the core, 1547.7 um2 of sky130hd
+   standard cells on a die of 58.8 um by 58.8 um from the stock OpenROAD flow.
+   It samples ``rep_q`` and moves ``code`` on the falling edge of ``clk``, so
+   each port path is half a cycle long. ``rep_q`` may settle up to 7.5 ns
+   after the rising edge, which covers a replica read that passes at code 14
+   at ss_cold with 8 uA of ``ibias``, because the logic forms both outcomes of
+   each read ahead and ``rep_q`` only selects between them. ``code`` settles
+   2.0 ns before the rising edge and holds for 7.0 ns after it, past the
+   ``sae`` of the read that uses it. The port timing and its reasons are in
+   "Calibration logic: layout flow and reset test", section Port timing.
 
 Results
 -------
@@ -350,24 +377,34 @@ supply power over 30 strictly alternating read and write cycles.
      - ``timing``, ss_cold, CI afdc357
    * - Model read access against the transistors
      - within 15% at each corner
-     - not yet in
+     - 1.37% (ff_hot)
      - model
-     - comes from the model bench (``model``)
+     - ``model``, five corners, outside CI
    * - Model calibrated code against the transistors
-     - 
-     - not yet in
+     - the same code
+     - the same at every corner
      - model
-     - comes from the model bench (``model``)
-   * - Leakage at each corner in the model
-     - 
-     - not yet in
-     - model
-     - comes from the model bench (``model``)
+     - ``model``, five corners, outside CI
    * - March C- errors on the model
      - 0
-     - not yet in
+     - 0 at every corner
      - model
-     - comes from the model bench (``model``)
+     - ``model``, five corners, outside CI
+   * - Unknown output bits after reset, RTL and gate netlist
+     - 0
+     - 0
+     - logic
+     - ``reset``, outside CI
+   * - Routing violations of the logic
+     - 0
+     - 0
+     - logic
+     - ``flow``, outside CI
+   * - Setup and hold slack of the logic, worst of slow and fast
+     - at least 0
+     - 0.199 ns and 0.160 ns
+     - logic
+     - ``flow``, outside CI
 
 .. figure:: access_corners.png
 
@@ -403,9 +440,10 @@ The drawn array, 16 rows of 16 data cells and the replica column beyond a
 overhang), or 19.4 um2 a data bit. A cell is 4.47 um by 3.92 um. The figure is
 ``faintleak_array.area_um2`` of ``signoff run signoff/faintleak_array.toml``
 in the CI run of afdc357, whose DRC (Magic and KLayout) and LVS (netgen)
-passed. Only the array is drawn. The decoders, drivers, latches, delay line,
-timing and logic are not laid out yet, and the area of the whole macro is not
-known.
+passed. The calibration logic is placed and routed on its own die of 58.8 um
+by 58.8 um (3457 um2), with 1547.7 um2 of standard cells (section Calibration
+logic). The decoders, drivers, latches, delay line and timing control are not
+laid out yet, so the area of the whole macro is not known.
 
 .. figure:: faintleak_array.png
 
@@ -436,6 +474,156 @@ of afdc357:
 
 The limit is 4 uA. The periphery's idle current, which includes the delay
 line's bias legs that stay on in every mode, is not measured by any bench yet.
+
+Model
+-----
+
+The real-number model, ``faintleak_model`` in SystemVerilog for Icarus,
+contains the calibration logic itself and times every read from delays
+measured in block runs at the same corner. A read's window is ``sae`` less
+``ren`` at the read's code. The replica passes when the window is at least
+``t_replica``, and a stored '0' reads as '1' when it is shorter than
+``t_data``, the window that the slowest data column needs. The ``model``
+bench makes the block runs, writes the parameter file and runs March C- on
+the model with both data backgrounds (0x0000 and 0x5555). It then runs the
+model's short sequence (calibration, two writes and two reads) on transistors
+with the extracted array, and compares the model's code and worst access
+with that run's.
+
+.. list-table:: The model's parameters and the block runs that give them
+   :header-rows: 1
+   :widths: 28 54 18
+
+   * - Parameter
+     - Block run
+     - Netlist
+   * - ``t_clk_ren``, ``t_clk_start``
+     - Timing control with its mode registers, the decoder replica and the
+       core's loads, ``clk`` to ``ren`` and to ``start``
+     - schematic
+   * - ``stage0`` to ``stage15``
+     - The same run, ``start`` to every delay-line tap
+     - schematic
+   * - ``t_mux``, ``t_replica``, ``t_data``, ``t_sae_dout``, ``t_sae_rep``
+     - Read slice on the extraction's own cells of row 0, data column 15 and
+       the replica column, with the wiring of every line: the multiplexer,
+       the earliest windows at which the replica and the data column pass,
+       and the latch outputs
+     - extracted
+   * - ``leak_ua``
+     - The array at standby, as the ``standby`` bench holds it
+     - extracted
+
+.. list-table:: Model against the short macro run at each corner, ``model`` bench, run outside CI
+   :header-rows: 1
+   :widths: 14 18 26 14 14 14
+
+   * - Corner
+     - Code, model / macro
+     - Access, model / macro (ns)
+     - Access error (%)
+     - March C- errors
+     - ``t_replica`` (ns)
+   * - tt
+     - 3 / 3
+     - 2.347 / 2.363
+     - 0.66
+     - 0
+     - 0.552
+   * - ss_cold
+     - 4 / 4
+     - 3.918 / 3.949
+     - 0.76
+     - 0
+     - 0.874
+   * - ff_hot
+     - 3 / 3
+     - 1.913 / 1.940
+     - 1.37
+     - 0
+     - 0.438
+   * - sf_cold
+     - 4 / 4
+     - 3.543 / 3.588
+     - 1.27
+     - 0
+     - 0.767
+   * - fs_hot
+     - 4 / 4
+     - 2.956 / 2.989
+     - 1.10
+     - 0
+     - 0.795
+
+The limit on access is 15% at each corner. The code must be the same,
+because one delay step is 15% to 18% of the access time at the fast corners,
+so a model one code off would miss the access row on that alone. The planted
+fault ``mux_taps_swapped`` swaps the multiplexer inputs of taps 1 and 2. The
+transistors then calibrate to code 2 at tt and read with bit errors, while the
+model stays at code 3, and the code row fails.
+
+Calibration logic
+-----------------
+
+The logic, ``faintleak_ctrl``, holds 18 flip-flops and the arithmetic of the
+successive-approximation search. It is taken through the stock OpenROAD flow
+on sky130hd and timed on its routed and extracted layout with the kit's slow
+(ss, -40 C, 1.6 V) and fast (ff, -40 C, 1.95 V) Liberty views and a 5%
+derate. The reset test runs it in Icarus from power-up with every flip-flop
+unknown, on the RTL and on a gate netlist that Yosys makes from it, and counts
+every output bit that is X or Z at either clock edge.
+
+The self-checking bench runs the logic inside the model in Icarus, on the
+typical parameter file, and moves the replica's pass time so that the replica
+first passes at each code from 0 to 15, and once never. For each it checks
+the four codes that the search tries, the final code (one above the first
+passing code, 15 at most) and ``cal_done`` within eight cycles of the release
+of ``rst_n``. It also resets the logic during the third calibration read,
+checks that a pass on the first read does not carry over to the reads after
+it, and checks that a cycle with ``we`` and ``re`` writes and leaves ``dout``
+alone and that accesses before ``cal_done`` are dropped. The planted fault
+``ctrl_no_guard`` leaves out the guard code and fails it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 32 20
+
+   * - Figure
+     - Limit
+     - Result
+     - Bench, run
+   * - Routing violations: detailed router, antenna check, KLayout DRC of
+       the GDS
+     - 0
+     - 0 (0, 0, 0)
+     - ``flow``, outside CI
+   * - Setup slack, worst of slow and fast
+     - at least 0
+     - 0.199 ns, slow, ``rep_q`` to ``code[0]``
+     - ``flow``, outside CI
+   * - Hold slack, worst of slow and fast
+     - at least 0
+     - 0.160 ns, fast, ``release_sync[0]`` to ``release_sync[1]``
+     - ``flow``, outside CI
+   * - Setup slack at fast, hold slack at slow
+     - 
+     - 1.786 ns, 0.656 ns
+     - ``flow``, outside CI
+   * - Standard-cell area
+     - 
+     - 1547.7 um2 in 187 cells, die 58.8 um by 58.8 um
+     - ``flow``, outside CI
+   * - Unknown output bits after reset, RTL / gate netlist
+     - 0
+     - 0 / 0, over 445 clock edges each
+     - ``reset``, outside CI
+
+The area counts every placed cell but fill, tap cells and antenna diodes, so
+it includes the clock tree, the port buffers and the cells that timing repair
+added. ``signoff sim signoff/faintleak.toml flow --corner tt`` and ``reset
+--corner tt`` repeat these. Neither depends on a transistor corner, so signoff
+files their rows under tt. The flow settings are in "Calibration logic: layout
+flow and reset test", section The flow.
 
 Checks that do not apply
 ------------------------
