@@ -79,7 +79,11 @@ timing. Access runs from ``clk`` at 50% to the last ``dout`` bit at 50% of
    0x5555 and word 15 with 0xAAAA, and both are read back. Transistors with
    the extracted array and the calibration logic in d_cosim, bench
    ``timing_diagram`` (the model's short sequence), run outside CI by
-   ``make plot_runs`` on the circuits of commit afdc357.
+   ``make plot_runs`` on the circuits of commit afdc357. That run had the
+   logic from before it formed both outcomes of each read ahead, which changes
+   no cycle of the search, and the earlier solver settings (500 ps step cap, no
+   bypass). The same sequence in the CI rehearsal of ac91d93 (``model``
+   bench) also sets code 3 and reads both words within 2.362 ns.
 
 .. figure:: timing_read.png
 
@@ -154,12 +158,13 @@ Supply steps
    The code fits the supply at the time of calibration. A code chosen at
    1.95 V was run with reads after the supply had settled at 1.6 V, without a
    new reset, at ss_cold. Both halves of that case (``supply_step_lower`` and
-   ``supply_step_upper``, extracted array, CI run of afdc357) read with zero
-   bit errors at code 3 and a '0' margin of 96.5 mV, against 60 mV of latch
-   offset at four sigma. The opposite step, calibration at 1.6 V and reads at
-   1.95 V, calibrates to code 4 and only costs access time (zero bit errors,
-   '0' margin 417.5 mV, access 2.635 ns, ``supply_step_lower`` with
-   ``--at vdd=1.95 --at cal_vdd=1.6``, run outside CI at ss_cold only).
+   ``supply_step_upper``, extracted array, CI rehearsal of ac91d93) read with
+   zero bit errors at code 3 and '0' margins of 94.2 mV and 95.6 mV, against
+   60 mV of latch offset at four sigma. The opposite step, calibration at
+   1.6 V and reads at 1.95 V, calibrates to code 4 and only costs access time
+   (zero bit errors, '0' margin 417.5 mV, access 2.635 ns,
+   ``supply_step_lower`` with ``--at vdd=1.95 --at cal_vdd=1.6``, run outside
+   CI at ss_cold only, and not repeated with the present solver settings).
 
 Temperature
    The code fits the die temperature at the time of calibration. A rise of at
@@ -186,7 +191,7 @@ Temperature
 
 Calibration logic
    The logic is a block of its own beside the core, 1547.7 um2 of sky130hd
-   standard cells on a die of 58.8 um by 58.8 um from the stock OpenROAD flow.
+   standard cells on a die of 60.5 um by 60.5 um from the stock OpenROAD flow.
    It samples ``rep_q`` and moves ``code`` on the falling edge of ``clk``, so
    each port path is half a cycle long. ``rep_q`` may settle up to 7.5 ns
    after the rising edge, which covers a replica read that passes at code 14
@@ -199,67 +204,124 @@ Calibration logic
 Results
 -------
 
-Unless a row says otherwise, the figures come from the last CI run, of
-commit afdc357 (``make check``, which runs ``signoff run`` on
-``signoff/faintleak.toml`` and then on ``signoff/faintleak_array.toml``).
-"Extracted" means the schematic core with the
-capacitance-only extraction of the drawn array, and "schematic" means the
-leaf schematics with estimated wire loads. ``signoff sim
-signoff/faintleak.toml BENCH --corner CORNER`` repeats any row.
+Unless a row says otherwise, the figures come from the CI rehearsal of
+ac91d93, a ``.ci/run`` in a fresh clone of commit ac91d93 with an empty HOME.
+It runs ``make check``, which calls ``signoff run`` on
+``signoff/faintleak.toml`` and then on ``signoff/faintleak_array.toml``, and
+in this rehearsal it stopped after the first (see the planted faults below).
+The commits after ac91d93 change no circuit and no figure of these runs.
+"Extracted" means the schematic core with the capacitance-only extraction of
+the drawn array, and "schematic" means the leaf schematics with estimated
+wire loads. ``signoff sim signoff/faintleak.toml BENCH --corner CORNER``
+repeats any row.
 
-.. list-table:: Whole macro at each corner, extracted array, ``macro`` bench, CI run of afdc357
+.. list-table:: Corners
    :header-rows: 1
-   :widths: 14 18 12 8 14 14 12
+   :widths: 16 14 14 16 20
 
    * - Corner
-     - Conditions
+     - Process
+     - Supply (V)
+     - Temperature (C)
+     - Resistors, capacitors
+   * - tt
+     - tt
+     - 1.8
+     - 27
+     - typical
+   * - ss_cold
+     - ss
+     - 1.6
+     - -40
+     - high
+   * - ff_hot
+     - ff
+     - 1.95
+     - 125
+     - low
+   * - sf_cold
+     - sf
+     - 1.6
+     - -40
+     - high
+   * - fs_hot
+     - fs
+     - 1.6
+     - 125
+     - low
+
+.. list-table:: Whole macro at each corner, extracted array, ``macro`` bench, CI rehearsal of ac91d93
+   :header-rows: 1
+   :widths: 11 9 11 8 12 14 21 11
+
+   * - Corner
+     - Bit errors
      - Access (ns)
      - Code
-     - '0' margin (mV)
-     - '1' margin (mV)
+     - ``cal_done`` (cycles)
+     - '0' / '1' margin (mV)
+     - ``clk`` to ``ren`` / ``rwl`` / ``sae`` (ns)
      - Power (mW)
    * - tt
-     - tt, 1.8 V, 27 C
-     - 2.3737
+     - 0
+     - 2.3729
      - 3
-     - 212.4
-     - 267.0
+     - 6.05
+     - 212.1 / 266.8
+     - 1.2465 / 1.3867 / 2.0491
      - 0.480
    * - ss_cold
-     - ss, 1.6 V, -40 C
-     - 3.9537
+     - 0
+     - 3.9576
      - 4
-     - 178.2
-     - 260.0
+     - 6.05
+     - 178.7 / 259.8
+     - 2.0525 / 2.2647 / 3.4780
      - 0.365
    * - ff_hot
-     - ff, 1.95 V, 125 C
-     - 1.9485
+     - 0
+     - 1.9480
      - 3
-     - 303.4
-     - 274.8
+     - 6.05
+     - 302.6 / 274.7
+     - 0.9634 / 1.0777 / 1.6731
      - 0.800
    * - sf_cold
-     - sf, 1.6 V, -40 C
-     - 3.5851
+     - 0
+     - 3.5790
      - 4
-     - 173.2
-     - 261.8
+     - 6.05
+     - 173.6 / 261.6
+     - 1.8997 / 2.0862 / 3.1753
      - 0.354
    * - fs_hot
-     - fs, 1.6 V, 125 C
-     - 3.0019
+     - 0
+     - 3.0014
      - 4
-     - 132.6
-     - 268.5
+     - 6.05
+     - 131.5 / 268.2
+     - 1.4863 / 1.6614 / 2.5510
      - 0.437
 
 The macro bench calibrates, writes the checkerboard to every word, reads each
 word before writing its inverse over it, and reads all 16 words back at
 50 MHz, with the address changing on every access. A margin is the sampled
 ``vref`` less the sampled bitline for a '0', and the reverse for a '1', taken
-as the latch's delayed tail clock rises through 10% of ``vdd``. Power is the
-supply power over 30 strictly alternating read and write cycles.
+as the latch's delayed tail clock rises through 10% of ``vdd``. The timing
+steps are the latest of the 32 reads, each from ``clk`` at 50% to the signal
+at 50%. Power is the supply power over 30 strictly alternating read and write
+cycles. The specification sets it at tt only, and the other corners are
+printed by the same bench.
+
+The macro-level decks run with KLU, device bypass, a 1 ns step cap and a
+truncation tolerance of 2 for the XSPICE bridges. Against a 200 ps cap at
+tolerance 1 without bypass, these settings read access within about 30 ps and
+the margins within 9 mV ("Whole-macro runs too slow, and a looser time step
+that read wrong", section Third cut). The ``upset`` deck runs without bypass,
+because bypass can settle a power-up state falsely and that state is its
+subject. Against the CI run of afdc357, which had a 500 ps cap and no bypass,
+access moved by at most 6.1 ps and the margins by at most 1.1 mV, and every
+corner kept its code.
 
 .. list-table:: Rows of the specification and of the project
    :header-rows: 1
@@ -269,147 +331,174 @@ supply power over 30 strictly alternating read and write cycles.
      - Limit
      - Result
      - Netlist
-     - Bench, corners, run
+     - Bench, corners
    * - Bit errors, checkerboard and inverse on all 16 words
      - 0
      - 0 at every corner
      - extracted
-     - ``macro``, five corners, CI afdc357
+     - ``macro``, five corners
    * - Read access after calibration
      - at most 5 ns, stretch 3.5 ns at tt
-     - 3.954 ns (ss_cold), 2.374 ns (tt)
+     - 3.958 ns (ss_cold), 2.373 ns (tt)
      - extracted
-     - ``macro``, five corners, CI afdc357
+     - ``macro``, five corners
    * - ``cal_done`` after the release of ``rst_n``
      - at most 8 cycles
      - 6.05 cycles at every corner
      - extracted
-     - ``macro``, five corners, CI afdc357
+     - ``macro``, five corners
    * - Worst '0' sense margin
      - at least 60 mV
-     - 132.6 mV (fs_hot)
+     - 131.5 mV (fs_hot)
      - extracted
-     - ``macro``, five corners, CI afdc357
+     - ``macro``, five corners
    * - Supply power, 50 MHz, alternating reads and writes
      - at most 0.6 mW at tt
      - 0.480 mW
      - extracted
-     - ``macro``, tt, CI afdc357
+     - ``macro``, tt
    * - Highest unaddressed word line
      - at most 300 mV
      - 19.9 mV (ff_hot)
      - extracted
-     - ``macro``, five corners, CI afdc357
+     - ``macro``, five corners
    * - Array standby current
      - at most 4 uA
      - 0.0867 uA (ff_hot)
      - extracted
-     - ``standby``, five corners, CI afdc357
+     - ``standby``, five corners
    * - Code and reads after a start with the read latch set
      - same code as a clean reset
      - code 3, 0 bit errors
      - extracted
-     - ``upset``, tt, CI afdc357
+     - ``upset``, tt
    * - Bit errors after a reset 0.5 ns into a write, and ``we`` with ``re``
      - 0
      - 0
      - extracted
-     - ``reset_write``, tt, CI afdc357
+     - ``reset_write``, tt
    * - '0' margin, calibration at 1.95 V and reads at 1.6 V
      - at least 60 mV
-     - 96.5 mV, 0 bit errors
+     - 94.2 mV (words 0 to 7), 95.6 mV (words 8 to 15), 0 bit errors
      - extracted
-     - ``supply_step_lower``, ``supply_step_upper``, ss_cold, CI afdc357
+     - ``supply_step_lower``, ``supply_step_upper``, ss_cold
    * - Hold static noise margin
      - at least 250 mV
      - 531.6 mV (sf_cold)
      - schematic
-     - ``hold``, five corners, CI afdc357
+     - ``hold``, five corners
    * - Hold static noise margin, worst of 50 mismatch samples
      - at least 150 mV
      - 605.3 mV
      - schematic
-     - ``hold``, tt, CI afdc357
+     - ``hold``, tt
    * - Write margin, worst of 50 mismatch samples
      - at least 300 mV
      - 555.8 mV
      - schematic
-     - ``write``, ss_cold, CI afdc357
+     - ``write``, ss_cold
+   * - Far-end ``wl`` closed before a write bitline has fallen 10%
+     - at least 0 ps
+     - 128.6 ps (ff_hot)
+     - schematic
+     - ``write``, five corners
    * - Data retention voltage
      - stretch, at most 900 mV
      - 228.5 mV
      - schematic
-     - ``retention``, tt, CI afdc357
+     - ``retention``, tt
    * - Latch threshold against ``vref``, bitline 13.3 to 24.7 fF
      - within 20 mV
      - 6.2 mV (tt, 13.3 fF)
      - schematic
-     - ``latch``, five corners, CI afdc357
+     - ``latch``, five corners
    * - Latch threshold, sigma of 50 mismatch samples
      - at most 15 mV
      - 6.08 mV (tt), 5.82 mV (ss_cold)
      - schematic
-     - ``latch_mismatch``, tt and ss_cold, CI afdc357
+     - ``latch_mismatch``, tt and ss_cold
    * - Shortest delay step, ``ibias`` 8 to 12 uA
      - at least 0.2 ns at ss_cold and sf_cold, 0.05 ns at all
      - 0.248 ns (sf_cold), 0.166 ns (ff_hot)
      - schematic
-     - ``delay_line``, five corners, CI afdc357
+     - ``delay_line``, five corners
    * - Shortest delay step, worst of 30 mismatch samples
      - at least 0.05 ns
      - 0.132 ns (fs_hot)
      - schematic
-     - ``delay_line_mismatch``, four corners, CI afdc357
+     - ``delay_line_mismatch``, four corners
    * - Data column's sense time after the replica's, sigma of 30 samples
      - at most 0.25 step
      - 0.150 step (fs_hot)
      - schematic
-     - ``read_slice``, five corners, CI afdc357
+     - ``read_slice``, five corners
    * - The same, mean plus three sigma
      - at most 0.75 step
      - 0.405 step (fs_hot)
      - schematic
-     - ``read_slice``, five corners, CI afdc357
+     - ``read_slice``, five corners
    * - ``sae`` to precharge on again
      - at least 1.0 ns at ss_cold
      - 1.219 ns
      - schematic
-     - ``timing``, ss_cold, CI afdc357
+     - ``timing``, ss_cold
    * - Model read access against the transistors
      - within 15% at each corner
-     - 1.37% (ff_hot)
-     - model
-     - ``model``, five corners, outside CI
+     - 1.66% (ff_hot)
+     - model, extracted
+     - ``model``, five corners
    * - Model calibrated code against the transistors
      - the same code
      - the same at every corner
-     - model
-     - ``model``, five corners, outside CI
+     - model, extracted
+     - ``model``, five corners
    * - March C- errors on the model
      - 0
      - 0 at every corner
      - model
-     - ``model``, five corners, outside CI
+     - ``model``, five corners
+   * - Array leakage in the model
+     - 
+     - 0.0867 uA (ff_hot)
+     - extracted
+     - ``model``, five corners
+   * - Failures of the logic's self-checking bench
+     - 0
+     - 0
+     - logic
+     - ``logic``
    * - Unknown output bits after reset, RTL and gate netlist
      - 0
      - 0
      - logic
-     - ``reset``, outside CI
+     - ``reset``
    * - Routing violations of the logic
      - 0
      - 0
      - logic
-     - ``flow``, outside CI
+     - ``flow``
    * - Setup and hold slack of the logic, worst of slow and fast
      - at least 0
      - 0.199 ns and 0.160 ns
      - logic
-     - ``flow``, outside CI
+     - ``flow``
+
+The rehearsal ended ``SIGNOFF FAIL faintleak``, with all 48 of its spec
+items passed and one planted fault not counted as caught. ``ppn_stack_gate``
+failed the hold row (96.3 mV at ff_hot) and ``ctrl_no_guard`` failed the logic
+bench (19 failures), as they should. With ``mux_taps_swapped`` the transistors
+calibrated to code 2 against the model's 3 at tt and ff_hot and read 16 bit
+errors, but at ss_cold and sf_cold the model bench's read slice found no
+replica latch output to time and the bench stopped. Signoff counts a run
+without a value as an error, not as the code row failing, so the fault was
+not counted. ``make check`` then stopped, and ``signoff/faintleak_array.toml``
+was not run in the rehearsal (section Area).
 
 .. figure:: access_corners.png
 
    Read access at each corner, ``macro`` bench on the extracted array, CI
-   run of afdc357 (``doc/macro_corners.txt``).
+   rehearsal of ac91d93. The same figures are kept in
+   ``doc/macro_corners.txt`` for a plot without the run folder.
 
 .. figure:: code_corners.png
 
@@ -419,18 +508,15 @@ supply power over 30 strictly alternating read and write cycles.
 
    Delay line, ``start`` to ``sae`` against code at 10 uA of ``ibias``, the
    printed ``delay_code0_ns`` to ``delay_code15_ns`` of the ``delay_line``
-   bench (schematic) at the five corners, run outside CI by
-   ``make plot_runs`` on the circuits of commit afdc357. The steps match the
-   CI run's figures above. Calibration picks code 3 or 4, about 1.0 ns to
-   2.1 ns after ``start``.
+   bench (schematic) at the five corners, CI rehearsal of ac91d93.
+   Calibration picks code 3 or 4, about 1.0 ns to 2.1 ns after ``start``.
 
 .. figure:: hold_butterfly.png
 
    Hold butterflies of ``ppn10t`` with the largest square in each lobe,
    ``hold`` bench (schematic) at fs_hot, where the stacked PMOS is weakest
    against the NMOS leakage, and at sf_cold, where the margin is lowest of the
-   five corners. Run outside CI by ``make plot_runs``. The margins equal the
-   CI run's.
+   five corners, CI rehearsal of ac91d93.
 
 Area
 ----
@@ -438,10 +524,16 @@ Area
 The drawn array, 16 rows of 16 data cells and the replica column beyond a
 ``vss`` strap, covers 4974 um2 (78.99 um by 62.72 um with the implant
 overhang), or 19.4 um2 a data bit. A cell is 4.47 um by 3.92 um. The figure is
-``faintleak_array.area_um2`` of ``signoff run signoff/faintleak_array.toml``
-in the CI run of afdc357, whose DRC (Magic and KLayout) and LVS (netgen)
-passed. The calibration logic is placed and routed on its own die of 58.8 um
-by 58.8 um (3457 um2), with 1547.7 um2 of standard cells (section Calibration
+``faintleak_array.area_um2`` in the CI rehearsal of ac91d93, whose first
+configuration extracted the array and found it to match its netlist uniquely
+in netgen. The rehearsal stopped before ``signoff run
+signoff/faintleak_array.toml``, so the array's DRC (Magic and KLayout), its
+LVS in that configuration and its planted layout fault were last run in the
+CI run of afdc357, which ended ``SIGNOFF PASS faintleak_array``. The layout
+scripts have not changed since.
+
+The calibration logic is placed and routed on its own die of 60.5 um by
+60.5 um (3660 um2), with 1547.7 um2 of standard cells (section Calibration
 logic). The decoders, drivers, latches, delay line and timing control are not
 laid out yet, so the area of the whole macro is not known.
 
@@ -453,8 +545,8 @@ Standby current
 ---------------
 
 The array alone at its standby levels (word lines low, read bitlines at
-``vdd``, write bitlines low), ``standby`` bench on the extracted array, CI run
-of afdc357:
+``vdd``, write bitlines low), ``standby`` bench on the extracted array, CI
+rehearsal of ac91d93:
 
 .. list-table::
    :header-rows: 1
@@ -472,8 +564,10 @@ of afdc357:
      - 0.0019
      - 0.0520
 
-The limit is 4 uA. The periphery's idle current, which includes the delay
-line's bias legs that stay on in every mode, is not measured by any bench yet.
+The limit is 4 uA at ff_hot. The model bench's own standby run of the array
+reads within 0.4% of these at every corner. The periphery's idle current,
+which includes the delay line's bias legs that stay on in every mode, is not
+measured by any bench yet.
 
 Model
 -----
@@ -514,9 +608,9 @@ with that run's.
      - The array at standby, as the ``standby`` bench holds it
      - extracted
 
-.. list-table:: Model against the short macro run at each corner, ``model`` bench, run outside CI
+.. list-table:: Model against the short macro run at each corner, ``model`` bench, CI rehearsal of ac91d93
    :header-rows: 1
-   :widths: 14 18 26 14 14 14
+   :widths: 12 14 22 12 12 14 14
 
    * - Corner
      - Code, model / macro
@@ -524,43 +618,56 @@ with that run's.
      - Access error (%)
      - March C- errors
      - ``t_replica`` (ns)
+     - ``leak_ua`` (uA)
    * - tt
      - 3 / 3
-     - 2.347 / 2.363
-     - 0.66
+     - 2.3469 / 2.3622
+     - 0.648
      - 0
      - 0.552
+     - 0.00247
    * - ss_cold
      - 4 / 4
-     - 3.918 / 3.949
-     - 0.76
+     - 3.9184 / 3.9212
+     - 0.071
      - 0
      - 0.874
+     - 0.00185
    * - ff_hot
      - 3 / 3
-     - 1.913 / 1.940
-     - 1.37
+     - 1.9132 / 1.9455
+     - 1.660
      - 0
      - 0.438
+     - 0.0867
    * - sf_cold
      - 4 / 4
-     - 3.543 / 3.588
-     - 1.27
+     - 3.5426 / 3.5813
+     - 1.081
      - 0
      - 0.767
+     - 0.00186
    * - fs_hot
      - 4 / 4
-     - 2.956 / 2.989
-     - 1.10
+     - 2.9555 / 2.9900
+     - 1.154
      - 0
      - 0.795
+     - 0.0520
 
-The limit on access is 15% at each corner. The code must be the same,
-because one delay step is 15% to 18% of the access time at the fast corners,
-so a model one code off would miss the access row on that alone. The planted
-fault ``mux_taps_swapped`` swaps the multiplexer inputs of taps 1 and 2. The
-transistors then calibrate to code 2 at tt and read with bit errors, while the
-model stays at code 3, and the code row fails.
+The model's access is the latest of its March C- reads, and the macro's the
+latest of the short run's two reads. The model's ``cal_done`` comes 6.00
+cycles after the release, against 6.05 cycles on transistors, since the
+model's logic has no gate delays.
+
+The limit on access is 15% at each corner. The code must be the same, because
+one delay step is 15% to 18% of the access time at the fast corners, so a
+model one code off would miss the access row on that alone. The planted
+fault ``mux_taps_swapped`` swaps the multiplexer inputs of taps 1 and 2. In
+the CI rehearsal the transistors then calibrated to code 2 at tt and ff_hot
+and read 16 bit errors, while the model stayed at code 3, so the code row
+failed there. At ss_cold and sf_cold the model bench stopped without a value,
+so the fault was not counted as caught (section Results).
 
 Calibration logic
 -----------------
@@ -591,39 +698,45 @@ alone and that accesses before ``cal_done`` are dropped. The planted fault
    * - Figure
      - Limit
      - Result
-     - Bench, run
+     - Bench
    * - Routing violations: detailed router, antenna check, KLayout DRC of
        the GDS
      - 0
      - 0 (0, 0, 0)
-     - ``flow``, outside CI
+     - ``flow``
    * - Setup slack, worst of slow and fast
      - at least 0
      - 0.199 ns, slow, ``rep_q`` to ``code[0]``
-     - ``flow``, outside CI
+     - ``flow``
    * - Hold slack, worst of slow and fast
      - at least 0
      - 0.160 ns, fast, ``release_sync[0]`` to ``release_sync[1]``
-     - ``flow``, outside CI
+     - ``flow``
    * - Setup slack at fast, hold slack at slow
      - 
      - 1.786 ns, 0.656 ns
-     - ``flow``, outside CI
+     - ``flow``
    * - Standard-cell area
      - 
-     - 1547.7 um2 in 187 cells, die 58.8 um by 58.8 um
-     - ``flow``, outside CI
+     - 1547.7 um2 in 187 cells, die 60.5 um by 60.5 um
+     - ``flow``
    * - Unknown output bits after reset, RTL / gate netlist
      - 0
      - 0 / 0, over 445 clock edges each
-     - ``reset``, outside CI
+     - ``reset``
+   * - Failures of the self-checking bench
+     - 0
+     - 0
+     - ``logic``
 
-The area counts every placed cell but fill, tap cells and antenna diodes, so
-it includes the clock tree, the port buffers and the cells that timing repair
-added. ``signoff sim signoff/faintleak.toml flow --corner tt`` and ``reset
---corner tt`` repeat these. Neither depends on a transistor corner, so signoff
-files their rows under tt. The flow settings are in "Calibration logic: layout
-flow and reset test", section The flow.
+The figures are from the CI rehearsal of ac91d93, and the paths and the die
+from its flow logs. The area counts every placed cell but fill, tap cells and
+antenna diodes, so it includes the clock tree, the port buffers and the cells
+that timing repair added. ``signoff sim signoff/faintleak.toml flow --corner
+tt`` (and ``reset``, ``logic``) repeats a row. No bench of the logic depends
+on a transistor corner, so signoff files their rows under tt. The flow
+settings are in "Calibration logic: layout flow and reset test", section The
+flow.
 
 Checks that do not apply
 ------------------------
@@ -641,6 +754,8 @@ Plots
 takes each curve from the first of its sources that holds it: the folder of a
 whole ``signoff run`` (``build/signoff/faintleak``), then the runs of ``make
 plot_runs`` (``build/plots/blocks`` and ``build/plots/sequence``), then the CI
-run's macro figures in ``doc/macro_corners.txt``. After a CI-like ``make
-check``, ``make plots`` therefore draws access, code, the butterflies and the
-delay line from that run.
+rehearsal's macro figures in ``doc/macro_corners.txt``. The PNGs here were
+drawn with the CI rehearsal's ``build/signoff/faintleak`` as the first source,
+so access, code, the delay line and the butterflies come from that run, and
+the timing diagrams from ``build/plots/sequence``. Each PNG names its sources
+in a text chunk.

@@ -40,10 +40,10 @@ proc run_folder {sources bench corner} {
     fail "no run of $bench at $corner in: $sources"
 }
 
-# Figures printed by a run's deck and its post script
+# Figures printed by a run's deck, its post script or its command
 proc folder_figures {folder} {
     set figures [dict create]
-    foreach log {run.log post.log} {
+    foreach log {run.log post.log command.log} {
         set path [file join $folder $log]
         if {![file readable $path]} continue
         foreach line [split [read_text $path] \n] {
