@@ -25,3 +25,16 @@ With gmin stepping, one initial solution of sample 1 at sf_cold costs about half
 ## Runs
 
 Copies of the run folders that `signoff sim signoff/faintleak.toml read_slice --corner sf_cold --samples 30` wrote, rerun with ngspice and signoff's start-up file, with `rusage` after the runs. The CPU time of every sample in CI is in the README.
+
+## Further tries, not kept
+
+Samples 1 and 2 at sf_cold (sample 2 needs gmin stepping in every initial solution, 104 s against 42 s for sample 1) and at tt were rerun with copies of the deck:
+
+| Setting | Result |
+|---|---|
+| Device bypass (`bypass=1`) | sample 2's initial solution settled falsely (the addressed word line at 0.64 V, `vref` at 1.49 V) and a measure failed |
+| Direct Newton with 400 iterations before gmin stepping (`itl1=400`) | no initial solution of sample 2 converged without gmin stepping; 98 s |
+| True gmin stepping alone (`gminsteps=10`) | sample 2's search did not close |
+| A 60 ps step cap on every transient | at tt the data column's earliest start moved by 10 ps and the step by 13 ps, and at sf_cold by 34 ps, with no saving at tt |
+
+The deck stays as it is. The CPU per sample is on the pending list (`run_budget`).
