@@ -284,15 +284,16 @@ that holds it, unless the row names another run.
        needs, the read slice to one search of about 14 short runs a
        sample, and the faults sit on short benches.
      - CPU and wall times of the last ``.ci/run`` in the README. The
-       macro-level decks run with a 500 ps step cap and a truncation
-       tolerance of 2, the sequences start 7 cycles after a release and
-       the supply step runs as two benches side by side, the read slice
-       parses once and closes its searches to 8 ps, and the rows are
-       ordered so that eight jobs never hold more than five macro-level
-       runs. The whole ``.ci/run`` took 59 minutes (60 allowed). Still
-       over: the macro's corner runs took up to 39.5 minutes with five at
-       once (35 allowed), and a read-slice sample takes 49 s on average
-       (20 allowed).
+       macro-level decks run with device bypass, a 1 ns step cap and a
+       truncation tolerance of 2, the sequences start 7 cycles after a
+       release and the supply step runs as two benches side by side, the
+       read slice parses once and closes its searches to 8 ps, and every
+       whole-macro run, the model bench's and its fault's too, waits for
+       one of five lock files, so nine jobs never hold more than five of
+       them. The macro's corner runs take 25.4 to 30.6 minutes with five
+       at once (35 allowed). Still over: the whole ``.ci/run`` took 67
+       minutes (60 allowed), and a read-slice sample takes 49 s on
+       average (20 allowed).
    * - R3-8
      - The alternating phase left word 15 either overwritten before it
        was read or never holding the inverse.
@@ -309,4 +310,4 @@ that holds it, unless the row names another run.
      - A final 15 is flagged (``cal_code_top``) and the checkerboard
        decides. The search takes at most eight cycles at every corner.
      - ``macro`` bench (row ``calibration_time``, ``cal_cycles`` at most
-       8). The logic bench over every k and no pass is not built yet.
+       8), and the ``logic`` bench over every k from 0 to 15 and no pass.

@@ -38,7 +38,7 @@ The 16 x 17 array, with its replica column, is drawn by two Magic Tcl scripts un
 
 ## Results
 
-The figures below come from the last `.ci/run`, made in a fresh clone of commit afdc357 with an empty HOME (`make check`, which calls `signoff run` on `signoff/faintleak.toml` and then on `signoff/faintleak_array.toml`), and were read from that run's logs under `build/signoff/`, unless a table or paragraph names another run. `signoff sim signoff/faintleak.toml BENCH --corner CORNER` runs one bench alone and gives the same figures. The array is drawn, and every bench that holds it (`macro`, `upset`, `reset_write`, `supply_step_lower`, `supply_step_upper`, `standby`) simulates its capacitance-only extraction in place of the estimated wire loads. Everything else is the schematic: leaf cells netlisted from xschem and the core from its SPICE file, with estimated wire loads. Each table says which.
+The figures below come from the last whole `.ci/run`, a rehearsal made in a fresh clone of commit ac91d93 with an empty HOME (`make check`, which calls `signoff run` on `signoff/faintleak.toml` and then on `signoff/faintleak_array.toml`), and were read from that run's logs under `build/signoff/`, unless a table or paragraph names another run. That run stopped after the first configuration, on the planted model fault, so the drawn array's own checks are those of the CI run of afdc357, and the commits after ac91d93 were checked by the runs that the "Building and checking" section names. `signoff sim signoff/faintleak.toml BENCH --corner CORNER` runs one bench alone and gives the same figures. The array is drawn, and every bench that holds it (`macro`, `upset`, `reset_write`, `supply_step_lower`, `supply_step_upper`, `standby`, `model`) simulates its capacitance-only extraction in place of the estimated wire loads. Everything else is the schematic: leaf cells netlisted from xschem and the core from its SPICE file, with estimated wire loads. Each table says which.
 
 ### Whole macro (extracted array)
 
@@ -84,13 +84,13 @@ The read slice puts one data column and the replica, each with its latch, on one
 
 ### The drawn array (extracted)
 
-`layout/ppn10t.tcl` draws `ppn10t` and `ppn10t_replica` under the kit's ordinary logic rules, 4.47 um by 3.92 um a cell. `layout/faintleak_array.tcl` tiles 16 rows of 16 data cells and the replica column beyond a `vss` strap. Rows are mirrored about shared rails, and word lines run across. Each column's bitlines run on metal 2 in the order `wbl`, `rbl`, `wblb`, so every read bitline lies between two write bitlines that are low through a read. `signoff run signoff/faintleak_array.toml` gives zero DRC errors in Magic and in the kit's KLayout deck and an LVS match in netgen (2720 devices and 83 ports) against `netlist/faintleak_array_lvs.spice`, the array's cells without wire estimates. It also gives a capacitance-only extraction and ends `SIGNOFF PASS faintleak_array` with the planted layout fault caught. These figures are from the last `.ci/run`, whose second configuration ended `SIGNOFF PASS faintleak_array`.
+`layout/ppn10t.tcl` draws `ppn10t` and `ppn10t_replica` under the kit's ordinary logic rules, 4.47 um by 3.92 um a cell. `layout/faintleak_array.tcl` tiles 16 rows of 16 data cells and the replica column beyond a `vss` strap. Rows are mirrored about shared rails, and word lines run across. Each column's bitlines run on metal 2 in the order `wbl`, `rbl`, `wblb`, so every read bitline lies between two write bitlines that are low through a read. `signoff run signoff/faintleak_array.toml` gives zero DRC errors in Magic and in the kit's KLayout deck and an LVS match in netgen (2720 devices and 83 ports) against `netlist/faintleak_array_lvs.spice`, the array's cells without wire estimates. It also gives a capacitance-only extraction and ends `SIGNOFF PASS faintleak_array` with the planted layout fault caught. These figures are from the CI run of afdc357, whose second configuration ended `SIGNOFF PASS faintleak_array`. Nothing under `layout/`, `xschem/` or `netlist/` has changed since, and the rehearsal of ac91d93 extracted the array again and simulated it in every bench that holds it.
 
 | Figure | Value | Run |
 |---|---|---|
 | Area | 4974 um2 (78.99 um by 62.72 um with the implant overhang), 19.4 um2 a data bit | `signoff run signoff/faintleak_array.toml`, in the CI run |
 | Read bitline wiring, data columns 0 to 14 / 15 / replica (fF) | 15.78 / 15.50 / 15.41, replica 2.2% under the data columns' mean (limit 5%) | `make bitlines` |
-| Array standby current, tt / ss_cold / ff_hot / sf_cold / fs_hot (uA) | 0.0025 / 0.0018 / 0.0867 / 0.0019 / 0.0520 (limit 4) | `standby` bench on the extraction, in the CI run |
+| Array standby current, tt / ss_cold / ff_hot / sf_cold / fs_hot (uA) | 0.0025 / 0.0018 / 0.0867 / 0.0019 / 0.0520 (limit 4) | `standby` bench on the extraction, in the CI rehearsal (the same in the CI run of afdc357) |
 
 The estimate in `netlist/faintleak_array.spice` put 28.8 fF of wiring on each read bitline, so the drawn array is lighter than the benches assumed before. The picture is `doc/faintleak_array.png`.
 
@@ -98,17 +98,19 @@ The estimate in `netlist/faintleak_array.spice` put 28.8 fF of wiring on each re
 
 ### Model against the transistors
 
-The real-number model (`model/faintleak_model.sv`) times every read from parameters that the `model` bench measures in block runs at the same corner, and the bench holds it to a short macro run with the extracted array (calibration, two writes, two reads). The block runs are the timing control with its mode registers, the decoder replica and the core's loads (clk to `ren` and `start`, every delay-line tap), a read slice on the extraction's own cells of row 0, data column 15 and the replica column (the earliest `sae` at which the replica and the data column pass, the multiplexer, the latch outputs), and the extracted array at standby for the leakage. The model then runs March C- on those parameters. Figures from `signoff sim signoff/faintleak.toml model --corner CORNER`, run at each corner outside CI:
+The real-number model (`model/faintleak_model.sv`) times every read from parameters that the `model` bench measures in block runs at the same corner, and the bench holds it to a short macro run with the extracted array (calibration, two writes, two reads). The block runs are the timing control with its mode registers, the decoder replica and the core's loads (clk to `ren` and `start`, every delay-line tap), a read slice on the extraction's own cells of row 0, data column 15 and the replica column (the earliest `sae` at which the replica and the data column pass, the multiplexer, the latch outputs), and the extracted array at standby for the leakage. The model then runs March C- on those parameters. Figures from the `model` bench in the CI rehearsal:
 
-| Corner | Code, model / macro | Access, model / macro (ns) | Access error (%) | March C- errors | `t_replica` (ns) | Windows of the first passing code and the one below (ns) | CPU, block runs / macro run (s) |
-|---|---|---|---|---|---|---|---|
-| tt | 3 / 3 | 2.347 / 2.363 | 0.66 | 0 | 0.552 | 0.579 / 0.374 | 64 / 312 |
-| ss_cold | 4 / 4 | 3.918 / 3.949 | 0.76 | 0 | 0.874 | 1.084 / 0.777 | 71 / 334 |
-| ff_hot | 3 / 3 | 1.913 / 1.940 | 1.37 | 0 | 0.438 | 0.508 / 0.332 | 77 / 283 |
-| sf_cold | 4 / 4 | 3.543 / 3.588 | 1.27 | 0 | 0.767 | 0.969 / 0.682 | 80 / 347 |
-| fs_hot | 4 / 4 | 2.956 / 2.989 | 1.10 | 0 | 0.795 | 0.826 / 0.620 | 44 / 293 |
+| Corner | Code, model / macro | Access, model / macro (ns) | Access error (%) | March C- errors | Leakage, model / `standby` bench (uA) | `t_replica` (ns) | Windows of the first passing code and the one below (ns) | CPU, block runs / macro run (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 3 / 3 | 2.347 / 2.362 | 0.65 | 0 | 0.00247 / 0.00246 | 0.552 | 0.579 / 0.374 | 84 / 281 |
+| ss_cold | 4 / 4 | 3.918 / 3.921 | 0.07 | 0 | 0.00185 / 0.00184 | 0.874 | 1.084 / 0.777 | 91 / 297 |
+| ff_hot | 3 / 3 | 1.913 / 1.946 | 1.66 | 0 | 0.0867 / 0.0867 | 0.438 | 0.508 / 0.332 | 93 / 271 |
+| sf_cold | 4 / 4 | 3.543 / 3.581 | 1.08 | 0 | 0.00186 / 0.00186 | 0.767 | 0.969 / 0.682 | 119 / 337 |
+| fs_hot | 4 / 4 | 2.956 / 2.990 | 1.15 | 0 | 0.0520 / 0.0520 | 0.795 | 0.826 / 0.620 | 85 / 277 |
 
-A window is `sae` less `ren` at a code, and the replica passes where it is at least `t_replica`, so the code lies 27 ps inside its step at tt and 31 ps at fs_hot. That is why the slice holds the extraction's cells and not the schematic's, whose bitline discharged about 20 ps slower than the macro's ("Model's replica pass time 15 ps to 25 ps late against the macro" under `doc/failures/`). The planted fault `mux_taps_swapped` swaps the multiplexer inputs of taps 1 and 2, so at tt the transistors calibrate to code 2 and read 16 bit errors, while the model stays at code 3 (`model_code` missed by 1 in a copy with the patch applied).
+The model bench reads the array's leakage from the same standby deck as the `standby` bench, on KLU, so the two agree to 0.4%. The macro's access in the short run differs from the `macro` bench's by a few picoseconds, as the words and the addresses differ. A window is `sae` less `ren` at a code, and the replica passes where it is at least `t_replica`, so the code lies 27 ps inside its step at tt and 31 ps at fs_hot. That is why the slice holds the extraction's cells and not the schematic's, whose bitline discharged about 20 ps slower than the macro's ("Model's replica pass time 15 ps to 25 ps late against the macro" under `doc/failures/`).
+
+The planted fault `mux_taps_swapped` swaps the multiplexer inputs of taps 1 and 2. In the CI rehearsal it made the transistors calibrate to code 2 and read 16 bit errors at tt and ff_hot, while the model stayed at code 3, but the model bench stopped at ss_cold and sf_cold, so the fault was not counted as caught ("Model bench without a replica output time under the planted fault" under `doc/failures/`). The read slice was mended after the rehearsal, and the fault was run again alone, as the "Building and checking" section below records.
 
 ### Calibration logic
 
@@ -176,23 +178,26 @@ The last `.ci/run` ended `SIGNOFF OPEN faintleak (not signed off)` with 40 of 47
 
 ## Run times
 
-All times are from the last `.ci/run` in a fresh clone with an empty HOME, on the 8-core machine with `signoff run -j 8` (`SIGNOFF_JOBS` in the Makefile). The five corner runs of the macro start first, and the short benches fill the other three jobs. The rows of `signoff/faintleak.toml` are ordered so that the four other macro-level runs start only after the corner runs end, since a macro-level run holds 3.7 GB and five fill the memory. In that run they started 44 minutes in, about five minutes after the last corner run ended.
+All times are from the CI rehearsal of ac91d93, in a fresh clone with an empty HOME on the 8-core machine, with `signoff run -j 9` (`SIGNOFF_JOBS` in the Makefile). A run of the whole macro holds 3.5 GiB and one of the array alone 1.8 GiB, so every such run goes through `scripts/run_deck.tcl` or the model bench, which wait for one of five lock files (one for the array) under `/tmp/faintleak-sram-locks` and run ngspice above the short benches in priority. The short benches hold up to 0.8 GiB each, so nine jobs is as many as the memory takes ("A CI run out of memory with twelve jobs" under `doc/failures/`). Wall times are those of each run's folder, with everything else running beside it, and a run that waits for a lock counts its wait.
 
-| Run | Wall time each | CPU time in all |
+| Run | Wall time each | Time in all |
 |---|---|---|
-| `macro`, tt / ss_cold / ff_hot / sf_cold / fs_hot, five at once | 35.0 / 37.3 / 32.9 / 39.5 / 31.9 min (`minutes = 50`) | 176 min |
-| `supply_step_lower`, `supply_step_upper`, ss_cold | 13.5 and 13.6 min (`minutes = 35`) | 27 min |
-| `upset`, tt | 11.8 min (`minutes = 35`) | 12 min |
-| `reset_write`, tt | 10.7 min (`minutes = 35`) | 11 min |
-| `read_slice`, 150 samples (30 a corner) | 49 s a sample on average, 27 / 30 / 29 / 126 / 34 s at tt / ss_cold / ff_hot / sf_cold / fs_hot, 226 s at most | 123 min |
-| `delay_line_mismatch`, 120 samples | 17 s a sample on average, 26 s at most | 35 min |
-| `latch`, 15 runs (5 corners, 3 bitlines) | 110 s on average, 153 s at most | 28 min |
-| `write`, 5 corners and 50 samples | 14 s on average, 21 s at most | 13 min |
-| `delay_line`, `standby`, `timing`, `hold`, `retention`, `latch_mismatch` | at most 78 s each | 14 min |
-| `signoff run signoff/faintleak.toml` | 3466 s (58 min) | 438 min |
-| `.ci/run` whole, from a fresh clone | 3544 s (59 min), of which the build, the tests and `signoff run signoff/faintleak_array.toml` took 78 s | |
+| `macro`, tt / ss_cold / ff_hot / sf_cold / fs_hot, five at once | 27.2 / 28.5 / 25.7 / 30.6 / 25.4 min (`minutes = 50`) | 137 min |
+| `model`, five corners | 7 to 27 min with the wait for the macro's corner runs; 84 to 119 s of CPU in block runs and 271 to 337 s in the macro run | 32 min of CPU |
+| `supply_step_lower`, `supply_step_upper`, ss_cold | 10.6 and 10.7 min (`minutes = 60`) | 21 min |
+| `upset`, tt | 10.9 min (`minutes = 60`) | 11 min |
+| `reset_write`, tt | 8.3 min (`minutes = 60`) | 8 min |
+| `read_slice`, 150 samples (30 a corner) | 49 s a sample on average, 38 / 35 / 36 / 99 / 36 s at tt / ss_cold / ff_hot / sf_cold / fs_hot, 168 s at most | 122 min |
+| `latch`, 15 runs (5 corners, 3 bitlines) | 176 s on average, 200 s at most | 44 min |
+| `delay_line_mismatch`, 120 samples | 16 s a sample on average, 22 s at most | 32 min |
+| `write`, 5 corners and 55 runs | 21 s on average, 31 s at most | 20 min |
+| `standby`, five corners, one at a time | 65 to 350 s with the wait | 17 min |
+| `delay_line`, `timing`, `hold`, `retention`, `latch_mismatch`, `flow`, `reset`, `logic` | at most 147 s each | 16 min |
+| `signoff run signoff/faintleak.toml`, rows | 3549 s (59 min) | |
+| `signoff run signoff/faintleak.toml`, planted faults | 475 s (8 min), of which the model fault's five model-bench runs take most | |
+| `.ci/run` whole, from a fresh clone | 4030 s (67 min), 427 min of CPU; it stopped after the first configuration | |
 
-The CI run before this one, with the same decks except the read slice's source stepping and the place of the delay line's mismatch rows, took 55 minutes for the first configuration. In it the macro's corner runs took 29.5 to 35.7 minutes, and a read-slice sample took 40 s on average. The whole run stays inside the 60 minutes of the budget of faintleak-sram architecture, section Benches and corners. Two parts of that budget are still missed, and they stand on the pending list (`run_budget`). The macro's corner runs take up to 39.5 minutes with five at once, against 35. A read-slice sample takes 49 s on average, against 20 s, because some mismatch samples at sf_cold need gmin stepping for every initial solution.
+The five corner runs of the macro start first. The locked rows of the model come next in the order of the rows, so the model bench's five runs are dispatched about eight minutes in, do their block runs and then wait for the corner runs to end while they hold four of the nine jobs. About three cores stand idle for those 15 minutes, and short benches queue behind them. The whole-macro sequences follow the short rows, and the read slice's and the delay line's mismatch samples run beside them. Device bypass and the 1 ns step cap brought the macro's corner runs from 31.9 to 39.5 minutes in the CI run before down to 25.4 to 30.6 minutes, inside the 35 minutes of the budget of faintleak-sram architecture, section Benches and corners. The whole run, at 67 minutes, and the read slice, at 49 s a sample, miss that budget's 60 minutes and 20 s, and they stand on the pending list (`run_budget`) with what was tried.
 
 ## Layout of the repository
 

@@ -12,7 +12,7 @@ The flow figures come from the routed layout with its extracted parasitics (`sig
 | Setup slack, worst of slow and fast | 0.199 ns, slow, `rep_q` to `code[0]` | at least 0 |
 | Hold slack, worst of slow and fast | 0.160 ns, fast, `release_sync[0]` to `release_sync[1]` | at least 0 |
 | Setup slack at fast, hold slack at slow | 1.786 ns, 0.656 ns | |
-| Standard-cell area | 1547.7 um2 in 187 cells, on a die of 58.8 um by 58.8 um | |
+| Standard-cell area | 1547.7 um2 in 187 cells, on a die of 60.5 um by 60.5 um | |
 | Unknown output bits after reset, RTL / gate netlist | 0 / 0, over 445 clock edges each | at most 0 |
 
 The area counts every placed cell except fill, tap cells and antenna diodes, so it includes the clock tree, the port buffers and the cells that timing repair added. The same RTL synthesised alone onto the typical Liberty takes 962 um2 in 100 cells.

@@ -2,7 +2,7 @@
 
 The macro chooses its sense code once, at reset, and keeps it until the next reset. If the die then warms or cools, the read path and the delay line change speed by different amounts, and the sense window that the code leaves moves with them. ngspice holds one temperature for a whole run, so no transistor bench can calibrate at one temperature and read at another. The model can: it calibrates on the parameter file of one temperature (`+params=`) and, once `cal_done` has risen, reads on the file of another (`+params_after_cal=`), with the same code.
 
-Every parameter file comes from the model bench's block runs (timing control and delay line, read slice and standby array on the schematic cells, with the drawn array's extracted wiring), at five temperatures for each process corner at its sign-off supply and passives: tt at 1.8 V, ss and sf at 1.6 V with the high resistor and capacitor corners, fs at 1.6 V and ff at 1.95 V with the low ones. For each process, the model then runs March C- (both data backgrounds) for every pair of calibration and read temperature. The window left is the smallest sense window of the data reads less `t_data`, the window that the slowest data column needs at the read temperature. It is negative where a stored '0' reads as '1'.
+Every parameter file comes from the model bench's block runs (timing control and delay line, the read slice on the extracted array's own cells of row 0, data column 15 and the replica column, and the standby array), at five temperatures for each process corner at its sign-off supply and passives: tt at 1.8 V, ss and sf at 1.6 V with the high resistor and capacitor corners, fs at 1.6 V and ff at 1.95 V with the low ones. For each process, the model then runs March C- (both data backgrounds) for every pair of calibration and read temperature. The window left is the smallest sense window of the data reads less `t_data`, the window that the slowest data column needs at the read temperature. It is negative where a stored '0' reads as '1'.
 
 ## Result
 
