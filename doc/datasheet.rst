@@ -492,7 +492,12 @@ errors, but at ss_cold and sf_cold the model bench's read slice found no
 replica latch output to time and the bench stopped. Signoff counts a run
 without a value as an error, not as the code row failing, so the fault was
 not counted. ``make check`` then stopped, and ``signoff/faintleak_array.toml``
-was not run in the rehearsal (section Area).
+was not run in the rehearsal (section Area). The slice now starts the
+replica latch at 'fail', as its clear leaves it. Run alone on that bench
+(``signoff run signoff/faintleak.toml --only faults``), the fault gives a
+value at every corner and a code one apart at tt and ff_hot, and the model
+bench without the fault gives the same figures as in the rehearsal at all
+five corners.
 
 .. figure:: access_corners.png
 
@@ -667,7 +672,8 @@ fault ``mux_taps_swapped`` swaps the multiplexer inputs of taps 1 and 2. In
 the CI rehearsal the transistors then calibrated to code 2 at tt and ff_hot
 and read 16 bit errors, while the model stayed at code 3, so the code row
 failed there. At ss_cold and sf_cold the model bench stopped without a value,
-so the fault was not counted as caught (section Results).
+so the fault was not counted as caught in the rehearsal. The bench was mended
+and the fault run again alone (section Results).
 
 Calibration logic
 -----------------
