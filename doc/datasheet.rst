@@ -497,7 +497,8 @@ replica latch at 'fail', as its clear leaves it. Run alone on that bench
 (``signoff run signoff/faintleak.toml --only faults``), the fault gives a
 value at every corner and a code one apart at tt and ff_hot, and the model
 bench without the fault gives the same figures as in the rehearsal at all
-five corners.
+five corners. That run was stopped before signoff's verdict, so the catch is
+read from the fault run's figures.
 
 .. figure:: access_corners.png
 

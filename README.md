@@ -174,7 +174,7 @@ The project needs these tools on `PATH`: xschem, ngspice 45 with the `ivlng` cod
 
 `signoff` builds nothing. It runs the benches of `signoff/faintleak.toml` at every corner and holds each figure to the limits in `signoff/faintleak.limits.toml`. It checks the drawn array (DRC, LVS, extraction, the standby row on the extraction, the layout fault) against `signoff/faintleak_array.limits.toml`. Both limits files are copied unchanged from the project's locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-The last whole `.ci/run`, the rehearsal of ac91d93, passed all 48 spec items of `signoff/faintleak.toml`, and two of its three planted faults were caught. It ended `SIGNOFF FAIL faintleak` after 4030 s, because the model bench stopped at ss_cold and sf_cold under the fault `mux_taps_swapped`, and `make check` then stopped before `signoff/faintleak_array.toml`. The read slice of the model bench was mended after it (the replica latch starts at 'fail', commit 79961f7). Since then, `signoff sim signoff/faintleak.toml model -j 5` gave the same figures at all five corners as the rehearsal, and `signoff run signoff/faintleak.toml --only faults -j 5` was run on the mended bench: with the fault applied the transistors calibrate to code 2 at tt and ff_hot while the model stays at code 3, and every corner gives a value. No whole `.ci/run` has been made on the commits after ac91d93. They also leave the access figure out of a macro run in which no output bit moves, where it read 0 before, and add `flock` and `nice` to the tools that `.ci/run` checks for.
+The last whole `.ci/run`, the rehearsal of ac91d93, passed all 48 spec items of `signoff/faintleak.toml`, and two of its three planted faults were caught. It ended `SIGNOFF FAIL faintleak` after 4030 s, because the model bench stopped at ss_cold and sf_cold under the fault `mux_taps_swapped`, and `make check` then stopped before `signoff/faintleak_array.toml`. The read slice of the model bench was mended after it (the replica latch starts at 'fail', commit 79961f7). Since then, `signoff sim signoff/faintleak.toml model -j 5` gave the same figures at all five corners as the rehearsal, and `signoff run signoff/faintleak.toml --only faults -j 5` was run on the mended bench: with the fault applied the transistors calibrate to code 2 at tt and ff_hot while the model stays at code 3, and every corner gives a value. That run was stopped before its verdict, once its clean copy went on to rerun the macro's corner runs, so the catch is read from the fault run's figures, not from a signoff verdict. No whole `.ci/run` has been made on the commits after ac91d93. They also leave the access figure out of a macro run in which no output bit moves, where it read 0 before, and add `flock` and `nice` to the tools that `.ci/run` checks for.
 
 ## Run times
 
