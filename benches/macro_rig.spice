@@ -91,9 +91,10 @@ rcal_read cal_read_src cal_read 2k
 
 * Solver for every macro-level deck. KLU, a 1 ns step cap (in each deck's .tran), a
 * truncation tolerance of 2 for the XSPICE bridges (ngspice lowers it to 1) and
-* device bypass together cost about 45% less CPU than the 200 ps cap at 1 without
-* bypass, and read access within 30 ps and margins within 9 mV of it (see the note
-* on the macro time step). A tolerance of 7 reads wrong. Bypass can settle an
+* device bypass. Against the 500 ps cap without bypass they cost 21% to 28% less
+* CPU and read access up to 27 ps faster and margins within 3 mV; that cap had
+* read 38 ps slow against 200 ps at tolerance 1 (see the note on the macro time
+* step). A tolerance of 7 reads wrong. Bypass can settle an
 * initial solution falsely where ngspice has to step gmin, so the upset deck, whose
 * power-up state is its subject, turns it off.
 .options klu xtrtol=2 bypass=1
