@@ -18,7 +18,7 @@ TESTS := $(wildcard tests/*.test)
 # these jobs but no core.
 SIGNOFF_JOBS ?= 9
 
-.PHONY: all netlists rtl march logic macro flow reset test check symbols schematics stimulus array layout bitlines picture crossings read_slice_bias temperature_window plots plot_runs clean
+.PHONY: all netlists rtl march logic macro flow reset test check symbols schematics stimulus array layout bitlines picture crossings read_slice_bias read_slice_code temperature_window plots plot_runs clean
 all: netlists rtl macro
 
 netlists: $(NETLISTS) build/netlist/faintleak_array.spice
@@ -71,7 +71,7 @@ build/model/%.vvp: model/%.sv $(MODEL)
 	iverilog -g2012 -Wall -o $@ $^
 
 # The macro bench at typical, its figures printed
-macro: netlists rtl
+macro: netlists layout rtl
 	signoff sim signoff/faintleak.toml macro --corner tt
 
 # The calibration logic through the stock OpenROAD flow, and its reset test in Icarus
@@ -94,7 +94,7 @@ check: netlists layout rtl test
 # ranges, and the read slice at the ends of the ibias range; logs in build/crossings
 CROSSING_CORNERS := ss_hot ff_cold ff_hot_low ff_rc_high ss_rc_low
 CROSSING_BENCHES := hold write standby latch delay_line timing read_slice
-crossings: netlists rtl
+crossings: netlists layout rtl
 	@mkdir -p build/crossings
 	@for bench in $(CROSSING_BENCHES); do \
 	    for corner in $(CROSSING_CORNERS); do \
@@ -103,11 +103,21 @@ crossings: netlists rtl
 	done
 
 CORNERS := tt ss_cold ff_hot sf_cold fs_hot
-read_slice_bias: netlists rtl
+read_slice_bias: netlists layout rtl
 	@mkdir -p build/crossings
 	@for corner in $(CORNERS); do \
 	    signoff sim signoff/faintleak.toml read_slice --corner $$corner --at ibias_ua=8,12 2>&1 | tee -a build/crossings/read_slice_bias.log; \
 	done
+
+# Outside CI: the read slice with one more read at a fixed code, start placed
+# after ren by the model's own clk-to-start less clk-to-ren at the same corner
+# (the model bench's t_clk_start and t_clk_ren); logs in build/read_slice_code
+CODE ?= 3
+CORNER ?= fs_hot
+START_AFTER_REN ?= -0.486
+read_slice_code: netlists layout rtl
+	signoff sim signoff/faintleak.toml read_slice --corner $(CORNER) --at check_code=$(CODE) \
+	    --at start_after_ren=$(START_AFTER_REN) -j 2 --out build/read_slice_code
 
 # The datasheet's plots. Each takes its figures from the first source that holds
 # them, so the folder of a whole signoff run goes first and the CI run's macro

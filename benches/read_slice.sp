@@ -1,6 +1,9 @@
 * read slice: the replica column and the slowest data column under mismatch on the real sae wire, earliest start of each, in delay steps
 
 .param tstart=4n cb0=0 cb1=1 cb2=0 cb3=0 ibias_ua=10
+* A code of 0 or more adds one read at that code, start placed after ren as in
+* the core (make read_slice_code); -1 leaves it out
+.param check_code=-1 start_after_ren=0
 vdd vdd 0 {vdd}
 
 * vref: bench source, 1 kOhm, and the macro's 1 pF of MIM
@@ -159,6 +162,8 @@ crep rep_q 0 5f
 * sae inside them.
 .csparam stretch={ibias_ua < 9.99 ? 1.4 : 1}
 .csparam vdd_level={vdd}
+.csparam check_code={check_code}
+.csparam start_after_ren={start_after_ren}
 
 * Every run below changes its start time and code by alter, not by alterparam
 * and reset, so the netlist is parsed once.
@@ -167,6 +172,8 @@ crep rep_q 0 5f
 save rbl rbl_rep ren sae dout rep_q vdd start xsd.rbl_s xsd.vref_s xsr.rbl_s xsr.vref_s
 set stretch = $&stretch
 set vdd_level = $&vdd_level
+set check_code = $&check_code
+set start_after_ren = $&start_after_ren
 
 * Step between codes 1 and 2 and between 2 and 3, each from a start early in a
 * short run with no read. Figures are kept in variables, as each run below
@@ -320,6 +327,54 @@ echo "replica_ps = $&replica_ps"
 echo "step_ps = $&step_ps"
 echo "difference_ps = $&difference_ps"
 echo "difference_steps = $&difference_steps"
+
+* One read at a fixed code with start placed after ren as the timing control
+* places it (start_after_ren in ns, from the model bench's t_clk_start less
+* t_clk_ren at the same corner). The margin is the code's sae less the sae
+* that each column needs, from its earliest start at code 2.
+if $check_code ge 0
+  meas tran ren_at when v(ren)=$half rise=1
+  let t_check = ren_at + 1e-9 * $start_after_ren
+  let edge_from = t_check - 50e-12
+  let edge_to = t_check + 50e-12
+  set t_check = $&t_check
+  set data_ps = $&data_ps
+  set replica_ps = $&replica_ps
+  alter @vstart[pwl] = [ 0 0 $&edge_from 0 $&edge_to $vdd_level ]
+  let code_left = $check_code
+  let bit = 0
+  while bit < 4
+    let level = $vdd_level * (code_left - 2 * floor(code_left / 2))
+    let code_left = floor(code_left / 2)
+    alter vcode$&bit dc = $&level
+    let bit = bit + 1
+  end
+  let last = $t_check + 4e-9 * $stretch
+  set last = $&last
+  tran 20p $last
+  let delay_check = -1
+  meas tran delay_check trig v(start) val=$half rise=1 targ v(sae) val=$half rise=1
+  if delay_check le 0
+    echo "read_slice: sae does not rise after start at code $check_code"
+    quit 1
+  end
+  let sample = $last - 20e-12
+  set sample = $&sample
+  meas tran data_decided find v(dout) at=$sample
+  meas tran rep_decided find v(rep_q) at=$sample
+  let check_data_pass = data_decided lt $half
+  let check_replica_pass = rep_decided lt $half
+  let sae_check = $t_check + delay_check
+  let check_data_margin_ps = 1e12 * (sae_check - $delay2) - $data_ps
+  let check_replica_margin_ps = 1e12 * (sae_check - $delay2) - $replica_ps
+  let check_delay_ps = 1e12 * delay_check
+  echo "check_code = $check_code"
+  echo "check_delay_ps = $&check_delay_ps"
+  echo "check_data_pass = $&check_data_pass"
+  echo "check_replica_pass = $&check_replica_pass"
+  echo "check_data_margin_ps = $&check_data_margin_ps"
+  echo "check_replica_margin_ps = $&check_replica_margin_ps"
+end
 .endc
 
 .end
