@@ -63,11 +63,14 @@ proc deck::write {name bench {extra {}}} {
     close $channel
 }
 
-# Lines of an ngspice log that void its run
+# Lines of an ngspice log that void its run. Where gmin and source stepping
+# fail, ngspice takes the end of a short transient from zero as the operating
+# point and says so only in a note; that start can lose an .ic state, so the
+# note voids the run as well.
 proc deck::errors {text} {
     set bad {}
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*error\y|timestep too small|simulation\(s\) aborted|simulation interrupted|no such vector} $line]} {
+        if {[regexp -nocase {^\s*error\y|timestep too small|simulation\(s\) aborted|simulation interrupted|no such vector|transient op started} $line]} {
             lappend bad [string trim $line]
         }
     }

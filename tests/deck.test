@@ -88,6 +88,18 @@ test errors-2 {a clean log has no error} -body {
     deck::errors "Note: Starting dynamic gmin stepping\nt_mux = 0.39\n"
 } -result {}
 
+# Logs that ngspice 45 wrote for the two decks beside them, run with the deck
+# writer's start-up file: in the first, gmin and source stepping fail and the
+# operating point falls back to a transient one; in the second, source stepping
+# converges after gmin stepping has failed.
+test errors-3 {a fallback to the transient operating point voids a run} -body {
+    deck::errors [deck::slurp [file join $root tests cases deck_op_fallback.log]]
+} -result {{Note: Transient op started}}
+
+test errors-4 {an operating point that source stepping reaches does not} -body {
+    deck::errors [deck::slurp [file join $root tests cases deck_op_source_stepping.log]]
+} -result {}
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]
