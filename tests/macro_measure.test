@@ -19,9 +19,14 @@ proc case {name} {
 # edge + 1.66 ns), and its sampled bitline and reference keep moving through the edge.
 proc synthetic_run {options} {
     global vdd period first_edge
-    set defaults {access1 2.0e-9 late_bit 5 late_extra 0.5e-9 rbl0_low 0.3 rbl1_high 0.2 glitch 0.25 wrong_bit -1
-                  rbl0_low_second 0.3 rbl1_high_second 0.2 release 1e-9 done 11e-9 changes {} frozen 0}
+    set defaults {access 2.0e-9 late_bit 5 late_extra 0.5e-9 rbl0_low 0.3 rbl1_high 0.2 glitch 0.25 wrong_bit -1
+                  rbl0_low_second 0.3 rbl1_high_second 0.2 release 1e-9 done 11e-9 changes {} frozen 0
+                  ren 0.8e-9 rwl 1.1e-9 sae 1.6e-9}
     set o [dict merge $defaults $options]
+    # the second read's timing is the first's unless given
+    foreach key {access ren rwl sae} {
+        if {![dict exists $o ${key}_second]} { dict set o ${key}_second [dict get $o $key] }
+    }
     set edges [list [expr {$first_edge + 2 * $period}] [expr {$first_edge + 3 * $period}]]
     set data {0xAAAA 0x5555}
     set vref [expr {$vdd - 0.25}]
@@ -54,8 +59,8 @@ proc synthetic_run {options} {
     foreach edge $edges word $data read {1 2} {
         set suffix [expr {$read == 1 ? "" : "_second"}]
         set addr [expr {$read == 1 ? 4 : 9}]
-        foreach {name delay} {xcore.ren 0.8e-9 xcore.rwl$addr 1.1e-9 xcore.sae 1.6e-9} {
-            set name [subst $name]
+        foreach {name key} [list xcore.ren ren xcore.rwl$addr rwl xcore.sae sae] {
+            set delay [dict get $o $key$suffix]
             dict lappend signals $name [list [expr {$edge + $delay - 25e-12}] 0.0] [list [expr {$edge + $delay + 25e-12}] $vdd]
             dict lappend signals $name [list [expr {$edge + 3e-9}] $vdd] [list [expr {$edge + 3.05e-9}] 0.0]
         }
@@ -80,7 +85,7 @@ proc synthetic_run {options} {
                 [list [expr {$t_start + 0.1e-9}] $after] [list [expr {$edge + 3.2e-9}] $after] [list [expr {$edge + 3.6e-9}] $vdd]
             if {$b == [dict get $o wrong_bit] && $read == 2} continue
             if {[dict get $o frozen]} continue
-            set move [expr {$edge + [dict get $o access1] + ($b == [dict get $o late_bit] ? [dict get $o late_extra] : 0)}]
+            set move [expr {$edge + [dict get $o access$suffix] + ($b == [dict get $o late_bit] ? [dict get $o late_extra] : 0)}]
             set from [expr {$bit ? 0.0 : $vdd}]
             dict lappend signals dout$b [list [expr {$move - 25e-12}] $from] [list [expr {$move + 25e-12}] [expr {$bit * $vdd}]]
         }
@@ -135,9 +140,19 @@ test access-1 {access is the last dout crossing after the clock} -body {
 } -result 2.50
 
 test access-2 {a later bit in the second read sets the worst access} -body {
-    set text [measure_macro [schedule_file] [synthetic_run {late_bit 20 access1 3.2e-9}]]
+    set text [measure_macro [schedule_file] [synthetic_run {late_bit 20 access 3.2e-9}]]
     format %.2f [figure $text access_ns]
 } -result 3.20
+
+test access-4 {the first read's access is the worse} -body {
+    set text [measure_macro [schedule_file] [synthetic_run {late_bit 20 access 2.9e-9 access_second 2.2e-9}]]
+    format %.2f [figure $text access_ns]
+} -result 2.90
+
+test access-5 {the second read's access is the worse} -body {
+    set text [measure_macro [schedule_file] [synthetic_run {late_bit 20 access 2.1e-9 access_second 3.1e-9}]]
+    format %.2f [figure $text access_ns]
+} -result 3.10
 
 test access-3 {outputs that never move give no access figure, and every wrong bit} -body {
     set text [measure_macro [schedule_file] [synthetic_run {frozen 1}]]
@@ -201,6 +216,18 @@ test timing-1 {clock to ren, rwl and sae} -body {
     set text [measure_macro [schedule_file] [synthetic_run {}]]
     list [figure $text clk_ren_ns] [figure $text clk_rwl_ns] [figure $text clk_sae_ns]
 } -result {0.8000 1.1000 1.6000}
+
+test timing-2 {the first read's clock to ren, rwl and sae are the worse} -body {
+    set text [measure_macro [schedule_file] [synthetic_run {ren 0.9e-9 rwl 1.3e-9 sae 1.8e-9
+        ren_second 0.7e-9 rwl_second 1.0e-9 sae_second 1.5e-9}]]
+    list [figure $text clk_ren_ns] [figure $text clk_rwl_ns] [figure $text clk_sae_ns]
+} -result {0.9000 1.3000 1.8000}
+
+test timing-3 {the second read's clock to ren, rwl and sae are the worse} -body {
+    set text [measure_macro [schedule_file] [synthetic_run {ren 0.75e-9 rwl 1.05e-9 sae 1.55e-9
+        ren_second 0.85e-9 rwl_second 1.25e-9 sae_second 1.75e-9}]]
+    list [figure $text clk_ren_ns] [figure $text clk_rwl_ns] [figure $text clk_sae_ns]
+} -result {0.8500 1.2500 1.7500}
 
 test wordline-1 {a glitch on an unaddressed word line is its peak} -body {
     figure [measure_macro [schedule_file] [synthetic_run {glitch 0.25}]] wl_unaddressed_mv
