@@ -123,6 +123,22 @@ tran 5p 7n 0 20p
 meas tran vdd_v find v(vdd) at=0.1n
 let half = vdd_v / 2
 set half = $&half
+
+* The latches' start states from .ic, checked before the clear pulse begins at
+* 50 ps, as an initial solution can lose one with no error: dout15 at '1',
+* dout14 at '0' and rep_q at 'fail'
+let dout15_start = -1
+let dout14_start = -1
+let rep_q_start = -1
+meas tran dout15_start find v(dout15) at=40p
+meas tran dout14_start find v(dout14) at=40p
+meas tran rep_q_start find v(rep_q) at=40p
+let wrong = (dout15_start lt 0.9 * vdd_v) + (dout14_start eq -1) + (dout14_start gt 0.1 * vdd_v) + (rep_q_start lt 0.9 * vdd_v)
+if wrong gt 0
+  echo "model_slice: a latch does not start in its .ic state"
+  quit 1
+end
+
 meas tran ren_at when v(ren)=$half rise=1
 meas tran start_at when v(start)=$half rise=1
 meas tran sae_at when v(sae)=$half rise=1

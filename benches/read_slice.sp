@@ -168,6 +168,13 @@ save rbl rbl_rep ren sae dout rep_q vdd start xsd.rbl_s xsd.vref_s xsr.rbl_s xsr
 set stretch = $&stretch
 set vdd_level = $&vdd_level
 
+* Every cell that .ic holds at '0'. An initial solution can lose a cell's state
+* with no error, so each run that reads checks them all up to 0.4 ns, before
+* any source moves.
+set held = ( xd0.q xd1.q xd2.q xd3.q xd4.q xd5.q xd6.q xd7.q xd8.q xd9.q xd10.q xd11.q xd12.q xd13.q xd14.q xd15.q
++ xr0c0.q xr0c1.q xr0c2.q xr0c3.q xr0c4.q xr0c5.q xr0c6.q xr0c7.q xr0c8.q xr0c9.q xr0c10.q xr0c11.q xr0c12.q xr0c13.q xr0c14.q )
+save $held
+
 * Step between codes 1 and 2 and between 2 and 3, each from a start early in a
 * short run with no read. Figures are kept in variables, as each run below
 * starts a plot of its own.
@@ -179,6 +186,8 @@ tran 20p $&run_end
 meas tran vdd_v find v(vdd) at=0.1n
 let half = vdd_v / 2
 set half = $&half
+let tenth = vdd_v / 10
+set tenth = $&tenth
 meas tran delay1 trig v(start) val=$half rise=1 targ v(sae) val=$half rise=1
 set delay1 = $&delay1
 alter vcode0 dc = $vdd_level
@@ -195,6 +204,16 @@ alter vcode0 dc = 0
 alter vcode1 dc = $vdd_level
 let run_end = 5.5e-9 * $stretch
 tran 20p $&run_end
+let held_q = 0 * v(vdd)
+foreach node $held
+  let held_q = held_q + v($node)
+end
+let held_max = -1
+meas tran held_max max held_q from=0 to=0.4n
+if (held_max eq -1) | (held_max gt $tenth)
+  echo "read_slice: a held cell's q is not at 0 before the read"
+  quit 1
+end
 meas tran delay2 trig v(start) val=$half rise=1 targ v(sae) val=$half rise=1
 meas tran data_at when v(xsd.rbl_s)=v(xsd.vref_s) fall=1
 meas tran replica_at when v(xsr.rbl_s)=v(xsr.vref_s) fall=1
@@ -257,10 +276,28 @@ while $probe < 24
   let last = $t + $delay2 + 1.2e-9
   set last = $&last
   tran 20p $last
+  let held_q = 0 * v(vdd)
+  foreach node $held
+    let held_q = held_q + v($node)
+  end
+  let held_max = -1
+  meas tran held_max max held_q from=0 to=0.4n
+  if (held_max eq -1) | (held_max gt $tenth)
+    echo "read_slice: a held cell's q is not at 0 before the read"
+    quit 1
+  end
+
+  * Each decision is set to -1 first, so a measure that finds nothing stops the run
   let sample = $last - 20e-12
   set sample = $&sample
+  let data_decided = -1
+  let rep_decided = -1
   meas tran data_decided find v(dout) at=$sample
   meas tran rep_decided find v(rep_q) at=$sample
+  if (data_decided eq -1) | (rep_decided eq -1)
+    echo "read_slice: no latch output at the end of a probe"
+    quit 1
+  end
   let data_pass = data_decided lt $half
   let rep_pass = rep_decided lt $half
   if $probe lt 2
