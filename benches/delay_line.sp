@@ -66,6 +66,10 @@ let longest = vector(6)
 let errors = vector(51)
 let rises = vector(3)
 let rest_level = 0
+
+* A measure that finds no edge keeps the value it had, so each one below is set
+* to -1 first and counted if it is still -1
+let missing = 0
 let line = 0
 foreach name low nominal high
 
@@ -74,13 +78,17 @@ foreach name low nominal high
   while code < 16
     let n = 16 * line + code
     let read = code + 2
+    let delay = -1
     meas tran delay trig v(start_{$name}) val=$&half rise=$&read targ v(sae_{$name}) val=$&half rise=$&read
+    let missing = missing + (delay eq -1)
     let steady[$&n] = delay
     let code = code + 1
   end
 
   * First read from rest against the steady one, code 0
+  let delay = -1
   meas tran delay trig v(start_{$name}) val=$&half rise=1 targ v(sae_{$name}) val=$&half rise=1
+  let missing = missing + (delay eq -1)
   let n = 16 * line
   let k = 17 * line
   let errors[$&k] = 100 * abs(delay - steady[$&n]) / steady[$&n]
@@ -90,7 +98,9 @@ foreach name low nominal high
   let shortest[$&j] = steady[$&n]
 
   * Read after the pause, code 15
+  let delay = -1
   meas tran delay trig v(start_{$name}) val=$&half rise=18 targ v(sae_{$name}) val=$&half rise=18
+  let missing = missing + (delay eq -1)
   let n = n + 15
   let longest[$&i] = delay
   let longest[$&j] = steady[$&n]
@@ -99,8 +109,11 @@ foreach name low nominal high
   let tap = 0
   while tap < 16
     set t = $&tap
+    let before = -1
+    let after = -1
     meas tran before trig v(start_{$name}) val=$&half rise=17 targ v(x{$name}.xline.tap{$t}) val=$&half rise=17
     meas tran after trig v(start_{$name}) val=$&half rise=18 targ v(x{$name}.xline.tap{$t}) val=$&half rise=18
+    let missing = missing + (before eq -1) + (after eq -1)
     let n = 16 * line + tap
     let k = 17 * line + tap + 1
     let errors[$&k] = 100 * abs(after - before) / steady[$&n]
@@ -108,7 +121,9 @@ foreach name low nominal high
   end
 
   * sae before each read and through the pause, while the code steps
+  let level = -1
   meas tran level max v(sae_{$name}) from=0 to=4.9n
+  let missing = missing + (level eq -1)
   if level gt rest_level
     let rest_level = level
   end
@@ -120,7 +135,9 @@ foreach name low nominal high
       let from = 345e-9
       let to = 2344.9e-9
     end
+    let level = -1
     meas tran level max v(sae_{$name}) from=$&from to=$&to
+    let missing = missing + (level eq -1)
     if level gt rest_level
       let rest_level = level
     end
@@ -134,6 +151,10 @@ foreach name low nominal high
   let jumps = high[1,$&last] - high[0,$&previous]
   let rises[$&line] = mean(jumps gt 0) * length(jumps) / reads
   let line = line + 1
+end
+if missing gt 0
+  echo "delay_line: $&missing of the measures found no edge"
+  quit 1
 end
 
 * Steps between neighbouring codes of each line

@@ -45,12 +45,18 @@ if abs(rises - 16) gt 0.5
   quit 1
 end
 
-* Delay of every code
+* Delay of every code. A measure that finds no edge keeps the value it had, so
+* each is set to -1 first.
 let delays = vector(16)
 let code = 0
 while code < 16
   let read = code + 1
+  let delay = -1
   meas tran delay trig v(start_pin) val=$&half rise=$&read targ v(sae) val=$&half rise=$&read
+  if delay eq -1
+    echo "delay_line_mismatch: no sae edge at code $&code"
+    quit 1
+  end
   let delays[$&code] = delay
   let code = code + 1
 end

@@ -148,7 +148,9 @@ alterparam tlag = $lag
 * Cycle 1: the sampled difference at the tail's start is -50 mV.
 * Cycle 2: rbl floats 50 mV above vref as sae starts to rise.
 * The first step uses the bitline's slope, later ones the secant of the runs.
-* Placement stops once both sides are within 0.5 mV.
+* Placement stops once both sides are within 0.5 mV. Each measure of a run is
+* set to -1 first and the run stops if it is still -1, because one that finds
+* no edge leaves no value and the tests on it are then skipped.
 set slope0 = $slope
 set slope1 = $slope
 set t0_last = 0
@@ -162,8 +164,14 @@ repeat 6
     tran 10p $tstop
     let sampled = v(xdut.rbl_s) - v(xdut.vref_s)
     let input = v(rbl) - v(vref)
+    let in0 = -1
+    let in1 = -1
     meas tran in0 find sampled when v(xdut.sae_d)=$tenth rise=1
     meas tran in1 find input when v(sae)=$tenth rise=2
+    if (in0 eq -1) | (in1 eq -1)
+      echo "latch: no sae edge in a placement run"
+      quit 1
+    end
     if $t0_last ne 0
       let step0 = $t0 - $t0_last
       let step1 = $t1 - $t1_last
@@ -242,8 +250,14 @@ alterparam trwl1 = $t_low
 reset
 tran 10p $tstop
 let input = v(rbl) - v(vref)
+let level = -1
+let q1 = -1
 meas tran level find input when v(sae)=$tenth rise=2
 meas tran q1 find v(q) at=9.9n
+if (level eq -1) | (q1 eq -1)
+  echo "latch: no second sae edge or no output in the offset search's first run"
+  quit 1
+end
 set level_low = $&level
 let low_ok = q1 lt $half
 set low_ok = $&low_ok
@@ -254,8 +268,14 @@ repeat 8
   reset
   tran 10p $tstop
   let input = v(rbl) - v(vref)
+  let level = -1
+  let q1 = -1
   meas tran level find input when v(sae)=$tenth rise=2
   meas tran q1 find v(q) at=9.9n
+  if (level eq -1) | (q1 eq -1)
+    echo "latch: no second sae edge or no output in an offset run"
+    quit 1
+  end
   if q1 gt $half
     set t_high = $t1
     set level_high = $&level

@@ -32,7 +32,9 @@ Cq q 0 10f
 save rbl vref sae q vdd
 set tstop = 5n
 
-* Bisection on the level of rbl against vref, kept as reached at the second sae edge
+* Bisection on the level of rbl against vref, kept as reached at the second sae
+* edge. Each measure is set to -1 first and the run stops if it is still -1,
+* because one that finds no edge leaves no value and the test on it is skipped.
 tran 10p $tstop
 meas tran vdd_v find v(vdd) at=0.1n
 let half = vdd_v / 2
@@ -50,8 +52,14 @@ repeat 9
   reset
   tran 10p $tstop
   let input = v(rbl) - v(vref)
+  let reached = -1
+  let q2 = -1
   meas tran reached find input when v(sae)=$tenth rise=2
   meas tran q2 find v(q) at=4.9n
+  if (reached eq -1) | (q2 eq -1)
+    echo "latch_mismatch: no second sae edge or no output in a run"
+    quit 1
+  end
   if q2 gt $half
     set high = $aim
     set level_high = $&reached

@@ -34,6 +34,8 @@ set low = 0
 * data, because the small charge difference left over tips it on the way up,
 * so the nodes must also be at least half the level apart at the end of each
 * hold. The bounds live in shell variables, because every run starts a new plot.
+* Each level is set to -1 before it is measured, so a measure that finds nothing
+* stops the run.
 repeat 9
   let middle = ($low + $high) / 2
   set middle = "$&middle"
@@ -41,6 +43,14 @@ repeat 9
   reset
   tran 1u 8.3m
   let half = v(supply)[0] / 2
+  let one_written = -1
+  let one_kept = -1
+  let zero_written = -1
+  let zero_kept = -1
+  let one_bottom_q = -1
+  let one_bottom_qb = -1
+  let zero_bottom_q = -1
+  let zero_bottom_qb = -1
   meas tran one_written find v(xcell.q) at=1u
   meas tran one_kept find v(xcell.q) at=4.09m
   meas tran zero_written find v(xcell.q) at=4.11m
@@ -49,6 +59,12 @@ repeat 9
   meas tran one_bottom_qb find v(xcell.qb) at=3m
   meas tran zero_bottom_q find v(xcell.q) at=7.19m
   meas tran zero_bottom_qb find v(xcell.qb) at=7.19m
+  let missing = (one_written eq -1) + (one_kept eq -1) + (zero_written eq -1) + (zero_kept eq -1)
+  let missing = missing + (one_bottom_q eq -1) + (one_bottom_qb eq -1) + (zero_bottom_q eq -1) + (zero_bottom_qb eq -1)
+  if missing gt 0
+    echo "retention: a level was not found in the run at $middle V"
+    quit 1
+  end
   let apart = $middle / 2
   let pass = (one_written gt half) * (one_kept gt half) * (zero_written lt half) * (zero_kept lt half)
   let pass = pass * ((one_bottom_q - one_bottom_qb) gt apart) * ((zero_bottom_qb - zero_bottom_q) gt apart)

@@ -160,7 +160,8 @@ meas tran start_reset find v(start) at=127.3n
 meas tran rpulse_reset find v(rpulse) at=127.3n
 let reset_errors = (pre_powerup gt low) + (start_powerup gt low) + (pre_reset gt low) + (start_reset gt low) + (rpulse_reset gt low)
 
-* Mode gates over all 16 input states
+* Mode gates over all 16 input states. A measure that finds nothing keeps the
+* value it had, so each is set to -1 first.
 let gate_errors = 0
 let state = 0
 while state < 16
@@ -171,8 +172,14 @@ while state < 16
   let cal_read = floor(state / 8)
   let want_wr = we * done
   let want_rd = (re * (1 - we) * done + cal_read) gt 0
+  let got_rd = -1
+  let got_wr = -1
   meas tran got_rd find v(rd_d) at=$&at
   meas tran got_wr find v(wr_d) at=$&at
+  if (got_rd eq -1) | (got_wr eq -1)
+    echo "timing: no mode register level in input state $&state"
+    quit 1
+  end
   let gate_errors = gate_errors + ((got_rd gt half) ne want_rd) + ((got_wr gt half) ne want_wr)
   let state = state + 1
 end
