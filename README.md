@@ -144,6 +144,8 @@ The flow times `rep_q` as arriving 7.5 ns after the rising edge, which covers a 
 | R3-1 and R3-5: latch threshold and decisions with the bitline at its extracted value and 30% either side (`latch`) | all five | within 6.2 mV of `vref`, every decision right |
 | R3-2: data read slice against the replica's on one `sae`, 30 fixed-seed samples (`read_slice`) | all five | sigma 0.073 (ff_hot) to 0.150 (fs_hot) delay steps, limit 0.25; mean plus three sigma at most 0.405 (fs_hot), limit 0.75 |
 | R3-7 and R3-9: replica latch on the data `sae`, calibration time (`macro`) | all five | 0 bit errors, `cal_done` 6.05 cycles after release |
+| R4-3: a fallback to ngspice's transient operating point voids a command bench's run, and the upset bench, the read slice and the model slice check their `.ic` start states (`standby`, `read_slice` with 2 samples, `model_blocks` of `benches/temperature.toml`) | tt | no fallback in these runs' logs; the read slice's figures the same as before the change, standby 0.00246 uA and `t_replica` 0.552 ns as in the CI rehearsal; each check stops a copy of its deck with one start state flipped; the upset bench's check was run on a small deck of the timing control and the replica latch, not on the whole bench |
+| R4-7: every measure in a control loop set to -1 first and checked (`delay_line`, `delay_line_mismatch`, `latch`, `latch_mismatch`, `retention`, `timing`, `read_slice`), and the access measurement's tests with a worse first and a worse second read | tt | the same figures as before the change; a copy of each deck with one edge taken away stops with a message |
 
 Open items, with their reasons, are listed in `signoff/pending`, which `signoff run` prints.
 
