@@ -6,13 +6,19 @@ namespace import schematic::*
 # Sizes (um)
 set bias_length 0.5
 set diode_width 2.6
-set supply_leg_length 53
+set leg_width 0.42
+set track_leg_width 1
+set starve_bias_width 0.5
+set track_width 0.42
+set track_length 0.35
+set track_mirror_width 20
 set starve_n_width 1.65
-set starve_p_width 4.95
+set starve_p_width 9.9
 set pbias_width 3
 set switch_n 0.5
 set switch_p 1
 set plain_n 0.5
+set plain_length 0.35
 set plain_p 1
 set pass_n 0.5
 set pass_p 1
@@ -24,19 +30,28 @@ foreach {direction net} {in start in code0 in code1 in code2 in code3 inout ibia
     port $direction $net
 }
 
-# Bias legs
+# Bench bias
 nmos Mdiode 0 0 $diode_width $bias_length ibias ibias vss
-nmos Mleg 200 0 1 $bias_length pbias ibias vss
+nmos Mleg 200 0 $leg_width $bias_length pbias ibias vss
 pmos Mpdiode 400 0 $pbias_width $bias_length pbias pbias vdd
-note 0 -120 "Diode and mirror legs at L=0.5 um. Both legs stay on with vdd, so the
+note 0 -120 "Diode and mirror legs at L=0.5 um. Every leg stays on with vdd, so the
 bias nodes never have to recover before a read."
 
-# Supply-tracking leg
-resistor Rsupply 600 0 res_high_po_0p35 $supply_leg_length vdd ibias vss
-note 600 -120 "About 60 kOhm from vdd adds (vdd - Vgs)/R to ibias in the diode, 11.6 uA at
-1.6 V and 17.3 uA at 1.95 V at ss_cold, so the stages speed up with the supply as the
-read path does. The diode is 2.6 um so that at fs_hot and 1.6 V, where Vgs is lowest
-and the resistor adds most, the stages get the 16.5 uA of the fixed-bias line."
+# Read-stack copy
+nmos Mtrack0 600 0 $track_width $track_length track_drain vdd track1
+nmos Mtrack1 600 100 $track_width $track_length track1 vdd track2
+nmos Mtrack2 600 200 $track_width $track_length track2 vdd track3
+nmos Mtrack3 600 300 $track_width $track_length track3 vdd vss
+pmos Mtrack_diode 800 0 $track_mirror_width $bias_length track_drain track_drain vdd
+pmos Mtrack_mirror 1000 0 $track_mirror_width $bias_length track_bias track_drain vdd
+nmos Mtrack_bias 1200 0 $diode_width $bias_length track_bias track_bias vss
+nmos Mtrack_leg 1400 0 $track_leg_width $bias_length pbias track_bias vss
+note 600 -200 "Two read stacks in series (0.42/0.35 as in the bit cell, gates at vdd)
+draw about half a read's current, 15 uA to 45 uA over the corners. A 1:1 mirror
+hands it to a diode of its own, so each stage runs on a quarter from ibias and
+three quarters from the copy, and slows with heat, NMOS process and a falling
+supply as a read does. The mirror is wide so that the copy's drain sits about
+0.9 V up, near a read's bias, where its current falls with heat as a read's does."
 
 # Sixteen non-inverting stages
 set in start
@@ -45,8 +60,10 @@ for {set i 0} {$i < 16} {incr i} {
     pmos Mstage${i}_pstarve $x 400 $starve_p_width $bias_length stage${i}_ptop pbias vdd
     pmos Mstage${i}_pswitch $x 500 $switch_p 0.15 stage${i}_mid $in stage${i}_ptop
     nmos Mstage${i}_nswitch $x 600 $switch_n 0.15 stage${i}_mid $in stage${i}_nbottom
-    nmos Mstage${i}_nstarve $x 700 $starve_n_width $bias_length stage${i}_nbottom ibias vss
-    inverter stage${i}_plain $x 850 stage${i}_mid tap$i $plain_p $plain_n
+    nmos Mstage${i}_nstarve $x 700 $starve_bias_width $bias_length stage${i}_nbottom ibias vss
+    nmos Mstage${i}_ntrack [expr {$x + 120}] 700 $starve_n_width $bias_length stage${i}_nbottom track_bias vss
+    mos Mstage${i}_plain_p $x 850 pfet_01v8_lvt $plain_p $plain_length tap$i stage${i}_mid vdd vdd
+    nmos Mstage${i}_plain_n $x 950 $plain_n 0.15 tap$i stage${i}_mid vss
     inverter tap${i}_buffer $x 1050 tap$i tap${i}_n $buffer_p $buffer_n
     set in tap$i
 }
@@ -54,8 +71,11 @@ for {set i 0} {$i < 16} {incr i} {
 # The last tap sees the same load as the others
 pmos Mtap15_load_p 3840 500 $switch_p 0.15 vdd tap15 vdd
 nmos Mtap15_load_n 3840 600 $switch_n 0.15 vss tap15 vss
-note 0 280 "Starving devices mirror 1.65 / 2.6 of the diode current on each side.
-Switches and the plain inverter are minimum, so the starved edge sets the step.
+note 0 280 "Starving devices mirror 0.5 / 2.6 of ibias and 1.65 / 2.6 of the copy on each side.
+Switches and the plain inverter's NMOS are minimum, so the starved edge sets the step.
+The plain inverter's PMOS is low-threshold: with a standard one its trip point
+follows |Vtp| at 1.6 V, and the stage sped up by a fifth from -40 C to 125 C at
+constant bias current.
 Each tap feeds the multiplexer through its own inverter, so a selected pass gate
 does not load the chain and slow one stage."
 

@@ -30,7 +30,7 @@ proc schematic::mos {name x y type width length drain gate source bulk} {
     variable body
     switch -glob -- $type {
         nfet* {set symbol nfet_01v8; set dy -30}
-        pfet* {set symbol [expr {$type eq "pfet_01v8_hvt" ? "pfet_01v8_hvt" : "pfet_01v8"}]; set dy 30}
+        pfet* {set symbol [expr {$type in {pfet_01v8_hvt pfet_01v8_lvt} ? $type : "pfet_01v8"}]; set dy 30}
         default {error "unknown device type $type"}
     }
     append body "C {sky130_fd_pr/$symbol.sym} $x $y 0 0 {name=$name W=$width L=$length nf=1 mult=1 model=$type spiceprefix=X}\n"
