@@ -6,6 +6,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root layout bitline_cap.tcl]
 source [file join $root scripts deck.tcl]
+source [file join $root scripts temperature_points.tcl]
 
 # Parameters that the model reads, in the order of its parameter file
 set block_names {t_clk_start t_clk_ren}
@@ -157,7 +158,8 @@ proc access_error_pct {model macro} {
 }
 
 # The block runs of one corner, into a parameter file in the run folder. Returns the parameters.
-proc block_runs {} {
+# Without the standby run, leak_ua is 0 and must not be read as a figure.
+proc block_runs {{standby 1}} {
     global env block_names slice_seeds
     set dir $env(SIGNOFF_DIR)
     set params [dict create]
@@ -185,8 +187,12 @@ proc block_runs {} {
 
     # The array at standby, as the standby bench holds it. KLU solves its 2,700
     # devices about five times faster and reads the same current to 0.5%.
-    deck::write model_standby benches/standby.sp [list ".options klu"]
-    dict set params leak_ua [dict get [figures [deck::run model_standby array 1] array_ua model_standby.log] array_ua]
+    if {$standby} {
+        deck::write model_standby benches/standby.sp [list ".options klu"]
+        dict set params leak_ua [dict get [figures [deck::run model_standby array 1] array_ua model_standby.log] array_ua]
+    } else {
+        dict set params leak_ua 0
+    }
 
     foreach name $block_names {
         if {![dict exists $params $name]} { error "no block run gives $name" }
@@ -240,7 +246,15 @@ proc main {mode} {
         return
     }
 
-    set model [run_model [compile_model $dir] [file join $dir march.log] $params_path]
+    set image [compile_model $dir]
+    set model [run_model $image [file join $dir march.log] $params_path]
+
+    # Block runs at the ends of the temperature and supply range, and the model
+    # on every pair of them. They run ahead of the macro run, which often waits
+    # for the macro's corner runs to free a slot.
+    set start [child_cpu]
+    set temperature [temperature_pairs $image]
+    set temperature_cpu [expr {[child_cpu] - $start}]
 
     # Short macro run: calibration, two writes and two reads on transistors
     set start [child_cpu]
@@ -276,7 +290,9 @@ proc main {mode} {
     foreach name $block_names {
         lappend lines [format "%s = %.6g" $name [dict get $params $name]]
     }
+    lappend lines {*}$temperature
     lappend lines [format "block_cpu_s = %.1f" $block_cpu]
+    lappend lines [format "temperature_cpu_s = %.1f" $temperature_cpu]
     lappend lines [format "macro_cpu_s = %.1f" $macro_cpu]
     puts [join $lines \n]
 }

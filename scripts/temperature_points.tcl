@@ -1,0 +1,80 @@
+# The model calibrated at one end of the temperature and supply range and read at every other, at the corner's process.
+# Sourced by model_bench.tcl, whose block runs and model it uses.
+
+# Calibration and read points: temperature (C) and supply (V)
+set temperature_points {{-40 1.6} {-40 1.95} {125 1.6} {125 1.95}}
+
+proc point_name {point} {
+    lassign $point temp vdd
+    return [format "%s_%sv" [string map {- m} $temp] [string map {. p} $vdd]]
+}
+
+# The corner's header with its temperature and supply replaced
+proc point_header {header temp vdd out} {
+    set text [deck::slurp $header]
+    set temps [regsub -all -line -nocase {^\.temp\s+\S+\s*$} $text ".temp $temp" text]
+    set vdds [regsub -all -line -nocase {^\.param\s+vdd\s*=\s*\S+\s*$} $text ".param vdd=$vdd" text]
+    if {$temps != 1 || $vdds != 1} {
+        error "$header has $temps .temp lines and $vdds vdd lines, where one of each is needed"
+    }
+    set channel [open $out w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# Block runs at one point, in a folder of their own; returns the parameter file
+proc point_params {point} {
+    global env
+    lassign $point temp vdd
+    set saved [dict create]
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_TEMP} {
+        dict set saved $name $env($name)
+    }
+    set folder [file join $env(SIGNOFF_DIR) [point_name $point]]
+    file mkdir $folder
+    set header [file join $folder header.spice]
+    point_header $env(SIGNOFF_HEADER) $temp $vdd $header
+
+    set env(SIGNOFF_DIR) $folder
+    set env(SIGNOFF_HEADER) $header
+    set env(SIGNOFF_CORNER) "[dict get $saved SIGNOFF_CORNER]_[point_name $point]"
+    set env(SIGNOFF_VDD) $vdd
+    set env(SIGNOFF_TEMP) $temp
+    set status [catch {
+        set path [file join $folder model.params]
+        # No standby run: the array's leakage does not move the read window, and
+        # twenty array runs would queue behind its one lock
+        write_params $path [block_runs 0]
+    } message options]
+    dict for {name value} $saved { set env($name) $value }
+    if {$status} { return -options $options $message }
+    return $path
+}
+
+# Block runs at every point, then the model on every ordered pair, the
+# calibration point's own included. Returns figure lines, the least window
+# left over the slowest data column's need first.
+proc temperature_pairs {image} {
+    global env temperature_points
+    set files [dict create]
+    foreach point $temperature_points {
+        dict set files [point_name $point] [point_params $point]
+    }
+
+    set least Inf
+    set errors 0
+    set lines {}
+    foreach cal $temperature_points {
+        foreach read $temperature_points {
+            set name "[point_name $cal]_to_[point_name $read]"
+            set result [run_model $image [file join $env(SIGNOFF_DIR) $name.log] \
+                            [dict get $files [point_name $cal]] [dict get $files [point_name $read]]]
+            set left [expr {[dict get $result window_ns] - [dict get $result t_data_ns]}]
+            incr errors [dict get $result march_errors]
+            lappend lines [format "left_%s_ns = %.4f" $name $left]
+            lappend lines "code_$name = [dict get $result model_code]"
+            set least [expr {min($least, $left)}]
+        }
+    }
+    return [concat [list [format "window_left_ns = %.4f" $least] "pair_march_errors = $errors"] $lines]
+}
