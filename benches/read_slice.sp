@@ -370,7 +370,12 @@ echo "difference_steps = $&difference_steps"
 * t_clk_ren at the same corner). The margin is the code's sae less the sae
 * that each column needs, from its earliest start at code 2.
 if $check_code ge 0
+  let ren_at = -1
   meas tran ren_at when v(ren)=$half rise=1
+  if ren_at eq -1
+    echo "read_slice: no ren edge to place the fixed-code read after"
+    quit 1
+  end
   let t_check = ren_at + 1e-9 * $start_after_ren
   let edge_from = t_check - 50e-12
   let edge_to = t_check + 50e-12
@@ -389,6 +394,16 @@ if $check_code ge 0
   let last = $t_check + 4e-9 * $stretch
   set last = $&last
   tran 20p $last
+  let held_q = 0 * v(vdd)
+  foreach node $held
+    let held_q = held_q + v($node)
+  end
+  let held_max = -1
+  meas tran held_max max held_q from=0 to=0.4n
+  if (held_max eq -1) | (held_max gt $tenth)
+    echo "read_slice: a held cell's q is not at 0 before the fixed-code read"
+    quit 1
+  end
   let delay_check = -1
   meas tran delay_check trig v(start) val=$half rise=1 targ v(sae) val=$half rise=1
   if delay_check le 0
@@ -397,8 +412,14 @@ if $check_code ge 0
   end
   let sample = $last - 20e-12
   set sample = $&sample
+  let data_decided = -1
+  let rep_decided = -1
   meas tran data_decided find v(dout) at=$sample
   meas tran rep_decided find v(rep_q) at=$sample
+  if (data_decided eq -1) | (rep_decided eq -1)
+    echo "read_slice: no latch output at the end of the fixed-code read"
+    quit 1
+  end
   let check_data_pass = data_decided lt $half
   let check_replica_pass = rep_decided lt $half
   let sae_check = $t_check + delay_check
