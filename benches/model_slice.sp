@@ -1,4 +1,4 @@
-model slice: earliest sae after ren at which the replica and a data column read their discharge, the multiplexer, and the latch outputs
+model slice: earliest sae after ren at which the replica and a data column read their discharge, and the latch outputs
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -113,11 +113,11 @@ crep_q rep_q vss 5f
 * Every run below moves start by alter, so the netlist is parsed once. Times are
 * windows, sae 50% less ren 50%; start is placed from the line's own delay.
 .control
-save ren sae start dout14 dout15 rep_q vdd xdl.tap0 xsl15.rbl_s xsl15.vref_s xslr.rbl_s xslr.vref_s
+save ren sae start dout14 dout15 rep_q vdd xsl15.rbl_s xsl15.vref_s xslr.rbl_s xslr.vref_s
 set vdd_level = $&vdd_level
 
-* A late sae: ren, the line's delay and the mux, and where each latch's sampled
-* bitline crosses its sampled vref, which starts each search
+* A late sae: ren, the line's delay, and where each latch's sampled bitline
+* crosses its sampled vref, which starts each search
 alter @vstart[pwl] = [ 0 0 4.95n 0 5.05n $vdd_level ]
 tran 5p 7n 0 20p
 meas tran vdd_v find v(vdd) at=0.1n
@@ -126,14 +126,11 @@ set half = $&half
 meas tran ren_at when v(ren)=$half rise=1
 meas tran start_at when v(start)=$half rise=1
 meas tran sae_at when v(sae)=$half rise=1
-meas tran tap0_at when v(xdl.tap0)=$half rise=1
 meas tran data_cross when v(xsl15.rbl_s)=v(xsl15.vref_s) fall=1
 meas tran replica_cross when v(xslr.rbl_s)=v(xslr.vref_s) fall=1
 set ren_at = $&ren_at
 let line_delay = sae_at - start_at
 set line_delay = $&line_delay
-let t_mux = 1e9 * (sae_at - tap0_at)
-set t_mux = $&t_mux
 let early = data_cross - ren_at
 let late = data_cross - ren_at + 0.1e-9
 if replica_cross lt data_cross
@@ -259,12 +256,12 @@ let t_replica = 1e9 * ($low_rep + $high_rep) / 2
 
 * The window of the code that calibration would leave, the first passing code
 * plus one, from the timing run's figures (ns) given to the deck as t_clk_start,
-* t_clk_ren and stage_0 to stage_15
+* t_clk_ren and t_start_sae_0 to t_start_sae_15
 let windows = vector(16)
 let k = 0
 while k < 16
   set n = $&k
-  let windows[$&k] = t_clk_start + stage_$n + $t_mux - t_clk_ren
+  let windows[$&k] = t_clk_start + t_start_sae_$n - t_clk_ren
   let k = k + 1
 end
 let code = 15
@@ -302,7 +299,6 @@ let runs = $probe + 2
 
 echo "t_replica = $t_replica"
 echo "t_data = $t_data"
-echo "t_mux = $t_mux"
 echo "t_sae_dout = $&t_sae_dout"
 echo "t_sae_rep = $&t_sae_rep"
 echo "slice_code = $code"

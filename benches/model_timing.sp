@@ -156,11 +156,17 @@ let t_clk_start = 1e9 * start_delay
 echo "t_clk_ren = $&t_clk_ren"
 echo "t_clk_start = $&t_clk_start"
 
-* Every tap from start
+* Every tap from start. A measure that finds no edge keeps its last value, so
+* each is set out of range first and checked.
 let tap = 0
 while tap < 16
   set t = $&tap
+  let delay = -1
   meas tran delay trig v(start) val=$&half rise=1 targ v(xdl.tap{$t}) val=$&half rise=1
+  if delay le 0
+    echo "model_timing: no rising edge on tap $t after start"
+    quit 1
+  end
   let value = 1e9 * delay
   echo "stage$t = $&value"
   let tap = tap + 1

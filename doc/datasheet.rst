@@ -601,14 +601,17 @@ with that run's.
      - Timing control with its mode registers, the decoder replica and the
        core's loads, ``clk`` to ``ren`` and to ``start``
      - schematic
-   * - ``stage0`` to ``stage15``
-     - The same run, ``start`` to every delay-line tap
+   * - ``t_start_sae0`` to ``t_start_sae15``
+     - ``start`` to ``sae`` at each code: the same run's time from ``start``
+       to the code's tap, plus the time from that tap to ``sae`` through the
+       multiplexer and output buffer in a run of the delay line alone, 16
+       reads in a row at codes 0 to 15
      - schematic
-   * - ``t_mux``, ``t_replica``, ``t_data``, ``t_sae_dout``, ``t_sae_rep``
+   * - ``t_replica``, ``t_data``, ``t_sae_dout``, ``t_sae_rep``
      - Read slice on the extraction's own cells of row 0, data column 15 and
-       the replica column, with the wiring of every line: the multiplexer,
-       the earliest windows at which the replica and the data column pass,
-       and the latch outputs
+       the replica column, with the wiring of every line: the earliest
+       windows at which the replica and the data column pass, and the latch
+       outputs
      - extracted
    * - ``leak_ua``
      - The array at standby, as the ``standby`` bench holds it

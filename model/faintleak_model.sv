@@ -30,8 +30,7 @@ module faintleak_model (
     real   corner_temp;
     real   t_clk_start;
     real   t_clk_ren;
-    real   stage [16];
-    real   t_mux;
+    real   t_start_sae [16];
     real   t_replica;
     real   t_data;
     real   t_sae_dout;
@@ -42,7 +41,7 @@ module faintleak_model (
     real   access_ns;
     real   window_ns;
 
-    localparam int COUNT = 24;
+    localparam int COUNT = 23;
     string names [COUNT];
 
     function automatic int slot(input string name);
@@ -65,13 +64,12 @@ module faintleak_model (
 
         names[0] = "t_clk_start";
         names[1] = "t_clk_ren";
-        for (int k = 0; k < 16; k++) names[2 + k] = $sformatf("stage%0d", k);
-        names[18] = "t_mux";
-        names[19] = "t_replica";
-        names[20] = "t_data";
-        names[21] = "t_sae_dout";
-        names[22] = "t_sae_rep";
-        names[23] = "leak_ua";
+        for (int k = 0; k < 16; k++) names[2 + k] = $sformatf("t_start_sae%0d", k);
+        names[18] = "t_replica";
+        names[19] = "t_data";
+        names[20] = "t_sae_dout";
+        names[21] = "t_sae_rep";
+        names[22] = "leak_ua";
 
         fd = $fopen(file_name, "r");
         if (fd == 0) $fatal(1, "faintleak_model: cannot open parameter file '%s'", file_name);
@@ -117,13 +115,12 @@ module faintleak_model (
             case (index)
                 0:       t_clk_start = value;
                 1:       t_clk_ren   = value;
-                18:      t_mux       = value;
-                19:      t_replica   = value;
-                20:      t_data      = value;
-                21:      t_sae_dout  = value;
-                22:      t_sae_rep   = value;
-                23:      leak_ua     = value;
-                default: stage[index - 2] = value;
+                18:      t_replica   = value;
+                19:      t_data      = value;
+                20:      t_sae_dout  = value;
+                21:      t_sae_rep   = value;
+                22:      leak_ua     = value;
+                default: t_start_sae[index - 2] = value;
             endcase
         end
         $fclose(fd);
@@ -205,7 +202,7 @@ module faintleak_model (
 
         if (read) begin
             read_id++;
-            sae_time  = t_clk_start + stage[code] + t_mux;
+            sae_time  = t_clk_start + t_start_sae[code];
             window_ns = sae_time - t_clk_ren;
             access_ns = sae_time + t_sae_dout;
             word      = memory[addr];

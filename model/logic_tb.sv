@@ -55,7 +55,7 @@ module logic_tb;
     int first_pass = NONE;
 
     function automatic real window(input int tried);
-        return dut.t_clk_start + dut.stage[tried] + dut.t_mux - dut.t_clk_ren;
+        return dut.t_clk_start + dut.t_start_sae[tried] - dut.t_clk_ren;
     endfunction
 
     task automatic set_first_pass(input int k);

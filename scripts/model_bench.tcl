@@ -9,8 +9,8 @@ source [file join $root scripts deck.tcl]
 
 # Parameters that the model reads, in the order of its parameter file
 set block_names {t_clk_start t_clk_ren}
-for {set tap 0} {$tap < 16} {incr tap} { lappend block_names stage$tap }
-lappend block_names t_mux t_replica t_data t_sae_dout t_sae_rep leak_ua
+for {set code 0} {$code < 16} {incr code} { lappend block_names t_start_sae$code }
+lappend block_names t_replica t_data t_sae_dout t_sae_rep leak_ua
 
 # Lines of the array whose cells the read slice holds
 set slice_seeds {rwl0 rbl15 rbl_rep}
@@ -138,6 +138,22 @@ proc child_cpu {} {
     return [expr {([lindex $fields 13] + [lindex $fields 14]) / double([exec getconf CLK_TCK])}]
 }
 
+# start to sae at each code: the tap as the core drives the line, then the
+# multiplexer and output buffer at the code that selects it. Where a code
+# selects another tap, its tap-to-sae time holds the difference between the two.
+proc code_delays {taps muxes} {
+    set delays [dict create]
+    for {set code 0} {$code < 16} {incr code} {
+        foreach {source name} [list $taps stage$code $muxes t_tap_sae$code] {
+            if {![dict exists $source $name]} { error "no $name for code $code" }
+        }
+        set delay [expr {[dict get $taps stage$code] + [dict get $muxes t_tap_sae$code]}]
+        if {$delay <= 0} { error "code $code: start to sae of $delay ns" }
+        dict set delays t_start_sae$code $delay
+    }
+    return $delays
+}
+
 proc write_params {path params} {
     global env block_names
     set channel [open $path w]
@@ -166,21 +182,30 @@ proc block_runs {} {
     deck::write model_timing benches/model_timing.sp
     set names {t_clk_start t_clk_ren}
     for {set tap 0} {$tap < 16} {incr tap} { lappend names stage$tap }
-    set params [dict merge $params [figures [deck::run model_timing] $names model_timing.log]]
+    set timing [figures [deck::run model_timing] $names model_timing.log]
+    dict set params t_clk_start [dict get $timing t_clk_start]
+    dict set params t_clk_ren [dict get $timing t_clk_ren]
+
+    # The delay line alone at every code
+    deck::write model_codes benches/model_codes.sp
+    set names {}
+    for {set code 0} {$code < 16} {incr code} { lappend names t_tap_sae$code }
+    set codes [figures [deck::run model_codes] $names model_codes.log]
+    set params [dict merge $params [code_delays $timing $codes]]
 
     # Read slice on the extracted cells and wiring of row 0, data column 15 and the replica
     set slice [file join $dir array_slice.spice]
     array_slice $env(SIGNOFF_NETLIST) faintleak_array $slice_seeds faintleak_array_slice $slice
     set extra [list ".include $slice"]
     # The slice places its last run at the window of the code that calibration
-    # would leave, from these and its own t_mux
+    # would leave, from these
     for {set code 0} {$code < 16} {incr code} {
-        lappend extra [format ".csparam stage_%d=%.6g" $code [dict get $params stage$code]]
+        lappend extra [format ".csparam t_start_sae_%d=%.6g" $code [dict get $params t_start_sae$code]]
     }
     lappend extra [format ".csparam t_clk_start=%.6g" [dict get $params t_clk_start]]
     lappend extra [format ".csparam t_clk_ren=%.6g" [dict get $params t_clk_ren]]
     deck::write model_slice benches/model_slice.sp $extra
-    set names {t_mux t_replica t_data t_sae_dout t_sae_rep}
+    set names {t_replica t_data t_sae_dout t_sae_rep}
     set params [dict merge $params [figures [deck::run model_slice] $names model_slice.log]]
 
     # The array at standby, as the standby bench holds it. KLU solves its 2,700

@@ -58,21 +58,263 @@ test slice-6 {a missing netlist fails} -body {
 # Figures of a log
 
 test figures-1 {the last value of each name asked for} -body {
-    set text "stage0 = 0.2\nt_mux = 0.39\nnoise = 1\nstage0 = 0.25\n"
-    figures $text {stage0 t_mux} log
-} -result {stage0 0.25 t_mux 0.39}
+    set text "t_start_sae0 = 0.2\nt_replica = 0.39\nnoise = 1\nt_start_sae0 = 0.25\n"
+    figures $text {t_start_sae0 t_replica} log
+} -result {t_start_sae0 0.25 t_replica 0.39}
 
 test figures-2 {a missing figure fails} -body {
-    figures "stage0 = 0.2\n" {stage0 t_mux} slice.log
-} -returnCodes error -result {slice.log gives no t_mux}
+    figures "t_data = 0.2\n" {t_data t_replica} slice.log
+} -returnCodes error -result {slice.log gives no t_replica}
 
 test figures-3 {a figure that is not a number fails} -body {
-    figures "t_replica = \nt_mux = 0.39\n" {t_replica t_mux} slice.log
+    figures "t_replica = \nt_data = 0.39\n" {t_replica t_data} slice.log
 } -returnCodes error -result {slice.log: t_replica is '', not a number}
 
 test figures-4 {a measure's own line is not a figure} -body {
     figures "delay = 1.2e-09 targ= 3e-09 trig= 1.8e-09\n" {delay} log
 } -returnCodes error -result {log gives no delay}
+
+# The timing decks' loops, on sources in place of the circuit
+
+# A bench's control section after sources for vdd, clk, ren, start, sae and
+# every tap of xdl, given as PWL point lists; returns the log, or fails with
+# the deck's own message
+proc deck_case {bench waves} {
+    global root
+    set channel [open [file join $root benches $bench] r]
+    set text [read $channel]
+    close $channel
+    if {![regexp {\n\.control\n.*\n\.endc\n} $text control]} { error "no control section in $bench" }
+
+    set folder [makeDirectory deck_case]
+    set deck [file join $folder case.sp]
+    set channel [open $deck w]
+    puts $channel "deck case"
+    puts $channel ".subckt line"
+    for {set tap 0} {$tap < 16} {incr tap} {
+        puts $channel "vtap$tap tap$tap 0 pwl([join [dict get $waves tap$tap]])"
+    }
+    puts $channel ".ends"
+    puts $channel "xdl line"
+    foreach name {vdd clk ren start sae} {
+        puts $channel "v$name $name 0 pwl([join [dict get $waves $name]])"
+    }
+    puts -nonewline $channel $control
+    puts $channel ".end"
+    close $channel
+    set status [catch {exec ngspice -b $deck 2>@1} log]
+    removeDirectory deck_case
+    if {$status} {
+        regexp -line {^model_\w+: .*$} $log log
+        error $log
+    }
+    return $log
+}
+
+# A 100 ps edge from 0 to 1.8 V centred on each time (ns), and back down at each fall
+proc pulses {rises falls} {
+    set points {0 0}
+    foreach rise $rises fall $falls {
+        lappend points [expr {$rise - 0.05}]n 0 [expr {$rise + 0.05}]n 1.8 [expr {$fall - 0.05}]n 1.8 [expr {$fall + 0.05}]n 0
+    }
+    return $points
+}
+
+# One read at 5 ns as the timing deck's: ren at 6.2 ns, start at 6 ns and tap k
+# 0.25 ns + 0.2 ns a tap after it, with the taps in skip left low
+proc timing_waves {{skip {}}} {
+    set waves [dict create vdd {0 1.8 16n 1.8} clk [pulses 5 15.9] ren [pulses 6.2 15.9] start [pulses 6 15.9] sae [pulses 10 15.9]]
+    for {set tap 0} {$tap < 16} {incr tap} {
+        if {$tap in $skip} {
+            dict set waves tap$tap {0 0 16n 0}
+        } else {
+            dict set waves tap$tap [pulses [expr {6.25 + 0.2 * $tap}] 15.9]
+        }
+    }
+    return $waves
+}
+
+# Sixteen reads as the code deck's, start at 5 ns + 20 ns a code: tap k rises
+# 0.3 ns + 0.2 ns a tap after start, and sae 0.45 ns + 10 ps a code after the
+# tap of its code. A code in missing gets no sae edge, one in early has sae
+# high across its start edge, one in dead has its tap left low.
+proc code_waves {{missing {}} {early {}} {dead {}}} {
+    set starts {}
+    set ends {}
+    set sae_rises {}
+    set sae_falls {}
+    for {set code 0} {$code < 16} {incr code} {
+        set edge [expr {5.0 + 20.0 * $code}]
+        lappend starts $edge
+        lappend ends [expr {$edge + 8.0}]
+        if {$code in $early} {
+            lappend sae_rises [expr {$edge - 1.0}]
+            lappend sae_falls [expr {$edge + 0.5}]
+        }
+        if {$code ni $missing} {
+            lappend sae_rises [expr {$edge + 0.3 + 0.2 * $code + 0.45 + 0.01 * $code}]
+            lappend sae_falls [expr {$edge + 9.0}]
+        }
+    }
+    set waves [dict create vdd {0 1.8 318n 1.8} clk {0 0} ren {0 0} start [pulses $starts $ends] sae [pulses $sae_rises $sae_falls]]
+    for {set tap 0} {$tap < 16} {incr tap} {
+        set rises {}
+        set falls {}
+        for {set code 0} {$code < 16} {incr code} {
+            if {$tap == $code && $code in $dead} continue
+            set edge [expr {5.0 + 20.0 * $code}]
+            lappend rises [expr {$edge + 0.3 + 0.2 * $tap}]
+            lappend falls [expr {$edge + 8.3 + 0.2 * $tap}]
+        }
+        dict set waves tap$tap [pulses $rises $falls]
+    }
+    return $waves
+}
+
+test timing-1 {clk to ren and start, and every tap, to 1 ps} -body {
+    set names {t_clk_ren t_clk_start}
+    for {set tap 0} {$tap < 16} {incr tap} { lappend names stage$tap }
+    set found [figures [deck_case model_timing.sp [timing_waves]] $names timing]
+    set wrong {}
+    dict for {name value} {t_clk_ren 1.2 t_clk_start 1.0} {
+        if {![near [dict get $found $name] $value 0.001]} { lappend wrong $name }
+    }
+    for {set tap 0} {$tap < 16} {incr tap} {
+        if {![near [dict get $found stage$tap] [expr {0.25 + 0.2 * $tap}] 0.001]} { lappend wrong stage$tap }
+    }
+    set wrong
+} -result {}
+
+test timing-2 {a tap with no edge fails rather than repeat the tap before} -body {
+    deck_case model_timing.sp [timing_waves 7]
+} -returnCodes error -result {model_timing: no rising edge on tap 7 after start}
+
+test codes-1 {tap to sae at every code, to 1 ps} -body {
+    set names {}
+    for {set code 0} {$code < 16} {incr code} { lappend names t_tap_sae$code }
+    set found [figures [deck_case model_codes.sp [code_waves]] $names codes]
+    set wrong {}
+    for {set code 0} {$code < 16} {incr code} {
+        if {![near [dict get $found t_tap_sae$code] [expr {0.45 + 0.01 * $code}] 0.001]} { lappend wrong t_tap_sae$code }
+    }
+    set wrong
+} -result {}
+
+test codes-2 {a read with no sae edge fails rather than repeat the code before} -body {
+    deck_case model_codes.sp [code_waves 9]
+} -returnCodes error -result {model_codes: no tap 9 and sae edge in the read at code 9}
+
+test codes-3 {the last read with no sae edge fails} -body {
+    deck_case model_codes.sp [code_waves 15]
+} -returnCodes error -result {model_codes: no tap 15 and sae edge in the read at code 15}
+
+test codes-4 {sae high across a read's start edge fails} -body {
+    deck_case model_codes.sp [code_waves {} 4]
+} -returnCodes error -result {model_codes: sae is not low at the start of the read at code 4}
+
+test codes-5 {a tap with no edge in its code's read fails} -body {
+    deck_case model_codes.sp [code_waves {} {} 12]
+} -returnCodes error -result {model_codes: no tap 12 and sae edge in the read at code 12}
+
+# start to sae at each code, from the two decks' figures
+
+proc code_figures {taps muxes} {
+    set stages [dict create]
+    set tap_sae [dict create]
+    for {set code 0} {$code < 16} {incr code} {
+        dict set stages stage$code [lindex $taps $code]
+        dict set tap_sae t_tap_sae$code [lindex $muxes $code]
+    }
+    return [list $stages $tap_sae]
+}
+
+test delays-1 {each code's tap plus its own tap-to-sae time} -body {
+    set taps {}
+    set muxes {}
+    for {set code 0} {$code < 16} {incr code} {
+        lappend taps [expr {0.2 + 0.2 * $code}]
+        lappend muxes [expr {0.5 + 0.01 * $code}]
+    }
+    set delays [code_delays {*}[code_figures $taps $muxes]]
+    list [dict get $delays t_start_sae0] [dict get $delays t_start_sae7] [dict get $delays t_start_sae15]
+} -result {0.7 2.17 3.85}
+
+# Code 1 on tap 2 and code 2 on tap 1: each tap-to-sae time holds the step
+# between the two taps, and the sum is the tap that fires sae
+test delays-2 {two codes on each other's taps} -body {
+    set taps {}
+    set muxes {}
+    for {set code 0} {$code < 16} {incr code} {
+        lappend taps [expr {0.2 + 0.2 * $code}]
+        lappend muxes 0.5
+    }
+    lset muxes 1 0.7
+    lset muxes 2 0.3
+    set delays [code_delays {*}[code_figures $taps $muxes]]
+    lmap code {0 1 2 3} { format %.3f [dict get $delays t_start_sae$code] }
+} -result {0.700 1.100 0.900 1.300}
+
+test delays-3 {a missing code fails} -body {
+    lassign [code_figures [lrepeat 16 1.0] [lrepeat 16 0.5]] stages tap_sae
+    dict unset tap_sae t_tap_sae11
+    code_delays $stages $tap_sae
+} -returnCodes error -result {no t_tap_sae11 for code 11}
+
+test delays-4 {a start-to-sae time that is not positive fails} -body {
+    lassign [code_figures [lrepeat 16 1.0] [lrepeat 16 0.5]] stages tap_sae
+    dict set tap_sae t_tap_sae3 -1.5
+    code_delays $stages $tap_sae
+} -returnCodes error -result {code 3: start to sae of -0.5 ns}
+
+# The model on a parameter file
+
+# The placeholder tt file with some lines replaced (name value) or left out (name {})
+proc params_case {changes} {
+    set channel [open [file join $::cases model_tt.params] r]
+    set lines {}
+    foreach line [split [read $channel] \n] {
+        set name [lindex $line 0]
+        if {[dict exists $changes $name]} {
+            if {[dict get $changes $name] eq ""} continue
+            set line "$name [dict get $changes $name]"
+        }
+        lappend lines $line
+    }
+    close $channel
+    return [makeFile [join $lines \n] case.params]
+}
+
+set model_image [compile_model [temporaryDirectory]]
+
+# The file's first passing code is 2 (window 0.65 ns against a t_replica of
+# 0.55 ns), so calibration leaves code 3: window 0.95 + 1.15 - 1.25 ns and
+# access 0.95 + 1.15 + 0.45 ns
+test model-1 {window and access of the calibrated code from its own start-to-sae time} -body {
+    set result [run_model $model_image [file join [temporaryDirectory] march.log] [params_case {}]]
+    list [dict get $result model_code] [dict get $result march_errors] [format %.3f [dict get $result window_ns]] \
+        [format %.3f [dict get $result model_access_ns]]
+} -result {3 0 0.850 2.550}
+
+test model-2 {a slower code 3 moves the window by the same amount} -body {
+    set result [run_model $model_image [file join [temporaryDirectory] march.log] [params_case {t_start_sae3 1.25}]]
+    list [dict get $result model_code] [format %.3f [dict get $result window_ns]]
+} -result {3 0.950}
+
+test model-3 {a window under t_data reads errors} -body {
+    set result [run_model $model_image [file join [temporaryDirectory] march.log] [params_case {t_data 0.90}]]
+    expr {[dict get $result march_errors] > 0}
+} -result 1
+
+test model-4 {a parameter file without a code's delay fails} -body {
+    set log [file join [temporaryDirectory] march.log]
+    set status [catch {run_model $model_image $log [params_case {t_start_sae9 {}}]}]
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    list $status [regexp {gives no 't_start_sae9'} $text]
+} -result {1 1}
+
+file delete $model_image [file join [temporaryDirectory] march.log]
 
 # Agreement
 

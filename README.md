@@ -98,7 +98,7 @@ The estimate in `netlist/faintleak_array.spice` put 28.8 fF of wiring on each re
 
 ### Model against the transistors
 
-The real-number model (`model/faintleak_model.sv`) times every read from parameters that the `model` bench measures in block runs at the same corner, and the bench holds it to a short macro run with the extracted array (calibration, two writes, two reads). The block runs are the timing control with its mode registers, the decoder replica and the core's loads (clk to `ren` and `start`, every delay-line tap), a read slice on the extraction's own cells of row 0, data column 15 and the replica column (the earliest `sae` at which the replica and the data column pass, the multiplexer, the latch outputs), and the extracted array at standby for the leakage. The model then runs March C- on those parameters. Figures from the `model` bench in the CI rehearsal:
+The real-number model (`model/faintleak_model.sv`) times every read from parameters that the `model` bench measures in block runs at the same corner, and the bench holds it to a short macro run with the extracted array (calibration, two writes, two reads). The block runs are the timing control with its mode registers, the decoder replica and the core's loads (clk to `ren` and `start`, every delay-line tap), the delay line alone at codes 0 to 15 in turn (each code's tap to `sae` through the multiplexer and output buffer), a read slice on the extraction's own cells of row 0, data column 15 and the replica column (the earliest `sae` at which the replica and the data column pass, the latch outputs), and the extracted array at standby for the leakage. The model then runs March C- on those parameters. Figures from the `model` bench in the CI rehearsal:
 
 | Corner | Code, model / macro | Access, model / macro (ns) | Access error (%) | March C- errors | Leakage, model / `standby` bench (uA) | `t_replica` (ns) | Windows of the first passing code and the one below (ns) | CPU, block runs / macro run (s) |
 |---|---|---|---|---|---|---|---|---|
