@@ -279,6 +279,17 @@ set code = $&code
 set t_replica = $&t_replica
 set t_data = $&t_data
 let w = 1e-9 * windows[$&code]
+
+* Where that window is under the shortest at which a latch passed in the
+* search, the latch may read '1' and leave no falling output to time, so the
+* run moves 10 ps past it. The model still reads its errors from t_data and
+* t_replica.
+if w lt $high_data
+  let w = $high_data + 10e-12
+end
+if w lt $high_rep
+  let w = $high_rep + 10e-12
+end
 let edge = $ren_at + w - $line_delay
 let edge_from = edge - 50e-12
 let edge_to = edge + 50e-12
