@@ -27,8 +27,8 @@ csae_latches sae vss 73f
 iibias vdd ibias 10u
 xdl start code0 code1 code2 code3 ibias sae vdd vss delay_line
 
-* A tight truncation-error limit with no step cap: each tap-to-sae time lands
-* within 0.5 ps of a run with a 20 ps cap, in 60% of its time
+* A tight truncation-error limit with no step cap: at fs_125 each tap-to-sae
+* time lands within 0.5 ps of a run with a 20 ps cap, in about 60% of its time
 .options trtol=0.3 klu
 
 .control

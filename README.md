@@ -110,7 +110,7 @@ The real-number model (`model/faintleak_model.sv`) times every read from paramet
 
 The model bench reads the array's leakage from the same standby deck as the `standby` bench, on KLU, so the two agree to 0.4%. The macro's access in the short run differs from the `macro` bench's by a few picoseconds, as the words and the addresses differ. A window is `sae` less `ren` at a code, and the replica passes where it is at least `t_replica`, so the code lies 27 ps inside its step at tt and 31 ps at fs_hot. That is why the slice holds the extraction's cells and not the schematic's, whose bitline discharged about 20 ps slower than the macro's ("Model's replica pass time 15 ps to 25 ps late against the macro" under `doc/failures/`).
 
-The planted fault `mux_taps_swapped` swaps the multiplexer inputs of taps 1 and 2. In the CI rehearsal it made the transistors calibrate to code 2 and read 16 bit errors at tt and ff_hot, while the model stayed at code 3, but the model bench stopped at ss_cold and sf_cold, so the fault was not counted as caught ("Model bench without a replica output time under the planted fault" under `doc/failures/`). The read slice was mended after the rehearsal, and the fault was run again alone, as the "Building and checking" section below records.
+The planted fault `mux_taps_swapped` swaps the multiplexer inputs of taps 1 and 2. In the CI rehearsal it made the transistors calibrate to code 2 and read 16 bit errors at tt and ff_hot, while the model stayed at code 3, but the model bench stopped at ss_cold and sf_cold, so the fault was not counted as caught ("Model bench without a replica output time under the planted fault" under `doc/failures/`). The read slice was mended after the rehearsal, and the fault was run again alone, as the "Building and checking" section below records. The block runs have since timed every code through the multiplexer, so the model now calibrates as the transistors do under the fault, and the fault is aimed at the model's March C- row instead of its code row. At tt_27 the model then reads 128 errors at code 2 (`signoff sim benches/temperature.toml model_blocks --corner tt_27` on a patched copy, then the model's March bench on its parameter file).
 
 ### Calibration logic
 

@@ -28,6 +28,25 @@ The window left depends only on the code and the read temperature. For fs, the p
 
 The model has no mismatch, and the one code of guard is also there to cover the spread between the replica and the slowest data column. At fs_hot that spread is 0.150 delay steps sigma and 0.405 steps at mean plus three sigma (the `read_slice` rows in the README), so mean plus four sigma is about 0.56 of the 0.206 ns step at 125 C, 0.114 ns. Only a calibration at -40 C on fs leaves less than that, once the die has warmed past about 65 C (0.171 ns left at 27 C, 0.081 ns at 85 C). We therefore state the window as a rise of at most 100 C after calibration: a system whose die has warmed by more than 100 C since the last reset must reset the macro to recalibrate. A fall in temperature never needs a reset, though it leaves a code longer than needed, so access stays at the calibration temperature's. The stored words survive the reset, because calibration never writes.
 
+## Planted fault: replica read stack
+
+The planted fault `replica_read_stack` (`tests/faults/replica_read_stack.patch`) draws and netlists the replica cell's read stack at twice a data cell's width, so the replica reads faster than the data columns. The model bench's block runs carry it into `t_replica`, and calibration can then leave a code one step shorter. The figures below come from the model, on parameter files of the block runs with and without the patch.
+
+| Corner | `t_replica` (ns), without / with | Code, without / with | Window left (ns), without / with | March C- errors with the fault |
+|---|---|---|---|---|
+| fs_125 | 0.795 / 0.599 | 4 / 3 | 0.234 / 0.028 | 0 |
+| fs_m40 | 0.665 / 0.538 | 3 / 3 | 0.275 / 0.270 | 0 |
+| ff_125 | 0.438 / 0.357 | 3 / 3 | 0.253 / 0.249 | 0 |
+| ss_m40 | 0.874 / 0.725 | 4 / 3 | 0.520 / 0.206 | 0 |
+| ss_27 | 0.910 / 0.712 | 4 / 3 | 0.397 / 0.107 | 0 |
+| ss_125 | 0.994 / 0.731 | 5 / 4 | 0.457 / 0.201 | 0 |
+| ss, calibrated at 27 C, read at 125 C | | 4 / 3 | 0.203 / -0.051 | 128 |
+| ss, calibrated at -40 C, read at 125 C | | 4 / 3 | 0.203 / -0.051 | 128 |
+
+At its own temperature the guard code still covers the data columns, because the code drops by one step at most. A die on ss calibrated at 27 C and read at 125 C, a rise of 98 C inside the 100 C that the window allows, reads every stored '0' of the March C- as '1'. The fs pair calibrated at -40 C keeps its code under the fault and its 0.028 ns left at 125 C.
+
+These are runs of `signoff sim benches/temperature.toml model_blocks` at the six corners in the table, in the project and in a copy with the patch applied, and the model's March bench (`compile_model` and `run_model` of `scripts/model_bench.tcl`) on each file and on the pairs of fs_m40 and fs_125 and of ss_m40, ss_27 and ss_125. The other corners of the window were not run with the fault.
+
 ## Runs
 
 ```
