@@ -311,3 +311,177 @@ that holds it, unless the row names another run.
        decides. The search takes at most eight cycles at every corner.
      - ``macro`` bench (row ``calibration_time``, ``cal_cycles`` at most
        8), and the ``logic`` bench over every k from 0 to 15 and no pass.
+
+Third review
+------------
+
+With every row met on the extracted array, a third review read the circuits
+and benches as a designer, read the verification (configuration, command
+benches, measurement scripts and their tests, planted faults, the model's
+inputs) and read the documents. The document findings are left to the
+documents' own rework. The rows below were repaired in the circuit or the
+benches, except where the last column says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R4-1
+     - The delay line's 60 kOhm supply leg and its own stages sped the line
+       up with heat while the read slowed, so on fs a calibration at -40 C
+       picked code 3, which left 0.031 ns over the slowest data column's
+       need at 125 C, less than the replica-to-data spread that the guard
+       code must also cover. On transistors, the read slice at fs_hot with
+       one more read at code 3, placed after ``ren`` as the timing control
+       places it, read the stored '0' as '1' in 7 of 30 samples (``make
+       read_slice_code``, CI seed, schematic cells, on commit 134d318).
+     - serious
+     - The line's bias follows the read stack (see "Calibration after
+       start-up" below): each stage takes 6% to 17% of its current from
+       ``ibias`` and the rest from a copy of two read stacks in series, and
+       each plain inverter has a low-threshold PMOS, so the stage slows
+       with heat as a read does.
+     - Rows ``temperature_window`` and ``temperature_march`` on the model
+       at every process, over every ordered pair of calibration and read
+       points of (-40 C, 125 C) x (1.6 V, 1.95 V). ``make
+       read_slice_code`` on the fixed design (see "A code from a cold start
+       that misreads at the hot end" under ``doc/failures/``).
+   * - R4-2
+     - The model timed the taps ahead of the multiplexer and the
+       multiplexer at code 0 only, so the planted ``mux_taps_swapped`` moved
+       only the transistors' code, and no circuit fault reached the model's
+       own figures.
+     - serious
+     - The block runs time ``start`` to ``sae`` at every code through the
+       real multiplexer (``benches/model_codes.sp``), and the model uses
+       those times. The fault ``replica_read_stack`` draws and netlists the
+       replica's read stack at twice a data cell's width. ``mux_taps_swapped``
+       stays, caught now by the delay line's own bench.
+     - ``replica_read_stack`` fails row ``temperature_march``: its
+       parameter files give a shorter ``t_replica`` than the clean run's,
+       and the model calibrates one code short at some points.
+       ``mux_taps_swapped`` fails row ``dl_monotonic``.
+   * - R4-3
+     - A failed operating point falls back to ngspice's transient one with
+       only notes in the log, which the command benches' error patterns
+       did not catch, so a bench could pass on a lost ``.ic`` state.
+     - serious
+     - "Transient op started" voids a command bench's run. The upset bench,
+       the read slice and the model slice check their start states before
+       the first event and stop otherwise.
+     - ``tests/deck.test`` on a log with the fallback and on one where
+       source stepping converges; each check stopped a copy of its deck
+       with one start state flipped.
+   * - R4-4
+     - The replica-clear rows loaded ``clr_rep_n`` with 3 fF, not a sense
+       latch, and the upset case ran at tt only.
+     - moderate
+     - The timing bench clears a real ``sense_latch`` started at 'pass'.
+       The clear's pull-up in the latch is 2 um, because at 1 um it
+       stalled against the keeper at sf_cold. The upset rows run at tt,
+       ss_cold and sf_cold.
+     - ``timing`` at every corner (rows ``replica_control`` and
+       ``replica_clear``); ``upset`` rows ``upset_code`` and
+       ``upset_reads``.
+   * - R4-5
+     - The standby bench held a checkerboard, while an array of '0's
+       leaks most through the read ports.
+     - minor
+     - Both solid patterns are run and the larger is reported.
+     - ``standby`` at every corner, in both configurations.
+   * - R4-6
+     - The latch's mismatch run left out fs_hot, where the '0' margin is
+       least, and several benches carried loads typed in from an earlier
+       extraction.
+     - minor
+     - ``latch_offset_mismatch`` also at fs_hot, and the bench loads are
+       restated from the extraction of the drawn array with their source.
+     - ``latch_mismatch`` at tt, ss_cold and fs_hot; ``write`` on the
+       extracted bitline loads.
+   * - R4-7
+     - A test of the access measurement passed when the worst of two reads
+       was replaced by the first or the last, and a ``meas`` reused in a
+       loop kept the previous value when an edge was missing.
+     - minor
+     - Known-answer tests with a worse first read and a worse second read,
+       and every measure in a control loop set out of range first and
+       checked.
+     - ``tests/macro_measure.test``; the decks stop on a missing edge.
+   * - R4-8
+     - ``make``, the README's first command, stopped on a fresh clone,
+       because the macro bench simulates the drawn array and the ``macro``
+       target did not build it.
+     - moderate
+     - Every target that simulates the array builds the layout first.
+     - ``make`` in a fresh clone with an empty HOME.
+
+Calibration after start-up
+--------------------------
+
+Two fixes of R4-1 were open: a bias that follows the read stack, or a code
+that follows the die through tracking reads in idle cycles. We took the
+bias. It is a change inside one block, it needs no idle cycles and no new
+mode, and it holds through a burst of accesses, where a tracking code would
+rest on the bias anyway. The tracking code would have touched the logic, the
+timing control's mode gates, every sense latch (a capture enable) and the
+model, and it needs an idle cycle from the system every so often. R5-1, R5-2
+and R5-6 below apply only to the tracking code and were not built.
+
+The bias was studied on the delay line alone against a replica read, and
+then on the model over every ordered pair of (-40 C, 125 C) x (1.6 V,
+1.95 V) at each process. The tries and their figures are in "A code from a
+cold start that misreads at the hot end" under ``doc/failures/``. A copy of
+the read stack into the old bias diode was not enough, because the stage
+itself sped up with heat at constant current. A low-threshold PMOS in the
+plain inverter turned that round. With the copy and ``ibias`` into one
+diode, the temperature pairs closed on fs but ff fell short on the pair
+calibrated hot at 1.95 V and read cold at 1.6 V. With the copy on a diode of
+its own, most of each stage's current, ff closed and sf fell short on the
+same pair. The line follows the read in temperature, but a
+fall of the supply slows the read by up to 1.7 times and the line by up to
+1.55 times, so calibrations at 125 C and 1.95 V read at -40 C and 1.6 V are
+the worst case on every process.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R5-1
+     - A tracking read armed on a falling edge could run the next access
+       at the tracking code.
+     - serious
+     - Not built: the tracking code was not chosen.
+     - None.
+   * - R5-2
+     - A tracking read would rewrite ``dout``.
+     - serious
+     - Not built: the tracking code was not chosen.
+     - None.
+   * - R5-5
+     - A small read-stack copy beside ``ibias`` tracks the supply too
+       little, a long-channel copy over-tracks, and a calibration at 125 C
+       and 1.6 V read at -40 C and 1.95 V had never been run.
+     - moderate
+     - The copy is two read stacks in series at the bit cell's 0.42/0.35.
+       It sets 83% to 94% of each stage's current, and ``ibias`` the rest. The model runs every
+       ordered pair of (-40 C, 125 C) x (1.6 V, 1.95 V) at every process.
+     - Rows ``temperature_window`` and ``temperature_march``. The supply
+       still falls short (``signoff/pending``).
+   * - R5-6
+     - A 4-bit tracking code would wrap at 15 and at 1.
+     - moderate
+     - Not built: the tracking code was not chosen.
+     - None.
+
+R5-3, R5-4 and R5-7 concern the drawn periphery and the top cell, a later
+step of the work.

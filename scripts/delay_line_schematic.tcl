@@ -47,11 +47,11 @@ pmos Mtrack_mirror 1000 0 $track_mirror_width $bias_length track_bias track_drai
 nmos Mtrack_bias 1200 0 $diode_width $bias_length track_bias track_bias vss
 nmos Mtrack_leg 1400 0 $track_leg_width $bias_length pbias track_bias vss
 note 600 -200 "Two read stacks in series (0.42/0.35 as in the bit cell, gates at vdd)
-draw about half a read's current, 15 uA to 45 uA over the corners. A 1:1 mirror
-hands it to a diode of its own, so each stage runs on a quarter from ibias and
-three quarters from the copy, and slows with heat, NMOS process and a falling
-supply as a read does. The mirror is wide so that the copy's drain sits about
-0.9 V up, near a read's bias, where its current falls with heat as a read's does."
+draw 15 uA to 45 uA over the corners, 0.30 to 0.46 of one read stack at its
+sense point. A 1:1 mirror hands it to a diode of its own, so ibias sets only
+6% to 17% of each stage's current (10% at tt) and the stages slow with heat,
+NMOS process and a falling supply as a read does. The four devices run in
+triode with their drain 0.37 V to 1.07 V up, one PMOS diode drop below vdd."
 
 # Sixteen non-inverting stages
 set in start

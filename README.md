@@ -2,7 +2,7 @@
 
 faintleak-sram is a 256-bit SRAM hard macro (16 words of 16 bits) on SKY130 that times its own reads. It holds trim and fault-log words in an automotive sensor-hub chip and runs from 1.6 V to 1.95 V over -40 C to 125 C. Every data bit is a PPN 10T cell: two cross-coupled inverters, each a stack of two HVT PMOS over one NMOS, written through an NMOS access pair and read through a separate two-NMOS port onto a single-ended read bitline, so a read never disturbs the stored data.
 
-A read strobes one StrongARM latch per column against `vref` (250 mV below `vdd`). Each latch samples its read bitline and `vref` through matched PMOS switches onto matched MIM capacitors and starts deciding only when `sae`, delayed through two inverters, reaches its tail, so its threshold does not depend on the bitline's capacitance. The strobe comes from a 4-bit current-starved delay line biased by `ibias` and by a leg from `vdd` through a resistor, so that it slows down with the supply as the read path does. After reset the calibration logic reads a replica column four times, finding by successive approximation the shortest code that reads the replica correctly, and adds one code of guard. The code is chosen afresh at each corner and each start, and `cal_done` rises at most eight cycles after reset is released.
+A read strobes one StrongARM latch per column against `vref` (250 mV below `vdd`). Each latch samples its read bitline and `vref` through matched PMOS switches onto matched MIM capacitors and starts deciding only when `sae`, delayed through two inverters, reaches its tail, so its threshold does not depend on the bitline's capacitance. The strobe comes from a 4-bit current-starved delay line. About a tenth of each stage's current comes from `ibias` and the rest from an on-chip copy of the bit cell's read stack, so that the strobe slows down with heat, with slow NMOS and with a falling supply as the read does. After reset the calibration logic reads a replica column four times, finding by successive approximation the shortest code that reads the replica correctly, and adds one code of guard. The code is chosen afresh at each corner and each start, and `cal_done` rises at most eight cycles after reset is released.
 
 The 16 x 17 array, with its replica column, is drawn by two Magic Tcl scripts under `layout/`. It is DRC-clean in Magic and KLayout, matches its netlist in netgen, and its capacitance-only extraction is what every bench holding the array simulates.
 

@@ -22,4 +22,4 @@ Each try was a study deck, not kept in the project: a copy of the delay line's n
 
 ## Fix
 
-The line now runs on a quarter of `ibias` and three quarters of the read-stack copy, each through a diode of its own and a starving device of its own in every stage, with the low-threshold PMOS in each plain inverter. The model's figures for this design are in the `temperature` bench (row `temperature_window`).
+The line now runs on `ibias` and the read-stack copy, each through a diode of its own and a starving device of its own in every stage, with `ibias` setting 6% to 17% of each stage's current (10% at tt), with the low-threshold PMOS in each plain inverter. The model's figures for this design are in the `temperature` bench (row `temperature_window`).
