@@ -48,16 +48,17 @@ Xwrite_register wr_d clk wr wr_n vdd 0 dff
 Xctrl clk rst_n we re cal_done cal_read rd wr sae rd_d wr_d pre_n rpulse wpulse start
 + clr_rep_n vdd 0 timing_ctrl
 
-* Delay line at code 2 and 10 uA
+* Delay line at code 0, the earliest sae, and 10 uA
 Ibias vdd ibias 10u
 Rcode0 0 code0 1k
-Rcode1 vdd code1 1k
+Rcode1 0 code1 1k
 Rcode2 0 code2 1k
 Rcode3 0 code3 1k
 Xline start code0 code1 code2 code3 ibias sae vdd 0 delay_line
 
-* Loads: 17 precharge devices on pre_n, 17 latches on sae, the decoder replica on
-* rpulse and wpulse, the replica latch on clr_rep_n
+* Loads: 17 precharge devices on pre_n, each on a read bitline of 19 fF (the
+* extracted wiring of 15.78 fF from make bitlines and about 3 fF of read drains),
+* the replica latch and 16 more on sae, the decoder replica on rpulse and wpulse
 Xprecharge0 pre_n rbl0 vdd precharge
 Xprecharge1 pre_n rbl1 vdd precharge
 Xprecharge2 pre_n rbl2 vdd precharge
@@ -76,35 +77,49 @@ Xprecharge14 pre_n rbl14 vdd precharge
 Xprecharge15 pre_n rbl15 vdd precharge
 Xprecharge_replica pre_n rbl_replica vdd precharge
 Cpre_wire pre_n 0 20f
-Crbl0 rbl0 0 35f
-Crbl1 rbl1 0 35f
-Crbl2 rbl2 0 35f
-Crbl3 rbl3 0 35f
-Crbl4 rbl4 0 35f
-Crbl5 rbl5 0 35f
-Crbl6 rbl6 0 35f
-Crbl7 rbl7 0 35f
-Crbl8 rbl8 0 35f
-Crbl9 rbl9 0 35f
-Crbl10 rbl10 0 35f
-Crbl11 rbl11 0 35f
-Crbl12 rbl12 0 35f
-Crbl13 rbl13 0 35f
-Crbl14 rbl14 0 35f
-Crbl15 rbl15 0 35f
-Crbl_replica rbl_replica 0 35f
-Csae sae 0 100f
+Crbl0 rbl0 0 19f
+Crbl1 rbl1 0 19f
+Crbl2 rbl2 0 19f
+Crbl3 rbl3 0 19f
+Crbl4 rbl4 0 19f
+Crbl5 rbl5 0 19f
+Crbl6 rbl6 0 19f
+Crbl7 rbl7 0 19f
+Crbl8 rbl8 0 19f
+Crbl9 rbl9 0 19f
+Crbl10 rbl10 0 19f
+Crbl11 rbl11 0 19f
+Crbl12 rbl12 0 19f
+Crbl13 rbl13 0 19f
+Crbl14 rbl14 0 19f
+Crbl15 rbl15 0 19f
+Crbl_replica rbl_replica 0 19f
+Csae sae 0 94f
 Crpulse rpulse 0 20f
 Cwpulse wpulse 0 20f
-Cclr_rep clr_rep_n 0 3f
 
-* Power-up with the read latch set
-.ic v(xctrl.read_q)={vdd} v(xctrl.read_qb)=0
+* Replica latch on clr_rep_n, wired as in the core. Its bitline input is held
+* below vref, so every read decides 'pass' and each clear starts from 'pass'.
+Vref vref_source 0 {vdd-0.25}
+Rref vref_source vref 1k
+Xcref vref 0 sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1
+Vrbl_rep rbl_rep_source 0 {vdd-0.5}
+Rrbl_rep rbl_rep_source rbl_rep 1k
+Xreplica_latch sae rbl_rep vref clr_rep_n rep_q vdd 0 sense_latch
+Crep_q rep_q 0 5f
+
+* Power-up with the read latch set and the replica latch at 'pass' (rep_q low).
+* sae is high at power-up, so the replica latch's sampled inputs and outputs are
+* set too, as a 'pass' decision leaves them. Left free, the initial solution puts
+* them anywhere and the latch decides on that before reset ends the read.
+.ic v(xctrl.read_q)={vdd} v(xctrl.read_qb)=0 v(xreplica_latch.x)={vdd} v(xreplica_latch.y)=0
+.ic v(xreplica_latch.rbl_s)={vdd-0.5} v(xreplica_latch.vref_s)={vdd-0.25}
+.ic v(xreplica_latch.outa)={vdd} v(xreplica_latch.outb)=0
 
 .options trtol=1
 
 .control
-save clk rst_n rd wr sae pre_n rpulse wpulse start clr_rep_n rd_d wr_d xctrl.pulse vdd
+save clk rst_n rd wr sae pre_n rpulse wpulse start clr_rep_n rep_q rd_d wr_d xctrl.pulse vdd
 tran 0.1n 340n 0 2n
 let half = v(vdd)[0] / 2
 let low = v(vdd)[0] / 10
@@ -120,7 +135,6 @@ meas tran sae_to_rpulse trig v(sae) val=$&half rise=1 td=20n targ v(rpulse) val=
 meas tran sae_to_precharge trig v(sae) val=$&half rise=1 td=20n targ v(pre_n) val=$&half fall=1 td=20n
 meas tran sae_to_start trig v(sae) val=$&half rise=1 td=20n targ v(start) val=$&half fall=1 td=20n
 meas tran clr_rep trig v(clr_rep_n) val=$&half fall=1 td=20n targ v(clr_rep_n) val=$&half rise=1 td=20n
-meas tran clr_rep_margin trig v(clr_rep_n) val=$&half rise=1 td=20n targ v(sae) val=$&half rise=1 td=20n
 
 * Registers settled before the pulse: at 65 ns rd falls and wr rises
 meas tran pulse_write trig v(clk) val=$&half rise=1 td=60n targ v(xctrl.pulse) val=$&half rise=1 td=60n
@@ -147,10 +161,37 @@ let rising = v(wpulse) gt half
 let jumps = rising[1,$&last] - rising[0,$&previous]
 let write_pulses = mean(jumps gt 0) * length(jumps)
 
-* Replica latch cleared in both calibration reads
+* Replica latch cleared in both calibration reads: 'pass' before the clock edge,
+* 'fail' as sae starts to rise. The margin runs from the later of rep_q rising
+* and clr_rep_n released to sae, the smaller of the two reads.
+meas tran start_max max v(rep_q) from=0 to=4.9n
+meas tran pass_second find v(rep_q) at=24.9n
 meas tran clear_first min v(clr_rep_n) from=5n to=15n
 meas tran clear_second min v(clr_rep_n) from=25n to=35n
-let replica_errors = (clear_first gt low) + (clear_second gt low)
+meas tran sae_first when v(sae)=$&half rise=1 td=5n
+meas tran sae_second when v(sae)=$&half rise=1 td=25n
+meas tran sae_start_first when v(sae)=$&low rise=1 td=5n
+meas tran sae_start_second when v(sae)=$&low rise=1 td=25n
+meas tran fail_first find v(rep_q) at=$&sae_start_first
+meas tran fail_second find v(rep_q) at=$&sae_start_second
+meas tran rep_q_first when v(rep_q)=$&half rise=1 td=5n
+meas tran rep_q_second when v(rep_q)=$&half rise=1 td=25n
+meas tran released_first when v(clr_rep_n)=$&half rise=1 td=5n
+meas tran released_second when v(clr_rep_n)=$&half rise=1 td=25n
+let cleared_first = rep_q_first
+if released_first gt rep_q_first
+  let cleared_first = released_first
+end
+let cleared_second = rep_q_second
+if released_second gt rep_q_second
+  let cleared_second = released_second
+end
+let clr_rep_margin = sae_first - cleared_first
+if sae_second - cleared_second lt clr_rep_margin
+  let clr_rep_margin = sae_second - cleared_second
+end
+let replica_errors = (start_max gt low) + (pass_second gt low) + (clear_first gt low) + (clear_second gt low)
+let replica_errors = replica_errors + (fail_first lt high) + (fail_second lt high)
 
 * Resets: the latch set at power-up, and the read at 125 ns
 meas tran pre_powerup find v(pre_n) at=1n

@@ -369,9 +369,9 @@ corner kept its code.
      - ``standby``, five corners
    * - Code and reads after a start with the read latch set
      - same code as a clean reset
-     - code 3, 0 bit errors
+     - code 3, 0 bit errors (tt)
      - extracted
-     - ``upset``, tt
+     - ``upset``, tt, ss_cold and sf_cold (the last two not run yet)
    * - Bit errors after a reset 0.5 ns into a write, and ``we`` with ``re``
      - 0
      - 0

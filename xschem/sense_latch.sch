@@ -43,7 +43,9 @@ T {Set-reset stage, 1.68 um to flip the
 keeper quickly} 1560 680 0 0 0.2 0.2 {}
 T {Keeper, weak and long so the set-reset
 stage wins at ss_cold and sf_cold} 2360 680 0 0 0.2 0.2 {}
-T {Pulls y high while clr_n is low, so q = 1} 3160 680 0 0 0.2 0.2 {}
+T {Pulls y high while clr_n is low, so q = 1.
+2 um, because at 1 um it stalls y at 0.6 V
+against the keeper at sf_cold} 3160 680 0 0 0.2 0.2 {}
 T {Output inverter for 10 fF, wide because
 q falls only one stage after outb} 3960 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 W=5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -197,7 +199,7 @@ C {devices/lab_pin.sym} 2820 520 0 1 {name=l117 lab=x}
 C {devices/lab_pin.sym} 2780 550 0 0 {name=l118 lab=y}
 C {devices/lab_pin.sym} 2820 580 0 1 {name=l119 lab=vss}
 C {devices/lab_pin.sym} 2820 550 0 1 {name=l120 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 3200 300 0 0 {name=M30 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 300 0 0 {name=M30 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3220 330 0 1 {name=l121 lab=y}
 C {devices/lab_pin.sym} 3180 300 0 0 {name=l122 lab=clr_n}
 C {devices/lab_pin.sym} 3220 270 0 1 {name=l123 lab=vdd}

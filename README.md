@@ -136,7 +136,7 @@ The flow times `rep_q` as arriving 7.5 ns after the rising edge, which covers a 
 | DR3: highest level of any unaddressed word line (`macro`) | all five | 19.9 mV (ff_hot), limit 300 mV |
 | DR4: far-end `wl` closed before either write bitline has fallen 10% (`write`) | all five | 128.6 ps to spare (ff_hot) |
 | DR5 and R3-3: both sense margins after calibration, as the latch decides (`macro`) | all five | '0' side 131.5 mV (fs_hot), limit 60 mV; '1' side 259.8 mV (ss_cold) |
-| DR6: start with the read latch set, `rep_q` at 0 and `rst_n` released 20 ps before an edge (`upset`) | tt | same code as a clean reset (3), 0 bit errors |
+| DR6: start with the read latch set, `rep_q` at 0 and `rst_n` released 20 ps before an edge (`upset`) | tt, ss_cold, sf_cold | same code as a clean reset (3), 0 bit errors at tt; ss_cold and sf_cold not run yet |
 | DR7: reset 0.5 ns into a write, and a cycle with `we` and `re` (`reset_write`; `timing`) | tt; all five | 0 bit errors; 0 mode-gate errors |
 | DR12: the model's code against the transistors' (`model`, row `model_code`) | all five | the same code at every corner, access within 1.66% (ff_hot); the planted `mux_taps_swapped` is caught |
 | DR13: `sae` to precharge on again (`timing`) | ss_cold | 1.219 ns, limit 1.0 ns (twice the latch's 499 ps resolution at ss_cold) |
