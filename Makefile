@@ -36,7 +36,7 @@ build/layout/faintleak_array.mag: layout/ppn10t.tcl layout/faintleak_array.tcl
 	$(MAGIC) < layout/faintleak_array.tcl > build/layout.log 2>&1
 	@grep -q '^faintleak_array: ' build/layout.log || { cat build/layout.log; echo "no layout written"; rm -f $@; exit 1; }
 
-# Read bitline capacitance of the extracted array, column by column
+# Read and write bitline capacitance of the extracted array, column by column
 bitlines: layout netlists
 	signoff extract signoff/faintleak_array.toml
 	tclsh layout/bitline_cap.tcl build/extracted/faintleak_array.spice

@@ -10,10 +10,11 @@ Rref vref_source vref 1k
 Xcref vref 0 sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1
 Cvref vref 0 30f
 
-* Read bitline held by a source: 100 mV below vref for the first decision, then at the level tried
+* Read bitline held by a source: 100 mV below vref for the first decision, then at the level tried.
+* 19 fF is the extracted wiring of 15.78 fF (make bitlines) and about 3 fF of read drains.
 Vrbl rbl_source 0 pwl(0 {vdd-0.35} 2.4n {vdd-0.35} 2.5n {vdd-0.25+level})
 Rrbl rbl_source rbl 1k
-Crbl rbl 0 35f
+Crbl rbl 0 19f
 
 * sae rises in about 0.1 ns (10% to 90%) at tt, as from the delay line into 17 latches and the wire.
 * Cycle 1 decides '0', cycle 2 decides at the level tried.

@@ -123,8 +123,10 @@ xp15 0 0 0 vdd rbl_rep vdd 0 ppn10t_replica
 + v(xr0c0.q)=0 v(xr0c1.q)=0 v(xr0c2.q)=0 v(xr0c3.q)=0 v(xr0c4.q)=0 v(xr0c5.q)=0 v(xr0c6.q)=0 v(xr0c7.q)=0
 + v(xr0c8.q)=0 v(xr0c9.q)=0 v(xr0c10.q)=0 v(xr0c11.q)=0 v(xr0c12.q)=0 v(xr0c13.q)=0 v(xr0c14.q)=0
 
-* Read bitline wiring as extracted from the drawn array (make bitlines): a data
-* column's 15.78 fF and the replica's 15.41 fF, between static tracks
+* Read bitline wiring as extracted from the drawn array (make bitlines): the
+* largest data column's 15.78 fF (columns 0 to 14, where column 15 has 15.50 fF)
+* and the replica's 15.41 fF, between static tracks. The read drains come with
+* the cells above.
 crbl rbl 0 15.78f
 crbl_rep rbl_rep 0 15.41f
 xpd pre_n rbl vdd precharge

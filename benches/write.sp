@@ -134,8 +134,8 @@ rwblb_m wblb_m wblb_m_src 1k
 * Release
 * A real row and the dummy row that times the write drivers, both driven
 * from the same wen. The cell under test sits at the far end of the real row,
-* and each bitline carries what a bitline of faintleak_array does (wire
-* estimate and the other cells' access devices). Here wl_rep drives one write
+* and each bitline carries what a bitline of faintleak_array does (extracted
+* wiring and the other cells' access devices). Here wl_rep drives one write
 * driver against sixteen in the core, so its edge is faster and the bitlines
 * let go earlier than in the core, which leaves the figure on the safe side.
 vwen_r wen_r_src 0 pwl(0 0 2n 0 2.1n {vdd} 4n {vdd} 4.1n 0 8n 0 8.1n {vdd} 10n {vdd} 10.1n 0)
@@ -153,8 +153,27 @@ xrow_d pa_r pb_r wen_r ren_r wl_d rwl_d vdd vss row_driver
 xload_d wl_d rwl_d wl_rep rwl_rep vdd vss row_load
 xdummy wl_rep rwl_rep vss vss vdd vdd vss ppn10t
 xwrite d_r wen_r wl_rep wbl wblb vdd vss write_driver
-cwbl wbl vss 36f
-cwblb wblb vss 36f
+* Bitline wiring of the drawn array's extraction, which make bitlines gives as
+* wbl 13.38 to 13.50 fF and wblb 22.31 to 23.03 fF a column. The lower figures
+* are taken, as a lighter bitline falls sooner after the word line. The column's
+* 15 other cells, word lines low, bring their access drains.
+cwbl wbl vss 13.38f
+cwblb wblb vss 22.31f
+xcolumn1 vss vss wbl wblb rbl_r vdd vss ppn10t
+xcolumn2 vss vss wbl wblb rbl_r vdd vss ppn10t
+xcolumn3 vss vss wbl wblb rbl_r vdd vss ppn10t
+xcolumn4 vss vss wbl wblb rbl_r vdd vss ppn10t
+xcolumn5 vss vss wbl wblb rbl_r vdd vss ppn10t
+xcolumn6 vss vss wbl wblb rbl_r vdd vss ppn10t
+xcolumn7 vss vss wbl wblb rbl_r vdd vss ppn10t
+xcolumn8 vss vss wbl wblb rbl_r vdd vss ppn10t
+xcolumn9 vss vss wbl wblb rbl_r vdd vss ppn10t
+xcolumn10 vss vss wbl wblb rbl_r vdd vss ppn10t
+xcolumn11 vss vss wbl wblb rbl_r vdd vss ppn10t
+xcolumn12 vss vss wbl wblb rbl_r vdd vss ppn10t
+xcolumn13 vss vss wbl wblb rbl_r vdd vss ppn10t
+xcolumn14 vss vss wbl wblb rbl_r vdd vss ppn10t
+xcolumn15 vss vss wbl wblb rbl_r vdd vss ppn10t
 .ic v(xcell.q)=0 v(xcell.qb)={vdd}
 
 .control

@@ -414,9 +414,9 @@ corner kept its code.
      - ``latch``, five corners
    * - Latch threshold, sigma of 50 mismatch samples
      - at most 15 mV
-     - 6.08 mV (tt), 5.82 mV (ss_cold)
+     - 6.01 mV (tt), 5.84 mV (ss_cold), 5.60 mV (fs_hot)
      - schematic
-     - ``latch_mismatch``, tt and ss_cold
+     - ``latch_mismatch``, tt, ss_cold and fs_hot
    * - Shortest delay step, ``ibias`` 8 to 12 uA
      - at least 0.2 ns at ss_cold and sf_cold, 0.05 ns at all
      - 0.248 ns (sf_cold), 0.166 ns (ff_hot)

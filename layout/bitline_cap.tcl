@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
-# Read bitline capacitance of the extracted array, each column beside the estimate
+# Read bitline capacitance of the extracted array, each column beside the estimate,
+# and the wiring of each column's write bitlines
 
 # Wire part of the estimate in netlist/gen_array.tcl: 16 rows of 1.2 fF to
 # ground and 0.3 fF to each neighbour. The 16 read drains come on top of it
@@ -27,8 +28,9 @@ proc spice_value {text} {
     return [expr {$number * [dict get $scales $letter]}]
 }
 
-# Total capacitance on every rbl net, in fF: {net fF ...} in column order
-proc bitline_caps {path} {
+# Total capacitance on every net that matches pattern, in fF: {net fF ...} in
+# column order
+proc net_caps {path pattern} {
     set channel [open $path r]
     set text [read $channel]
     close $channel
@@ -45,7 +47,7 @@ proc bitline_caps {path} {
             error "$path: $name: $farads"
         }
         foreach net [lsort -unique [list $first $second]] {
-            if {[regexp {^rbl(\d+|_rep)$} $net]} {
+            if {[regexp $pattern $net]} {
                 if {![dict exists $totals $net]} {
                     dict set totals $net 0.0
                 }
@@ -53,15 +55,49 @@ proc bitline_caps {path} {
             }
         }
     }
-    if {[dict size $totals] == 0} {
-        error "$path: no capacitance on any rbl net"
-    }
-
     set ordered {}
     foreach net [lsort -dictionary [dict keys $totals]] {
         lappend ordered $net [dict get $totals $net]
     }
     return $ordered
+}
+
+proc bitline_caps {path} {
+    set caps [net_caps $path {^rbl(\d+|_rep)$}]
+    if {[dict size $caps] == 0} {
+        error "$path: no capacitance on any rbl net"
+    }
+    return $caps
+}
+
+# wbl and wblb of every data column that bitline_caps found
+proc write_bitline_caps {path} {
+    set reads [bitline_caps $path]
+    set caps [net_caps $path {^wblb?\d+$}]
+    set ordered {}
+    foreach net [dict keys $reads] {
+        if {![regexp {^rbl(\d+)$} $net -> column]} continue
+        foreach name [list wbl$column wblb$column] {
+            if {![dict exists $caps $name]} {
+                error "$path: no capacitance on $name"
+            }
+            lappend ordered $name [dict get $caps $name]
+        }
+    }
+    return $ordered
+}
+
+# Smallest and largest of the nets whose name is prefix and a column number
+proc write_range {caps prefix} {
+    set values {}
+    dict for {net value} $caps {
+        if {[regexp "^${prefix}\\d+\$" $net]} { lappend values $value }
+    }
+    if {[llength $values] == 0} {
+        error "no $prefix net"
+    }
+    set values [lsort -real $values]
+    return [list [lindex $values 0] [lindex $values end]]
 }
 
 # The replica against the mean of the data columns, as a fraction
@@ -106,4 +142,19 @@ if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
         puts stderr "rbl_rep is more than [expr {round(100 * $replica_tolerance)}]% from the data columns"
         exit 1
     }
+
+    # Write bitlines, wiring only: each cell's access drain comes with the device
+    if {[catch {write_bitline_caps [lindex $argv 0]} writes]} {
+        puts stderr $writes
+        exit 1
+    }
+    puts [format "%-8s %10s %10s" column wbl wblb]
+    dict for {net value} $writes {
+        if {[regexp {^wbl(\d+)$} $net -> column]} {
+            puts [format "%-8s %7.2f fF %7.2f fF" $column $value [dict get $writes wblb$column]]
+        }
+    }
+    lassign [write_range $writes wbl] wbl_low wbl_high
+    lassign [write_range $writes wblb] wblb_low wblb_high
+    puts [format "write bitline wiring: wbl %.2f to %.2f fF, wblb %.2f to %.2f fF" $wbl_low $wbl_high $wblb_low $wblb_high]
 }

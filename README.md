@@ -52,11 +52,13 @@ The `macro` bench resets the macro and lets it calibrate. It then writes the che
 | sf_cold | 0 | 3.5790 | 4 | 6.05 | 173.6 | 261.6 | 1.8997 / 2.0862 / 3.1753 | 6.8 |
 | fs_hot | 0 | 3.0014 | 4 | 6.05 | 131.5 | 268.2 | 1.4863 / 1.6614 / 2.5510 | 15.1 |
 
-Supply power over the 30 strictly alternating cycles at tt is 0.480 mW (limit 0.6 mW). The specification sets power at typical only. The same bench prints 0.800 mW at ff_hot (1.95 V, 125 C), 0.437 mW at fs_hot, 0.365 mW at ss_cold and 0.354 mW at sf_cold. The worst access, 3.958 ns at ss_cold, is inside the 5 ns limit, and access at tt (2.37 ns) meets the 3.5 ns stretch. The worst '0' margin is 131.5 mV at fs_hot. It covers four sigma of the latch's own offset (24.3 mV from the 6.08 mV sigma at tt below) with room to spare.
+Supply power over the 30 strictly alternating cycles at tt is 0.480 mW (limit 0.6 mW). The specification sets power at typical only. The same bench prints 0.800 mW at ff_hot (1.95 V, 125 C), 0.437 mW at fs_hot, 0.365 mW at ss_cold and 0.354 mW at sf_cold. The worst access, 3.958 ns at ss_cold, is inside the 5 ns limit, and access at tt (2.37 ns) meets the 3.5 ns stretch. The worst '0' margin is 131.5 mV at fs_hot. It covers four sigma of the latch's own offset (24.0 mV from the 6.01 mV sigma at tt below, 22.4 mV from 5.60 mV at fs_hot) with room to spare.
 
 The macro-level decks run with device bypass, a 1 ns step cap and a truncation tolerance of 2 for the XSPICE bridges (the `upset` deck without bypass). On the model bench's short sequence at ss_cold this setting read access 27 ps faster than the 500 ps cap without bypass, and the margins within 3 mV. The 500 ps cap had read 38 ps slow against a 200 ps cap at tolerance 1 on the macro bench's first 600 ns, so the present setting is estimated to lie within about 11 ps of that tighter run ("Whole-macro runs too slow, and a looser time step that read wrong" under `doc/failures/`). Against the previous CI run, which used the 500 ps cap without bypass, the figures above moved by at most 6.1 ps of access and 1.1 mV of margin, and the codes did not move.
 
 ### Cell and blocks (schematic)
+
+The write bench's release row and the latch's mismatch row below come from `signoff sim signoff/faintleak.toml BENCH --corner CORNER` after the benches' bitline loads were taken from the extraction (write bitlines at 13.38 fF and 22.31 fF with the column's other cells, the latch's read bitline at 19 fF), and the latch from the same runs has its 2 um clear device. The rest of the table is from the CI rehearsal.
 
 | Figure | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
@@ -64,11 +66,11 @@ The macro-level decks run with device bypass, a 1 ns step cap and a truncation t
 | Hold SNM, worst of 50 mismatch samples (mV) | at least 150 | 605.3 | | | | |
 | Write margin, nominal devices (mV) | | 820.4 | 635.2 | 995.3 | 770.9 | 581.0 |
 | Write margin, worst of 50 mismatch samples (mV) | at least 300 | | 555.8 | | | |
-| Far-end `wl` closed before a write bitline falls 10% (ps to spare) | at least 0 | 205.7 | 397.9 | 128.6 | 369.0 | 224.7 |
+| Far-end `wl` closed before a write bitline falls 10% (ps to spare) | at least 0 | 190.8 | 379.6 | 114.8 | 349.3 | 208.0 |
 | Data retention voltage (mV) | at most 900 | 228.5 | | | | |
 | Latch threshold against `vref`, bitline 13.3 / 19 / 24.7 fF (mV) | within 20 | 6.2 / 4.6 / 3.9 | 5.5 / 3.6 / 2.6 | 4.3 / 3.5 / 3.1 | 5.6 / 3.1 / 1.3 | 3.6 / 2.8 / 2.0 |
 | Latch decisions 50 mV either side of `vref`, all three bitlines | both right | right | right | right | right | right |
-| Latch threshold, sigma of 50 mismatch samples (mV) | at most 15 | 6.08 | 5.82 | | | |
+| Latch threshold, sigma of 50 mismatch samples (mV) | at most 15 | 6.01 | 5.84 | | | 5.60 |
 | Latch resolution time (ps) | | 343 | 499 | 295 | 425 | 468 |
 | Shortest delay step, `ibias` 8 to 12 uA (ns) | at least 0.2 at ss_cold and sf_cold, at least 0.05 at all five | 0.191 | 0.250 | 0.166 | 0.248 | 0.197 |
 | Shortest delay step, worst of 30 mismatch samples, 10 uA (ns) | at least 0.05 | 0.162 | 0.220 | 0.147 | | 0.132 |
@@ -78,7 +80,7 @@ The macro-level decks run with device bypass, a 1 ns step cap and a truncation t
 | Read slice, data column's earliest start after the replica's, sigma of 30 samples (delay steps) | at most 0.25 | 0.077 | 0.101 | 0.073 | 0.108 | 0.150 |
 | Read slice, mean plus three sigma (delay steps) | at most 0.75 | 0.207 | 0.271 | 0.194 | 0.298 | 0.405 |
 
-A blank cell is a corner the row does not run at. `signoff` draws the hold mismatch samples at tt, the write mismatch samples at ss_cold (slow, 1.6 V and -40 C, as the specification sets write margin) and the latch's mismatch samples at tt and ss_cold, and it runs retention at tt (the specification sets it at 27 C). The write bench prints its nominal margin at every corner, but only the mismatch figure at ss_cold is judged. The latch rows hold at every corner with the read bitline at its extracted value (15.78 fF of wiring and about 3 fF of unselected read drains) and 30% either side. The step row holds 0.2 ns at the slow corners, where the single guard code must cover the read-time spread. The precharge row is twice the latch's resolution time at ss_cold.
+A blank cell is a corner the row does not run at. `signoff` draws the hold mismatch samples at tt, the write mismatch samples at ss_cold (slow, 1.6 V and -40 C, as the specification sets write margin) and the latch's mismatch samples at tt, ss_cold and fs_hot (where the macro's '0' margin is smallest), and it runs retention at tt (the specification sets it at 27 C). The write bench prints its nominal margin at every corner, but only the mismatch figure at ss_cold is judged. The latch rows hold at every corner with the read bitline at its extracted value (15.78 fF of wiring and about 3 fF of unselected read drains) and 30% either side. The step row holds 0.2 ns at the slow corners, where the single guard code must cover the read-time spread. The precharge row is twice the latch's resolution time at ss_cold.
 
 The read slice puts one data column and the replica, each with its latch, on one `sae` from the delay line, on the extracted bitline wiring, and finds the earliest start at which each latch reads the discharge. With the sigma row, the mean-plus-three-sigma row holds mean plus four sigma under the one step that the guard code leaves. The CI run before this one lost three of its 150 samples, when ngspice's fallback for an initial solution lost the state of the addressed cell ("Read-slice samples too slow at the cold corners" under `doc/failures/`). The deck has used gmin stepping again since then, and every sample of the last run gave a value. Outside CI, the read slice at 12 uA of `ibias` was run at fs_hot, where the first latch on the fixed-bias line missed both rows (sigma 0.282 and mean plus three sigma 0.765 step). It now gives 0.150 and 0.402 (`signoff sim signoff/faintleak.toml read_slice --corner fs_hot --at ibias_ua=12`). The runs at 8 uA and 12 uA at the other corners (`make read_slice_bias`) were last made on the first latch and the fixed-bias line, where ss_cold met both rows at both biases and fs_hot met them at 8 uA. They have not been repeated on the design as it stands.
 
@@ -88,6 +90,7 @@ The read slice puts one data column and the replica, each with its latch, on one
 
 | Figure | Value | Run |
 |---|---|---|
+| Write bitline wiring, `wbl` / `wblb` (fF) | 13.38 to 13.50 / 22.31 to 23.03 | `make bitlines` |
 | Area | 4974 um2 (78.99 um by 62.72 um with the implant overhang), 19.4 um2 a data bit | `signoff run signoff/faintleak_array.toml`, in the CI run |
 | Read bitline wiring, data columns 0 to 14 / 15 / replica (fF) | 15.78 / 15.50 / 15.41, replica 2.2% under the data columns' mean (limit 5%) | `make bitlines` |
 | Array standby current, tt / ss_cold / ff_hot / sf_cold / fs_hot (uA) | 0.0025 / 0.0018 / 0.0867 / 0.0019 / 0.0520 (limit 4) | `standby` bench on the extraction, in the CI rehearsal (the same in the CI run of afdc357) |
