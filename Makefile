@@ -18,7 +18,7 @@ TESTS := $(wildcard tests/*.test)
 # these jobs but no core.
 SIGNOFF_JOBS ?= 9
 
-.PHONY: all netlists rtl march logic macro flow reset test check symbols schematics stimulus array layout bitlines picture crossings read_slice_bias temperature_window plots plot_runs clean
+.PHONY: all netlists rtl march logic macro flow reset test check symbols schematics stimulus standby_bench array layout bitlines picture crossings read_slice_bias temperature_window plots plot_runs clean
 all: netlists rtl macro
 
 netlists: $(NETLISTS) build/netlist/faintleak_array.spice
@@ -146,6 +146,9 @@ schematics:
 
 stimulus:
 	tclsh benches/stimulus.tcl $(SEQUENCES)
+
+standby_bench:
+	tclsh benches/standby.tcl
 
 array:
 	tclsh netlist/gen_array.tcl

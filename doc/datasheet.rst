@@ -362,9 +362,9 @@ corner kept its code.
      - 19.9 mV (ff_hot)
      - extracted
      - ``macro``, five corners
-   * - Array standby current
+   * - Array standby current, the larger of all '0' and all '1'
      - at most 4 uA
-     - 0.0867 uA (ff_hot)
+     - 0.0907 uA (ff_hot)
      - extracted
      - ``standby``, five corners
    * - Code and reads after a start with the read latch set
@@ -551,8 +551,11 @@ Standby current
 ---------------
 
 The array alone at its standby levels (word lines low, read bitlines at
-``vdd``, write bitlines low), ``standby`` bench on the extracted array, CI
-rehearsal of ac91d93:
+``vdd``, write bitlines low), ``standby`` bench on the extracted array, run
+one corner at a time with ``signoff sim signoff/faintleak.toml standby``. The
+bench writes every cell through the write ports in its initial solution, runs
+all '0' and then all '1', and reports the larger. A stored '0' leaves each read
+stack with one device off, a stored '1' with two, so all '0' leaks most:
 
 .. list-table::
    :header-rows: 1
@@ -563,17 +566,24 @@ rehearsal of ac91d93:
      - ff_hot
      - sf_cold
      - fs_hot
-   * - Array standby current (uA)
+   * - All '0' (uA)
      - 0.0025
-     - 0.0018
-     - 0.0867
      - 0.0019
-     - 0.0520
+     - 0.0907
+     - 0.0019
+     - 0.0524
+   * - All '1' (uA)
+     - 0.0025
+     - 0.0019
+     - 0.0824
+     - 0.0019
+     - 0.0516
 
-The limit is 4 uA at ff_hot. The model bench's own standby run of the array
-reads within 0.4% of these at every corner. The periphery's idle current,
-which includes the delay line's bias legs that stay on in every mode, is not
-measured by any bench yet.
+The limit is 4 uA at ff_hot. The checkerboard that the bench held before gave
+0.0867 uA at ff_hot in the CI rehearsal of ac91d93. The model bench's own
+standby run of the array reads the same deck, and it was not rerun. The
+periphery's idle current, which includes the delay line's bias legs that stay
+on in every mode, is not measured by any bench yet.
 
 Model
 -----

@@ -90,10 +90,11 @@ The read slice puts one data column and the replica, each with its latch, on one
 
 | Figure | Value | Run |
 |---|---|---|
-| Write bitline wiring, `wbl` / `wblb` (fF) | 13.38 to 13.50 / 22.31 to 23.03 | `make bitlines` |
 | Area | 4974 um2 (78.99 um by 62.72 um with the implant overhang), 19.4 um2 a data bit | `signoff run signoff/faintleak_array.toml`, in the CI run |
 | Read bitline wiring, data columns 0 to 14 / 15 / replica (fF) | 15.78 / 15.50 / 15.41, replica 2.2% under the data columns' mean (limit 5%) | `make bitlines` |
-| Array standby current, tt / ss_cold / ff_hot / sf_cold / fs_hot (uA) | 0.0025 / 0.0018 / 0.0867 / 0.0019 / 0.0520 (limit 4) | `standby` bench on the extraction, in the CI rehearsal (the same in the CI run of afdc357) |
+| Write bitline wiring, `wbl` / `wblb` (fF) | 13.38 to 13.50 / 22.31 to 23.03 | `make bitlines` |
+| Array standby current, the larger of all '0' and all '1', tt / ss_cold / ff_hot / sf_cold / fs_hot (uA) | 0.0025 / 0.0019 / 0.0907 / 0.0019 / 0.0524 (limit 4), all '0' the larger at every corner | `standby` bench on the extraction, `signoff sim signoff/faintleak.toml standby --corner CORNER`; the checkerboard that the bench held before gave 0.0867 at ff_hot in the CI rehearsal |
+| Array standby current, all '1', tt / ss_cold / ff_hot / sf_cold / fs_hot (uA) | 0.0025 / 0.0019 / 0.0824 / 0.0019 / 0.0516 | the same runs |
 
 The estimate in `netlist/faintleak_array.spice` put 28.8 fF of wiring on each read bitline, so the drawn array is lighter than the benches assumed before. The picture is `doc/faintleak_array.png`.
 
