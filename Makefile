@@ -18,7 +18,7 @@ TESTS := $(wildcard tests/*.test)
 # these jobs but no core.
 SIGNOFF_JOBS ?= 9
 
-.PHONY: all netlists rtl march logic macro flow reset test check symbols schematics stimulus array layout bitlines picture crossings read_slice_bias read_slice_code temperature_window plots plot_runs clean
+.PHONY: all netlists rtl march logic macro flow reset test check symbols schematics stimulus standby_bench array layout bitlines picture crossings read_slice_bias read_slice_code temperature_window plots plot_runs clean
 all: netlists rtl macro
 
 netlists: $(NETLISTS) build/netlist/faintleak_array.spice
@@ -36,7 +36,7 @@ build/layout/faintleak_array.mag: layout/ppn10t.tcl layout/faintleak_array.tcl
 	$(MAGIC) < layout/faintleak_array.tcl > build/layout.log 2>&1
 	@grep -q '^faintleak_array: ' build/layout.log || { cat build/layout.log; echo "no layout written"; rm -f $@; exit 1; }
 
-# Read bitline capacitance of the extracted array, column by column
+# Read and write bitline capacitance of the extracted array, column by column
 bitlines: layout netlists
 	signoff extract signoff/faintleak_array.toml
 	tclsh layout/bitline_cap.tcl build/extracted/faintleak_array.spice
@@ -156,6 +156,9 @@ schematics:
 
 stimulus:
 	tclsh benches/stimulus.tcl $(SEQUENCES)
+
+standby_bench:
+	tclsh benches/standby.tcl
 
 array:
 	tclsh netlist/gen_array.tcl

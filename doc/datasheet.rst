@@ -362,16 +362,16 @@ corner kept its code.
      - 19.9 mV (ff_hot)
      - extracted
      - ``macro``, five corners
-   * - Array standby current
+   * - Array standby current, the larger of all '0' and all '1'
      - at most 4 uA
-     - 0.0867 uA (ff_hot)
+     - 0.0907 uA (ff_hot)
      - extracted
      - ``standby``, five corners
    * - Code and reads after a start with the read latch set
      - same code as a clean reset
-     - code 3, 0 bit errors
+     - code 3, 0 bit errors (tt)
      - extracted
-     - ``upset``, tt
+     - ``upset``, tt, ss_cold and sf_cold (the last two not run yet)
    * - Bit errors after a reset 0.5 ns into a write, and ``we`` with ``re``
      - 0
      - 0
@@ -414,9 +414,9 @@ corner kept its code.
      - ``latch``, five corners
    * - Latch threshold, sigma of 50 mismatch samples
      - at most 15 mV
-     - 6.08 mV (tt), 5.82 mV (ss_cold)
+     - 6.01 mV (tt), 5.84 mV (ss_cold), 5.60 mV (fs_hot)
      - schematic
-     - ``latch_mismatch``, tt and ss_cold
+     - ``latch_mismatch``, tt, ss_cold and fs_hot
    * - Shortest delay step, ``ibias`` 8 to 12 uA
      - at least 0.2 ns at ss_cold and sf_cold, 0.05 ns at all
      - 0.248 ns (sf_cold), 0.166 ns (ff_hot)
@@ -551,8 +551,11 @@ Standby current
 ---------------
 
 The array alone at its standby levels (word lines low, read bitlines at
-``vdd``, write bitlines low), ``standby`` bench on the extracted array, CI
-rehearsal of ac91d93:
+``vdd``, write bitlines low), ``standby`` bench on the extracted array, run
+one corner at a time with ``signoff sim signoff/faintleak.toml standby``. The
+bench writes every cell through the write ports in its initial solution, runs
+all '0' and then all '1', and reports the larger. A stored '0' leaves each read
+stack with one device off, a stored '1' with two, so all '0' leaks most:
 
 .. list-table::
    :header-rows: 1
@@ -563,17 +566,24 @@ rehearsal of ac91d93:
      - ff_hot
      - sf_cold
      - fs_hot
-   * - Array standby current (uA)
+   * - All '0' (uA)
      - 0.0025
-     - 0.0018
-     - 0.0867
      - 0.0019
-     - 0.0520
+     - 0.0907
+     - 0.0019
+     - 0.0524
+   * - All '1' (uA)
+     - 0.0025
+     - 0.0019
+     - 0.0824
+     - 0.0019
+     - 0.0516
 
-The limit is 4 uA at ff_hot. The model bench's own standby run of the array
-reads within 0.4% of these at every corner. The periphery's idle current,
-which includes the delay line's bias legs that stay on in every mode, is not
-measured by any bench yet.
+The limit is 4 uA at ff_hot. The checkerboard that the bench held before gave
+0.0867 uA at ff_hot in the CI rehearsal of ac91d93. The model bench's own
+standby run of the array reads the same deck, and it was not rerun. The
+periphery's idle current, which includes the delay line's bias legs that stay
+on in every mode, is not measured by any bench yet.
 
 Model
 -----
