@@ -139,7 +139,10 @@ Bias
    ``vref`` and ``ibias`` come from the system. The benches take ``vref``
    0.25 V below ``vdd`` through 1 kOhm, where it follows the supply, and sink
    10 uA into ``ibias``. The delay line's rows hold from 8 uA to 12 uA of
-   ``ibias``, and the whole-macro benches run at 10 uA.
+   ``ibias``, and the whole-macro benches run at 10 uA. ``ibias`` sets 6% to
+   17% of each delay stage's current, and an on-chip copy of the bit cell's
+   read stack the rest, so a change of ``ibias`` by 20% moves the delay by a
+   few percent.
 
 Reset and calibration
    Hold ``rst_n`` low until the supply, ``vref`` and ``ibias`` have settled,
@@ -167,27 +170,24 @@ Supply steps
    CI at ss_cold only, and not repeated with the present solver settings).
 
 Temperature
-   The code fits the die temperature at the time of calibration. A rise of at
-   most 100 C after calibration needs no reset, and a fall never does. A
-   system whose die has warmed by more than 100 C since the last reset must
-   reset the macro to recalibrate, and the stored words survive it. After a
-   fall the code is longer than needed, so access stays at the calibration
-   temperature's.
+   The code chosen at any temperature reads correctly at any other. ngspice
+   holds one temperature for a whole run, so this comes from the model: the
+   model bench also makes its block runs at -40 C and 125 C, each at 1.6 V and
+   1.95 V, at the corner's process, and the model calibrates at each of these
+   points and runs March C- at every other (rows ``temperature_window`` and
+   ``temperature_march``). The delay line takes most of its current from a
+   copy of the bit cell's read stack, so the strobe slows with heat as the
+   read does. On fs, a calibration at -40 C read at 125 C leaves about a third
+   of a nanosecond over the slowest data column's need, where the first
+   calibrated macro left 0.031 ns. A fall in temperature leaves a longer code
+   than needed, so access stays at the calibration temperature's.
 
-   ngspice holds one temperature for a whole run, so the window comes from the
-   model. The model bench's block runs were made at -40 C, 0 C, 27 C, 85 C and
-   125 C for each process at its sign-off supply, and the model calibrated on
-   each temperature's parameters and ran March C- on every other's, with zero
-   errors in every pair. Heating narrows the sense window, because the read
-   path slows with temperature more than the delay line does. The least window
-   left over the slowest data column's need is 0.031 ns, on fs calibrated at
-   -40 C and read at 125 C. The model has no mismatch, and the read slice's
-   spread at fs_hot asks about 0.114 ns of the guard code (mean plus four
-   sigma). The fs case calibrated at -40 C keeps that much up to about 65 C,
-   so the window is set at a rise of 100 C. The figures are from the model on
-   the model bench's block runs (read slice on the extracted array's own
-   cells), ``make temperature_window``, run outside CI. The tables are in
-   "Temperature window after calibration", section Result.
+   Open: a calibration at 125 C and 1.95 V read after the die has cooled to
+   -40 C and the supply has fallen to 1.6 V leaves less than the read
+   slice's spread asks of the guard code on sf (row ``temperature_window``,
+   listed in ``signoff/pending``), because a falling supply slows the read
+   more than the line. No pair returns a March C- error on the model at any
+   process.
 
 Calibration logic
    The logic is a block of its own beside the core, 1547.7 um2 of sky130hd

@@ -485,3 +485,64 @@ the worst case on every process.
 
 R5-3, R5-4 and R5-7 concern the drawn periphery and the top cell, a later
 step of the work.
+
+Review of the bias that follows the read stack
+----------------------------------------------
+
+One reviewer who had no part in the choice read the change against the
+specification and worked the requested cases through it, by arithmetic and
+with short runs of the delay line alone (operating points at the 20 points
+of (tt, ss, ff, sf, fs) x (-40 C, 125 C) x (1.6 V, 1.95 V), the
+``delay_line`` bench at ss_cold, the crossings ss_hot and ff_hot_low, and 30
+mismatch samples at fs_hot). No whole-macro run was part of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R6-1
+     - On sf, a calibration at 125 C and 1.95 V read at -40 C and 1.6 V:
+       the window at the calibrated code barely moves while ``t_data``
+       grows 1.43 times, so the window left is about 0.06 ns against the
+       0.114 ns that the read slice's spread asks of the guard code.
+     - serious
+     - Not fixed. The line needs more gain from the supply and less
+       speed-up in the cold, for example a kit resistor leg beside the
+       copy, or the tracking code.
+     - Row ``temperature_window``, listed in ``signoff/pending``.
+   * - R6-2
+     - The copy's drain does not sit at a read's bias, as its note said:
+       one PMOS diode drop below ``vdd`` leaves 0.37 V to 1.07 V across the
+       four devices, which run in triode, at 0.30 to 0.46 of one read
+       stack's current at its sense point.
+     - moderate
+     - The note states the drain and the share as measured. A
+       low-threshold mirror diode would lift the drain near a read's, but
+       it also lifts the copy's current in the cold at 1.6 V, which would
+       worsen R6-1, so it was not taken.
+     - Operating points of the line beside a read stack at the 20 points.
+   * - R6-3
+     - The stated share of ``ibias`` (a quarter) was wrong: ``ibias`` sets
+       6% to 17% of each stage's current, 10% at tt.
+     - minor
+     - The notes, the README and the datasheet's bias entry state the
+       share as measured.
+     - Mirror currents from the operating points at five corners.
+   * - R6-4
+     - The line draws about 75 uA from ``vdd`` at tt where the old one drew
+       37.5 uA, about 68 uW more, which the power budget did not count.
+     - minor
+     - Power is measured on the macro again.
+     - Row ``power`` of the ``macro`` bench at tt.
+
+Checked and found sound in this review: headroom of the starving devices
+and the low-threshold plain inverter at 1.6 V and -40 C on ss and sf, the
+bias's start-up (no self-biased node), ``ibias`` from 8 to 12 uA (the stage
+current moves by 1.3% to 3.3%), recovery between reads, the steps under
+mismatch at fs_hot, the crossings ss_hot and ff_hot_low, and the original
+fs case, which now leaves about 0.35 ns where it left 0.031 ns.

@@ -168,6 +168,17 @@ proc write_params {path params} {
     close $channel
 }
 
+# How far the replica reads ahead of the slowest data column, in delay steps at
+# the calibrated code: the part of the one-code guard that is spent before any
+# mismatch, taken from the block runs' t_replica and t_data
+proc replica_lead_steps {params code} {
+    if {![string is integer -strict $code] || $code < 0 || $code > 15} { error "code '$code' is not 0 to 15" }
+    set upper [expr {max($code, 1)}]
+    set step [expr {[dict get $params t_start_sae$upper] - [dict get $params t_start_sae[expr {$upper - 1}]]}]
+    if {$step <= 0} { error "no delay step between codes [expr {$upper - 1}] and $upper" }
+    return [expr {([dict get $params t_data] - [dict get $params t_replica]) / $step}]
+}
+
 proc access_error_pct {model macro} {
     if {$macro <= 0} { error "transistor access of $macro ns" }
     return [expr {100.0 * abs($model - $macro) / $macro}]
@@ -304,6 +315,7 @@ proc main {mode} {
         puts stderr "model_bench: no output bit moved in the macro run's reads, so there is no transistor access to compare with"
     }
     lappend lines "march_errors = [dict get $model march_errors]"
+    lappend lines [format "replica_lead_steps = %.4f" [replica_lead_steps $params [dict get $model model_code]]]
     lappend lines "code_difference = [expr {abs([dict get $model model_code] - [dict get $macro cal_code])}]"
     lappend lines "model_access_ns = [dict get $model model_access_ns]"
     if {$measured} { lappend lines "macro_access_ns = [dict get $macro access_ns]" }

@@ -331,6 +331,42 @@ test agreement-3 {no transistor access fails} -body {
 } -returnCodes error -match glob -result {transistor access*}
 
 
+# Replica lead
+
+proc lead_params {replica data} {
+    set params [dict create t_replica $replica t_data $data]
+    for {set code 0} {$code < 16} {incr code} { dict set params t_start_sae$code [expr {0.5 + 0.2 * $code}] }
+    # 0.3 ns from code 3 to 4 and 0.2 ns elsewhere, so a step taken at the wrong code shows
+    for {set code 4} {$code < 16} {incr code} { dict set params t_start_sae$code [expr {0.6 + 0.2 * $code}] }
+    return $params
+}
+
+test lead-1 {a replica 0.1 ns ahead of the data column, over the 0.3 ns step below code 4} -body {
+    near [replica_lead_steps [lead_params 0.70 0.80] 4] [expr {0.1 / 0.3}] 1e-9
+} -result 1
+
+test lead-2 {a replica behind the data column is negative} -body {
+    near [replica_lead_steps [lead_params 0.80 0.70] 4] [expr {-0.1 / 0.3}] 1e-9
+} -result 1
+
+test lead-3 {at code 0 the step is that of codes 0 to 1} -body {
+    near [replica_lead_steps [lead_params 0.70 0.80] 0] 0.5 1e-9
+} -result 1
+
+test lead-4 {a code outside 0 to 15 fails} -body {
+    replica_lead_steps [lead_params 0.70 0.80] 16
+} -returnCodes error -match glob -result {code*}
+
+test lead-5 {no step below the code fails} -body {
+    set params [lead_params 0.70 0.80]
+    dict set params t_start_sae5 [dict get $params t_start_sae4]
+    replica_lead_steps $params 5
+} -returnCodes error -match glob -result {no delay step*}
+
+test lead-6 {a missing parameter fails} -body {
+    replica_lead_steps [dict remove [lead_params 0.70 0.80] t_replica] 4
+} -returnCodes error -match glob -result {*t_replica*}
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]

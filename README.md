@@ -157,11 +157,11 @@ Open items, with their reasons, are listed in `signoff/pending`, which `signoff 
 
 A code chosen at 1.95 V could strobe too early once the supply has settled at 1.6 V, because the word line, the read stack and the sampled latch slow down more than a delay line on a fixed current does. The two `supply_step` benches check that case at ss_cold. Each calibrates and writes eight words at 1.95 V, then lets the supply ramp to 1.6 V with no new reset, every pin source and `vref` following it, and reads its words back. With the delay line on a fixed bias, the reads returned zero bit errors with code 3, but the worst '0' margin fell to 8.7 mV. That is under the 60 mV of latch offset at four sigma that the sense window of faintleak-sram architecture, section Budgets, allows for.
 
-The delay line's bias diode now also takes a current from `vdd` through a 60 kOhm `res_high_po_0p35` resistor, so the stages speed up with the supply as the read path does. At ss_cold its code 3 takes 1.40 times as long at 1.6 V as at 1.95 V, where the fixed-bias line took 1.30 times. In the CI run above both halves give zero bit errors, code 3 and a worst '0' margin of 94.2 mV and 95.6 mV. The sizing and the block runs are in "'0' margin lost when the supply falls after calibration" under `doc/failures/`.
+The delay line once took a leg from `vdd` through a 60 kOhm resistor into its bias diode for this. That leg sped the line up with heat while the read slowed, so the line now takes most of each stage's current from an on-chip copy of the bit cell's read stack instead ("A code from a cold start that misreads at the hot end" under `doc/failures/`). The copy follows the supply as well, and the two `supply_step` rows still run at ss_cold.
 
 The opposite step, calibration at 1.6 V and reads after the supply has risen to 1.95 V, was run outside CI with `signoff sim signoff/faintleak.toml supply_step_lower --corner ss_cold --at vdd=1.95 --at cal_vdd=1.6` (extracted array). It calibrates to code 4, one code later than a calibration at 1.95 V picks, and reads its eight words with zero bit errors, a '0' margin of 417.5 mV and 2.635 ns of access. So a rising supply only costs access time. The opposite step has not been run at the other corners.
 
-A temperature change after calibration cannot be simulated on transistors, because ngspice holds one temperature for a whole run, so the model covers it. The model bench's block runs were made at -40 C, 0 C, 27 C, 85 C and 125 C for each process at its supply, and the model calibrated on each temperature's parameters and ran March C- on every other's (`make temperature_window`, outside CI). Every pair of every process gave zero errors. Heating narrows the sense window and cooling widens it, and the least window left over `t_data` is 0.031 ns, at fs calibrated at -40 C and read at 125 C. That is less than the read slice's spread at fs_hot asks of the guard code, so the window is set at a rise of at most 100 C after calibration. A system whose die has warmed by more than 100 C since the last reset must reset the macro to recalibrate, and a fall in temperature never needs it. The stored words survive a reset, because calibration never writes. The tables and the reasoning are in "Temperature window after calibration" under `doc/`.
+A temperature change after calibration cannot be simulated on transistors, because ngspice holds one temperature for a whole run, so the model covers it. The model bench makes its block runs at -40 C and 125 C, each at 1.6 V and 1.95 V, at the corner's process, and the model calibrates at each point and runs March C- at every other (rows `temperature_window` and `temperature_march`, in CI). No system reset is needed after a change of temperature. The one case still short is on sf, a calibration at 125 C and 1.95 V read at -40 C and 1.6 V, where a falling supply slows the read more than the line, and it stands in `signoff/pending`. On transistors, the read slice at fs_hot with the code that a -40 C calibration picks (`make read_slice_code`) read the stored '0' as '1' in 7 of 30 samples with the 60 kOhm leg and in none with the present line. The tables and the runs are in "Temperature window after calibration" under `doc/`.
 
 ## Crossings
 

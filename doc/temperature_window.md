@@ -1,32 +1,41 @@
 # Temperature window after calibration
 
-The macro chooses its sense code once, at reset, and keeps it until the next reset. If the die then warms or cools, the read path and the delay line change speed by different amounts, and the sense window that the code leaves moves with them. ngspice holds one temperature for a whole run, so no transistor bench can calibrate at one temperature and read at another. The model can: it calibrates on the parameter file of one temperature (`+params=`) and, once `cal_done` has risen, reads on the file of another (`+params_after_cal=`), with the same code.
+The macro chooses its sense code once, at reset, and keeps it until the next reset. If the die then warms or cools, or the supply moves, the read path and the delay line change speed by different amounts, and the sense window that the code leaves moves with them. ngspice holds one temperature for a whole run, so no transistor bench can calibrate at one temperature and read at another. The model can: it calibrates on the parameter file of one point (`+params=`) and, once `cal_done` has risen, reads on the file of another (`+params_after_cal=`), with the same code.
 
-Every parameter file comes from the model bench's block runs (timing control and delay line, the read slice on the extracted array's own cells of row 0, data column 15 and the replica column, and the standby array), at five temperatures for each process corner at its sign-off supply and passives: tt at 1.8 V, ss and sf at 1.6 V with the high resistor and capacitor corners, fs at 1.6 V and ff at 1.95 V with the low ones. For each process, the model then runs March C- (both data backgrounds) for every pair of calibration and read temperature. The window left is the smallest sense window of the data reads less `t_data`, the window that the slowest data column needs at the read temperature. It is negative where a stored '0' reads as '1'.
+The window left is the smallest sense window of the data reads less `t_data`, the window that the slowest data column needs at the read point. It is negative where a stored '0' reads as '1'. The one code of guard must also cover the spread between the replica and the slowest data column, which the model does not hold, so the window left must be at least the read slice's mean plus four sigma at its worst corner, 0.114 ns at fs_hot with the 60 kOhm line (row `temperature_window`).
 
-## Result
+## The model bench's pairs
 
-Every pair of every process returned zero March C- errors, so with nominal devices the temperature may move anywhere in -40 C to 125 C after a calibration at any temperature. Heating narrows the window and cooling widens it, because the read path slows with temperature more than the delay line, whose bias is set by `ibias` and its own resistor leg.
+At every sign-off corner the model bench makes its block runs again at -40 C and 125 C, each at 1.6 V and 1.95 V, with the corner's process and passives, and runs the model's March C- on all 16 ordered pairs of calibration and read point, a point's own pair included. `window_left_ns` is the least window left over the 16 pairs and `pair_march_errors` their March C- errors. These are CI rows; the figures of the present line below are from `signoff sim signoff/faintleak.toml model` at the five corners, outside a whole CI run (model, block runs on the extracted array's own cells).
 
-| Process | Calibrated at | Code | Reads with no error | Least window left (ns), read at 125 C |
-|---|---|---|---|---|
-| tt | -40 C to 27 C | 3 | -40 C to 125 C | 0.150 |
-| tt | 85 C, 125 C | 4 | -40 C to 125 C | 0.350 |
-| ss | -40 C to 85 C | 4 | -40 C to 125 C | 0.205 |
-| ss | 125 C | 5 | -40 C to 125 C | 0.459 |
-| ff | -40 C to 125 C | 3 | -40 C to 125 C | 0.254 |
-| sf | -40 C to 125 C | 4 | -40 C to 125 C | 0.311 |
-| fs | -40 C | 3 | -40 C to 125 C | 0.031 |
-| fs | 0 C to 125 C | 4 | -40 C to 125 C | 0.237 |
-
-The window left depends only on the code and the read temperature. For fs, the process with the least:
-
-| fs, code | Read at -40 C | 0 C | 27 C | 85 C | 125 C |
+| Process (corner) | Codes at -40 C 1.6 V / -40 C 1.95 V / 125 C 1.6 V / 125 C 1.95 V | Least window left (ns) | Calibrated at | Read at | March C- errors |
 |---|---|---|---|---|---|
-| 3 (calibrated at -40 C) | 0.277 | 0.211 | 0.171 | 0.081 | 0.031 |
-| 4 (calibrated at 0 C to 125 C) | 0.514 | 0.438 | 0.393 | 0.292 | 0.237 |
+| tt (tt) | 4 / 4 / 4 / 3 | 0.149 | 125 C, 1.95 V | -40 C, 1.95 V | 0 |
+| ss (ss_cold) | 4 / 4 / 4 / 3 | 0.157 | 125 C, 1.95 V | -40 C, 1.95 V | 0 |
+| ff (ff_hot) | 4 / 3 / 3 / 3 | 0.150 | -40 C, 1.95 V | -40 C, 1.95 V | 0 |
+| sf (sf_cold) | 4 / 4 / 4 / 3 | 0.053 | 125 C, 1.95 V | -40 C, 1.6 V | 0 |
+| fs (fs_hot) | 3 / 3 / 3 / 3 | 0.209 | -40 C, 1.6 V | -40 C, 1.95 V | 0 |
 
-The model has no mismatch, and the one code of guard is also there to cover the spread between the replica and the slowest data column. At fs_hot that spread is 0.150 delay steps sigma and 0.405 steps at mean plus three sigma (the `read_slice` rows in the README), so mean plus four sigma is about 0.56 of the 0.206 ns step at 125 C, 0.114 ns. Only a calibration at -40 C on fs leaves less than that, once the die has warmed past about 65 C (0.171 ns left at 27 C, 0.081 ns at 85 C). We therefore state the window as a rise of at most 100 C after calibration: a system whose die has warmed by more than 100 C since the last reset must reset the macro to recalibrate. A fall in temperature never needs a reset, though it leaves a code longer than needed, so access stays at the calibration temperature's. The stored words survive the reset, because calibration never writes.
+No pair returned a March C- error at any process. A change of temperature alone, at either supply, leaves at least 0.114 ns (sf, calibrated at 125 C and read at -40 C, both at 1.95 V). The least window comes with a read in the cold, and only on sf is it under the row, for a calibration at 125 C and 1.95 V read after the supply has fallen to 1.6 V: from 1.95 V to 1.6 V the read slows by up to 1.7 times and the delay line by up to 1.55 times ("A code from a cold start that misreads at the hot end" under `doc/failures/`). The row stands in `signoff/pending`.
+
+## Before the line followed the read stack
+
+With the 60 kOhm supply leg, the block runs were made at -40 C, 0 C, 27 C, 85 C and 125 C for each process at its sign-off supply (`make temperature_window`, outside CI, on the line of commit 134d318). Heating narrowed the window, because the read path slowed with temperature while the line sped up. On fs a calibration at -40 C picked code 3, which left 0.031 ns at 125 C. The read slice at fs_hot with one more read at code 3, placed after `ren` as the timing control places it (`make read_slice_code`, 30 samples, the CI seed, schematic cells), read the stored '0' as '1' in 7 of 30 samples, and the worst needed 22.5 ps more than code 3 gives. The same run on the present line (commit of this change, `START_AFTER_REN=-0.4856` from the model's fs_hot timing) passed in all 30 samples, with at least 251 ps to spare, and gave a spread of 0.088 steps sigma and mean plus four sigma of 0.084 ns. `make temperature_window` has not been run again on the present line.
+
+## Planted fault: replica read stack
+
+The planted fault `replica_read_stack` (`tests/faults/replica_read_stack.patch`) draws and netlists the replica cell's read stack at twice a data cell's width, so the replica reads faster than the data columns. The model bench's block runs carry it into `t_replica`, which comes out shorter than `t_data`, and the row `replica_lead` catches it on the model's own figures. With the present line, `signoff sim signoff/faintleak.toml model` on a copy with the patch applied gave these at two corners (model, block runs on the extracted array's own cells):
+
+| Corner | `t_replica` / `t_data` (ns), without the fault | with the fault | `replica_lead_steps`, without / with | Least window left over the pairs (ns), without / with |
+|---|---|---|---|---|
+| ss_cold | 0.874 / 0.869 | 0.725 / 0.877 | -0.017 / 0.516 | 0.157 / 0.157 |
+| fs_hot | 0.796 / 0.796 | 0.598 / 0.797 | 0.000 / 0.715 | 0.209 / 0.046 |
+
+At the calibration point the guard code still covers the data columns, because the code drops by one step at most, and no pair of either corner returned a March C- error with the fault. On the 60 kOhm line, the same fault made a die on ss calibrated at 27 C and read at 125 C read every stored '0' of the March C- as '1' (the five-temperature runs of `make temperature_window` at six corners, in the project and in a patched copy).
+
+## Before the line followed the read stack
+
+With the 60 kOhm supply leg, the block runs were made at -40 C, 0 C, 27 C, 85 C and 125 C for each process at its sign-off supply (`make temperature_window`, outside CI, on the line of commit 134d318). Heating narrowed the window, because the read path slowed with temperature while the line sped up. On fs a calibration at -40 C picked code 3, which left 0.031 ns at 125 C. The read slice at fs_hot with one more read at code 3, placed after `ren` as the timing control places it (`make read_slice_code`, 30 samples, the CI seed, schematic cells), read the stored '0' as '1' in 7 of 30 samples, and the worst needed 22.5 ps more than code 3 gives. The same run on the present line (commit of this change, `START_AFTER_REN=-0.4856` from the model's fs_hot timing) passed in all 30 samples, with at least 251 ps to spare, and gave a spread of 0.088 steps sigma and mean plus four sigma of 0.084 ns. `make temperature_window` has not been run again on the present line.
 
 ## Planted fault: replica read stack
 
@@ -49,8 +58,10 @@ These are runs of `signoff sim benches/temperature.toml model_blocks` at the six
 
 ## Runs
 
+The pairs of the present line are the model bench's (`signoff sim signoff/faintleak.toml model`, or the whole `signoff run`). They add four sets of block runs to each model bench run, without the standby run, which the window does not need; their CPU time is printed as `temperature_cpu_s`.
+
 ```
 make temperature_window
 ```
 
-The target runs `signoff sim benches/temperature.toml model_blocks` at the 25 corners of `benches/temperature.toml` (tt, ss, ff, sf and fs at -40 C, 0 C, 27 C, 85 C and 125 C), two at a time (`TEMPERATURE_JOBS`), and then `tclsh scripts/temperature_window.tcl build/temperature`, which prints the tables of every process into `build/temperature/window.md`. The figures above are from a run with `TEMPERATURE_JOBS=1`, beside a macro-level run, which took 27 minutes and 26.5 minutes of CPU. A corner took 44 s to 73 s of CPU, and the three at -40 C other than ss 80 s to 110 s, because the delay line's operating point needs gmin stepping in every transient of the read slice.
+The five-temperature study runs `signoff sim benches/temperature.toml model_blocks` at the 25 corners of `benches/temperature.toml` (tt, ss, ff, sf and fs at -40 C, 0 C, 27 C, 85 C and 125 C), two at a time (`TEMPERATURE_JOBS`), and then `tclsh scripts/temperature_window.tcl build/temperature`, which prints the tables of every process into `build/temperature/window.md`. On the 60 kOhm line it took 27 minutes and 26.5 minutes of CPU with `TEMPERATURE_JOBS=1`. It was started on the present line and stopped before its end, to free memory for whole-macro runs, so it has no record on the present line.
