@@ -51,9 +51,27 @@ proc point_params {point} {
     return $path
 }
 
+# Figure lines of the pairs, each {name left errors code}: the least window
+# left over the slowest data column's need first, then every pair's own
+proc pair_figures {pairs} {
+    if {[llength $pairs] == 0} { error "no pair to judge" }
+    set least Inf
+    set errors 0
+    set lines {}
+    foreach pair $pairs {
+        lassign $pair name left count code
+        if {![string is double -strict $left] || ![string is integer -strict $count]} {
+            error "pair $name: window '$left' or errors '$count' is not a number"
+        }
+        set least [expr {min($least, $left)}]
+        incr errors $count
+        lappend lines [format "left_%s_ns = %.4f" $name $left] "code_$name = $code"
+    }
+    return [concat [list [format "window_left_ns = %.4f" $least] "pair_march_errors = $errors"] $lines]
+}
+
 # Block runs at every point, then the model on every ordered pair, the
-# calibration point's own included. Returns figure lines, the least window
-# left over the slowest data column's need first.
+# calibration point's own included
 proc temperature_pairs {image} {
     global env temperature_points
     set files [dict create]
@@ -61,20 +79,15 @@ proc temperature_pairs {image} {
         dict set files [point_name $point] [point_params $point]
     }
 
-    set least Inf
-    set errors 0
-    set lines {}
+    set pairs {}
     foreach cal $temperature_points {
         foreach read $temperature_points {
             set name "[point_name $cal]_to_[point_name $read]"
             set result [run_model $image [file join $env(SIGNOFF_DIR) $name.log] \
                             [dict get $files [point_name $cal]] [dict get $files [point_name $read]]]
-            set left [expr {[dict get $result window_ns] - [dict get $result t_data_ns]}]
-            incr errors [dict get $result march_errors]
-            lappend lines [format "left_%s_ns = %.4f" $name $left]
-            lappend lines "code_$name = [dict get $result model_code]"
-            set least [expr {min($least, $left)}]
+            lappend pairs [list $name [expr {[dict get $result window_ns] - [dict get $result t_data_ns]}] \
+                               [dict get $result march_errors] [dict get $result model_code]]
         }
     }
-    return [concat [list [format "window_left_ns = %.4f" $least] "pair_march_errors = $errors"] $lines]
+    return [pair_figures $pairs]
 }

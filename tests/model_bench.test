@@ -367,6 +367,55 @@ test lead-6 {a missing parameter fails} -body {
     replica_lead_steps [dict remove [lead_params 0.70 0.80] t_replica] 4
 } -returnCodes error -match glob -result {*t_replica*}
 
+# Temperature and supply pairs
+
+test pairs-1 {the least window of the pairs, the lower one first} -body {
+    lrange [pair_figures {{a_to_b -0.020 3 2} {b_to_a 0.150 0 3}}] 0 1
+} -result {{window_left_ns = -0.0200} {pair_march_errors = 3}}
+
+test pairs-2 {the least window of the pairs, the lower one last} -body {
+    lrange [pair_figures {{a_to_b 0.150 0 3} {b_to_a -0.020 5 2}}] 0 1
+} -result {{window_left_ns = -0.0200} {pair_march_errors = 5}}
+
+test pairs-3 {each pair's window and code follow} -body {
+    lrange [pair_figures {{a_to_b 0.150 0 3} {b_to_a 0.250 0 4}}] 2 end
+} -result {{left_a_to_b_ns = 0.1500} {code_a_to_b = 3} {left_b_to_a_ns = 0.2500} {code_b_to_a = 4}}
+
+test pairs-4 {no pair fails} -body {
+    pair_figures {}
+} -returnCodes error -match glob -result {no pair*}
+
+test pairs-5 {a window that is not a number fails} -body {
+    pair_figures {{a_to_b 0.150 0 3} {b_to_a {} 0 4}}
+} -returnCodes error -match glob -result {pair b_to_a*}
+
+test header-1 {a point's header takes its temperature and supply, and keeps the rest} -body {
+    set in [makeFile "* tt\n.include models.spice\n.temp 27\n.param vdd=1.8\n.option seed=1" corner.spice]
+    set out [file join [temporaryDirectory] point.spice]
+    point_header $in -40 1.95 $out
+    set channel [open $out]
+    set text [read $channel]
+    close $channel
+    list [regexp -line {^\.temp -40$} $text] [regexp -line {^\.param vdd=1\.95$} $text] \
+        [regexp -line {^\.include models\.spice$} $text] [regexp {27|1\.8} $text]
+} -cleanup {
+    file delete [file join [temporaryDirectory] point.spice]
+} -result {1 1 1 0}
+
+test header-2 {a header without a temperature line fails} -body {
+    set in [makeFile "* tt\n.param vdd=1.8" corner.spice]
+    point_header $in -40 1.95 [file join [temporaryDirectory] point.spice]
+} -returnCodes error -match glob -result {*0 .temp lines*}
+
+test header-3 {a header with two supply lines fails} -body {
+    set in [makeFile "* tt\n.temp 27\n.param vdd=1.8\n.param vdd=1.6" corner.spice]
+    point_header $in -40 1.95 [file join [temporaryDirectory] point.spice]
+} -returnCodes error -match glob -result {*2 vdd lines*}
+
+test point-1 {point names} -body {
+    list [point_name {-40 1.6}] [point_name {125 1.95}]
+} -result {m40_1p6v 125_1p95v}
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]
