@@ -205,11 +205,14 @@ Results
 -------
 
 Unless a row says otherwise, the figures come from the CI rehearsal of
-ac91d93, a ``.ci/run`` in a fresh clone of commit ac91d93 with an empty HOME.
-It runs ``make check``, which calls ``signoff run`` on
-``signoff/faintleak.toml`` and then on ``signoff/faintleak_array.toml``, and
-in this rehearsal it stopped after the first (see the planted faults below).
-The commits after ac91d93 change no circuit and no figure of these runs.
+e2f39d5, a ``.ci/run`` in a fresh clone of commit e2f39d5 with an empty HOME,
+which runs ``make check`` (``signoff run`` on ``signoff/faintleak.toml`` and
+then on ``signoff/faintleak_array.toml``). Runs made by hand beside it held
+whole-macro slots, so its macro runs at ss_cold and ff_hot waited past their
+50 minutes and were stopped, and the run was not complete when these tables
+were written. The ss_cold and ff_hot rows of the macro come from ``signoff sim
+signoff/faintleak.toml macro --corner ss_cold,ff_hot`` on the same circuits,
+and a row that the rehearsal had not reached names its own run.
 "Extracted" means the schematic core with the capacitance-only extraction of
 the drawn array, and "schematic" means the leaf schematics with estimated
 wire loads. ``signoff sim signoff/faintleak.toml BENCH --corner CORNER``
@@ -369,9 +372,9 @@ corner kept its code.
      - ``standby``, five corners
    * - Code and reads after a start with the read latch set
      - same code as a clean reset
-     - code 3, 0 bit errors (tt)
+     - the same code and 0 bit errors at tt and ss_cold
      - extracted
-     - ``upset``, tt, ss_cold and sf_cold (the last two not run yet)
+     - ``upset``, tt, ss_cold and sf_cold
    * - Bit errors after a reset 0.5 ns into a write, and ``we`` with ``re``
      - 0
      - 0
@@ -379,7 +382,7 @@ corner kept its code.
      - ``reset_write``, tt
    * - '0' margin, calibration at 1.95 V and reads at 1.6 V
      - at least 60 mV
-     - 94.2 mV (words 0 to 7), 95.6 mV (words 8 to 15), 0 bit errors
+     - 167.9 mV (words 0 to 7), 169.2 mV (words 8 to 15), 0 bit errors
      - extracted
      - ``supply_step_lower``, ``supply_step_upper``, ss_cold
    * - Hold static noise margin
@@ -399,7 +402,7 @@ corner kept its code.
      - ``write``, ss_cold
    * - Far-end ``wl`` closed before a write bitline has fallen 10%
      - at least 0 ps
-     - 128.6 ps (ff_hot)
+     - 114.8 ps (ff_hot)
      - schematic
      - ``write``, five corners
    * - Data retention voltage
@@ -419,32 +422,32 @@ corner kept its code.
      - ``latch_mismatch``, tt, ss_cold and fs_hot
    * - Shortest delay step, ``ibias`` 8 to 12 uA
      - at least 0.2 ns at ss_cold and sf_cold, 0.05 ns at all
-     - 0.248 ns (sf_cold), 0.166 ns (ff_hot)
+     - 0.229 ns (sf_cold), 0.183 ns (tt)
      - schematic
      - ``delay_line``, five corners
    * - Shortest delay step, worst of 30 mismatch samples
      - at least 0.05 ns
      - 0.132 ns (fs_hot)
      - schematic
-     - ``delay_line_mismatch``, four corners
+     - ``delay_line_mismatch``, five corners
    * - Data column's sense time after the replica's, sigma of 30 samples
      - at most 0.25 step
-     - 0.150 step (fs_hot)
+     - 0.088 step (fs_hot)
      - schematic
      - ``read_slice``, five corners
    * - The same, mean plus three sigma
      - at most 0.75 step
-     - 0.405 step (fs_hot)
+     - 0.237 step (fs_hot)
      - schematic
      - ``read_slice``, five corners
    * - ``sae`` to precharge on again
      - at least 1.0 ns at ss_cold
-     - 1.219 ns
+     - 1.221 ns
      - schematic
      - ``timing``, ss_cold
    * - Model read access against the transistors
      - within 15% at each corner
-     - 1.66% (ff_hot)
+     - 1.76% (ff_hot)
      - model, extracted
      - ``model``, five corners
    * - Model calibrated code against the transistors
@@ -459,8 +462,23 @@ corner kept its code.
      - ``model``, five corners
    * - Array leakage in the model
      - 
-     - 0.0867 uA (ff_hot)
+     - 0.0907 uA (ff_hot)
      - extracted
+     - ``model``, five corners
+   * - The model's replica lead over the slowest data column
+     - at most 0.25 step
+     - 0 step or less at every corner
+     - model, extracted
+     - ``model``, five corners
+   * - Least window left over the pairs of (-40 C, 125 C) x (1.6 V, 1.95 V)
+     - at least 0.114 ns
+     - 0.053 ns (sf), 0.149 ns (tt), open
+     - model, extracted
+     - ``model``, five corners
+   * - March C- errors on the model over those pairs
+     - 0
+     - 0 at every corner
+     - model, extracted
      - ``model``, five corners
    * - Failures of the logic's self-checking bench
      - 0
@@ -483,27 +501,21 @@ corner kept its code.
      - logic
      - ``flow``
 
-The rehearsal ended ``SIGNOFF FAIL faintleak``, with all 48 of its spec
-items passed and one planted fault not counted as caught. ``ppn_stack_gate``
-failed the hold row (96.3 mV at ff_hot) and ``ctrl_no_guard`` failed the logic
-bench (19 failures), as they should. With ``mux_taps_swapped`` the transistors
-calibrated to code 2 against the model's 3 at tt and ff_hot and read 16 bit
-errors, but at ss_cold and sf_cold the model bench's read slice found no
-replica latch output to time and the bench stopped. Signoff counts a run
-without a value as an error, not as the code row failing, so the fault was
-not counted. ``make check`` then stopped, and ``signoff/faintleak_array.toml``
-was not run in the rehearsal (section Area). The slice now starts the
-replica latch at 'fail', as its clear leaves it. Run alone on that bench
-(``signoff run signoff/faintleak.toml --only faults``), the fault gives a
-value at every corner and a code one apart at tt and ff_hot, and the model
-bench without the fault gives the same figures as in the rehearsal at all
-five corners. That run was stopped before signoff's verdict, so the catch is
-read from the fault run's figures.
+The planted faults were not reached in that rehearsal. Each was run on a
+patched copy outside it: ``mux_taps_swapped`` makes code 2 faster than code 1
+(shortest step -0.205 ns at tt and -0.285 ns at ss_cold, row
+``dl_monotonic``, ``delay_line`` bench), and ``replica_read_stack`` gives a
+replica lead of 0.516 step at ss_cold and 0.715 step at fs_hot (row
+``replica_lead``, worked out from the parameter files of the model bench's
+block runs on the patched copy, whose macro runs were stopped).
+``ppn_stack_gate`` and ``ctrl_no_guard`` touch nothing that this change
+touched, and the layout fault of the array is unchanged.
 
 .. figure:: access_corners.png
 
    Read access at each corner, ``macro`` bench on the extracted array, CI
-   rehearsal of ac91d93. The same figures are kept in
+   rehearsal of ac91d93, with the delay line before its bias followed the
+   read stack; not redrawn since. The same figures are kept in
    ``doc/macro_corners.txt`` for a plot without the run folder.
 
 .. figure:: code_corners.png
@@ -514,8 +526,8 @@ read from the fault run's figures.
 
    Delay line, ``start`` to ``sae`` against code at 10 uA of ``ibias``, the
    printed ``delay_code0_ns`` to ``delay_code15_ns`` of the ``delay_line``
-   bench (schematic) at the five corners, CI rehearsal of ac91d93.
-   Calibration picks code 3 or 4, about 1.0 ns to 2.1 ns after ``start``.
+   bench (schematic) at the five corners, CI rehearsal of ac91d93, with the
+   delay line before its bias followed the read stack; not redrawn since.
 
 .. figure:: hold_butterfly.png
 

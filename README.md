@@ -38,7 +38,7 @@ The 16 x 17 array, with its replica column, is drawn by two Magic Tcl scripts un
 
 ## Results
 
-The figures below come from the last whole `.ci/run`, a rehearsal made in a fresh clone of commit ac91d93 with an empty HOME (`make check`, which calls `signoff run` on `signoff/faintleak.toml` and then on `signoff/faintleak_array.toml`), and were read from that run's logs under `build/signoff/`, unless a table or paragraph names another run. That run stopped after the first configuration, on the planted model fault, so the drawn array's own checks are those of the CI run of afdc357, and the commits after ac91d93 were checked by the runs that the "Building and checking" section names. `signoff sim signoff/faintleak.toml BENCH --corner CORNER` runs one bench alone and gives the same figures. The array is drawn, and every bench that holds it (`macro`, `upset`, `reset_write`, `supply_step_lower`, `supply_step_upper`, `standby`, `model`) simulates its capacitance-only extraction in place of the estimated wire loads. Everything else is the schematic: leaf cells netlisted from xschem and the core from its SPICE file, with estimated wire loads. Each table says which.
+The figures below come from the last whole `.ci/run`, a rehearsal made in a fresh clone of commit e2f39d5 with an empty HOME (`make check`, which calls `signoff run` on `signoff/faintleak.toml` and then on `signoff/faintleak_array.toml`), and were read from that run's logs under `build/signoff/`, unless a table or paragraph names another run. Runs made by hand beside it held whole-macro slots, so the macro bench's runs at ss_cold and ff_hot waited past their 50 minutes and were stopped; their figures come from `signoff sim signoff/faintleak.toml macro --corner ss_cold,ff_hot` on the same circuits, run alone afterwards. `signoff sim signoff/faintleak.toml BENCH --corner CORNER` runs one bench alone and gives the same figures. The array is drawn, and every bench that holds it (`macro`, `upset`, `reset_write`, `supply_step_lower`, `supply_step_upper`, `standby`, `model`) simulates its capacitance-only extraction in place of the estimated wire loads. Everything else is the schematic: leaf cells netlisted from xschem and the core from its SPICE file, with estimated wire loads. Each table says which.
 
 ### Whole macro (extracted array)
 
@@ -46,11 +46,11 @@ The `macro` bench resets the macro and lets it calibrate. It then writes the che
 
 | Corner | Bit errors | Access (ns) | Code | `cal_done` after release (cycles) | '0' margin (mV) | '1' margin (mV) | clk to ren / rwl / sae (ns) | Unaddressed word line (mV) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0 | 2.3729 | 3 | 6.05 | 212.1 | 266.8 | 1.2465 / 1.3867 / 2.0491 | 12.7 |
+| tt | 0 | 2.3402 | 3 | 6.05 | 187.0 | 266.8 | 1.2462 / 1.3861 / 2.0159 | 12.7 |
 | ss_cold | 0 | 3.9576 | 4 | 6.05 | 178.7 | 259.8 | 2.0525 / 2.2647 / 3.4780 | 7.0 |
 | ff_hot | 0 | 1.9480 | 3 | 6.05 | 302.6 | 274.7 | 0.9634 / 1.0777 / 1.6731 | 19.9 |
-| sf_cold | 0 | 3.5790 | 4 | 6.05 | 173.6 | 261.6 | 1.8997 / 2.0862 / 3.1753 | 6.8 |
-| fs_hot | 0 | 3.0014 | 4 | 6.05 | 131.5 | 268.2 | 1.4863 / 1.6614 / 2.5510 | 15.1 |
+| sf_cold | 0 | 3.3949 | 4 | 6.05 | 122.3 | 261.7 | 1.8992 / 2.0887 / 2.9891 | 6.8 |
+| fs_hot | 0 | 3.0817 | 3 | 6.05 | 179.5 | 268.2 | 1.4856 / 1.6635 / 2.6309 | 15.0 |
 
 Supply power over the 30 strictly alternating cycles at tt is 0.480 mW (limit 0.6 mW). The specification sets power at typical only. The same bench prints 0.800 mW at ff_hot (1.95 V, 125 C), 0.437 mW at fs_hot, 0.365 mW at ss_cold and 0.354 mW at sf_cold. The worst access, 3.958 ns at ss_cold, is inside the 5 ns limit, and access at tt (2.37 ns) meets the 3.5 ns stretch. The worst '0' margin is 131.5 mV at fs_hot. It covers four sigma of the latch's own offset (24.0 mV from the 6.01 mV sigma at tt below, 22.4 mV from 5.60 mV at fs_hot) with room to spare.
 
@@ -58,7 +58,7 @@ The macro-level decks run with device bypass, a 1 ns step cap and a truncation t
 
 ### Cell and blocks (schematic)
 
-The write bench's release row and the latch's mismatch row below come from `signoff sim signoff/faintleak.toml BENCH --corner CORNER` after the benches' bitline loads were taken from the extraction (write bitlines at 13.38 fF and 22.31 fF with the column's other cells, the latch's read bitline at 19 fF), and the latch from the same runs has its 2 um clear device. The rest of the table is from the CI rehearsal.
+The table is from the CI rehearsal of e2f39d5, with the benches' bitline loads taken from the extraction (write bitlines at 13.38 fF and 22.31 fF with the column's other cells, the latch's read bitline at 19 fF) and the latch's 2 um clear device, except where a row says otherwise.
 
 | Figure | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
@@ -72,17 +72,17 @@ The write bench's release row and the latch's mismatch row below come from `sign
 | Latch decisions 50 mV either side of `vref`, all three bitlines | both right | right | right | right | right | right |
 | Latch threshold, sigma of 50 mismatch samples (mV) | at most 15 | 6.01 | 5.84 | | | 5.60 |
 | Latch resolution time (ps) | | 343 | 499 | 295 | 425 | 468 |
-| Shortest delay step, `ibias` 8 to 12 uA (ns) | at least 0.2 at ss_cold and sf_cold, at least 0.05 at all five | 0.191 | 0.250 | 0.166 | 0.248 | 0.197 |
+| Shortest delay step, `ibias` 8 to 12 uA (ns) | at least 0.2 at ss_cold and sf_cold, at least 0.05 at all five | 0.183 | 0.267 | 0.186 | 0.229 | 0.266 |
 | Shortest delay step, worst of 30 mismatch samples, 10 uA (ns) | at least 0.05 | 0.162 | 0.220 | 0.147 | | 0.132 |
-| First read after a 2 us pause, worst tap (% of its delay) | at most 5 | 0.002 | 0.669 | 0.005 | 0.045 | 0.024 |
-| `sae` level between reads (mV) | at most 100 | 0.13 | 0.07 | 0.57 | 0.09 | 0.17 |
-| `sae` to precharge on again (ns) | at least 1.0 at ss_cold | 0.812 | 1.219 | 0.669 | 1.123 | 1.035 |
+| First read after a 2 us pause, worst tap (% of its delay) | at most 5 | 0.112 | 0.681 | 0.041 | 0.003 | 0.390 |
+| `sae` level between reads (mV) | at most 100 | 0.13 | 0.06 | 0.57 | 0.09 | 0.17 |
+| `sae` to precharge on again (ns) | at least 1.0 at ss_cold | 0.808 | 1.221 | 0.671 | 1.129 | 1.035 |
 | Read slice, data column's earliest start after the replica's, sigma of 30 samples (delay steps) | at most 0.25 | 0.077 | 0.101 | 0.073 | 0.108 | 0.150 |
 | Read slice, mean plus three sigma (delay steps) | at most 0.75 | 0.207 | 0.271 | 0.194 | 0.298 | 0.405 |
 
 A blank cell is a corner the row does not run at. `signoff` draws the hold mismatch samples at tt, the write mismatch samples at ss_cold (slow, 1.6 V and -40 C, as the specification sets write margin) and the latch's mismatch samples at tt, ss_cold and fs_hot (where the macro's '0' margin is smallest), and it runs retention at tt (the specification sets it at 27 C). The write bench prints its nominal margin at every corner, but only the mismatch figure at ss_cold is judged. The latch rows hold at every corner with the read bitline at its extracted value (15.78 fF of wiring and about 3 fF of unselected read drains) and 30% either side. The step row holds 0.2 ns at the slow corners, where the single guard code must cover the read-time spread. The precharge row is twice the latch's resolution time at ss_cold.
 
-The read slice puts one data column and the replica, each with its latch, on one `sae` from the delay line, on the extracted bitline wiring, and finds the earliest start at which each latch reads the discharge. With the sigma row, the mean-plus-three-sigma row holds mean plus four sigma under the one step that the guard code leaves. The CI run before this one lost three of its 150 samples, when ngspice's fallback for an initial solution lost the state of the addressed cell ("Read-slice samples too slow at the cold corners" under `doc/failures/`). The deck has used gmin stepping again since then, and every sample of the last run gave a value. Outside CI, the read slice at 12 uA of `ibias` was run at fs_hot, where the first latch on the fixed-bias line missed both rows (sigma 0.282 and mean plus three sigma 0.765 step). It now gives 0.150 and 0.402 (`signoff sim signoff/faintleak.toml read_slice --corner fs_hot --at ibias_ua=12`). The runs at 8 uA and 12 uA at the other corners (`make read_slice_bias`) were last made on the first latch and the fixed-bias line, where ss_cold met both rows at both biases and fs_hot met them at 8 uA. They have not been repeated on the design as it stands.
+The read slice puts one data column and the replica, each with its latch, on one `sae` from the delay line, on the extracted bitline wiring, and finds the earliest start at which each latch reads the discharge. With the sigma row, the mean-plus-three-sigma row holds mean plus four sigma under the one step that the guard code leaves. `make read_slice_code` adds one read at a fixed code, placed after `ren` as the timing control places it, and counts the samples that read the stored '0' as '1' (R4-1 in the table below). The runs at 8 uA and 12 uA of `ibias` (`make read_slice_bias`) were last made on the 60 kOhm line and have not been repeated on the present one.
 
 ### The drawn array (extracted)
 
@@ -102,19 +102,19 @@ The estimate in `netlist/faintleak_array.spice` put 28.8 fF of wiring on each re
 
 ### Model against the transistors
 
-The real-number model (`model/faintleak_model.sv`) times every read from parameters that the `model` bench measures in block runs at the same corner, and the bench holds it to a short macro run with the extracted array (calibration, two writes, two reads). The block runs are the timing control with its mode registers, the decoder replica and the core's loads (clk to `ren` and `start`, every delay-line tap), the delay line alone at codes 0 to 15 in turn (each code's tap to `sae` through the multiplexer and output buffer), a read slice on the extraction's own cells of row 0, data column 15 and the replica column (the earliest `sae` at which the replica and the data column pass, the latch outputs), and the extracted array at standby for the leakage. The model then runs March C- on those parameters. Figures from the `model` bench in the CI rehearsal:
+The real-number model (`model/faintleak_model.sv`) times every read from parameters that the `model` bench measures in block runs at the same corner, and the bench holds it to a short macro run with the extracted array (calibration, two writes, two reads). The block runs are the timing control with its mode registers, the decoder replica and the core's loads (clk to `ren` and `start`, every delay-line tap), the delay line alone at codes 0 to 15 in turn (each code's tap to `sae` through the multiplexer and output buffer), a read slice on the extraction's own cells of row 0, data column 15 and the replica column (the earliest `sae` at which the replica and the data column pass, the latch outputs), and the extracted array at standby for the leakage. The model then runs March C- on those parameters, and on every ordered pair of the block runs at (-40 C, 125 C) x (1.6 V, 1.95 V) at the corner's process ("Temperature window after calibration" under `doc/`). Figures from the `model` bench in the CI rehearsal:
 
-| Corner | Code, model / macro | Access, model / macro (ns) | Access error (%) | March C- errors | Leakage, model / `standby` bench (uA) | `t_replica` (ns) | Windows of the first passing code and the one below (ns) | CPU, block runs / macro run (s) |
+| Corner | Code, model / macro | Access, model / macro (ns) | Access error (%) | March C- errors | `t_replica` / `t_data` (ns) | Replica lead (steps) | Least window over the temperature and supply pairs (ns) | CPU, block runs / pairs / macro run (s) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 3 / 3 | 2.347 / 2.362 | 0.65 | 0 | 0.00247 / 0.00246 | 0.552 | 0.579 / 0.374 | 84 / 281 |
-| ss_cold | 4 / 4 | 3.918 / 3.921 | 0.07 | 0 | 0.00185 / 0.00184 | 0.874 | 1.084 / 0.777 | 91 / 297 |
-| ff_hot | 3 / 3 | 1.913 / 1.946 | 1.66 | 0 | 0.0867 / 0.0867 | 0.438 | 0.508 / 0.332 | 93 / 271 |
-| sf_cold | 4 / 4 | 3.543 / 3.581 | 1.08 | 0 | 0.00186 / 0.00186 | 0.767 | 0.969 / 0.682 | 119 / 337 |
-| fs_hot | 4 / 4 | 2.956 / 2.990 | 1.15 | 0 | 0.0520 / 0.0520 | 0.795 | 0.826 / 0.620 | 85 / 277 |
+| tt | 3 / 3 | 2.316 / 2.340 | 1.03 | 0 | 0.552 / 0.552 | 0.000 | 0.149 | 161 / 594 / 358 |
+| ss_cold | 4 / 4 | 3.867 / 3.891 | 0.61 | 0 | 0.874 / 0.869 | -0.017 | 0.157 | 165 / 521 / 377 |
+| ff_hot | 3 / 3 | 1.973 / 2.008 | 1.76 | 0 | 0.437 / 0.437 | 0.000 | 0.150 | 150 / 636 / 369 |
+| sf_cold | 4 / 4 | 3.355 / 3.375 | 0.60 | 0 | 0.768 / 0.763 | -0.019 | 0.053 | 221 / 680 / 431 |
+| fs_hot | 3 / 3 | 3.044 / 3.071 | 0.86 | 0 | 0.796 / 0.796 | 0.000 | 0.208 | 134 / 559 / 337 |
 
-The model bench reads the array's leakage from the same standby deck as the `standby` bench, on KLU, so the two agree to 0.4%. The macro's access in the short run differs from the `macro` bench's by a few picoseconds, as the words and the addresses differ. A window is `sae` less `ren` at a code, and the replica passes where it is at least `t_replica`, so the code lies 27 ps inside its step at tt and 31 ps at fs_hot. That is why the slice holds the extraction's cells and not the schematic's, whose bitline discharged about 20 ps slower than the macro's ("Model's replica pass time 15 ps to 25 ps late against the macro" under `doc/failures/`).
+The model bench reads the array's leakage from the same standby deck as the `standby` bench, on KLU, so the two agree to 0.4%. The macro's access in the short run differs from the `macro` bench's by a few picoseconds, as the words and the addresses differ. A window is `sae` less `ren` at a code, and the replica passes where it is at least `t_replica`, so a few picoseconds of `t_replica` can move the code. That is why the slice holds the extraction's cells and not the schematic's, whose bitline discharged about 20 ps slower than the macro's ("Model's replica pass time 15 ps to 25 ps late against the macro" under `doc/failures/`).
 
-The planted fault `mux_taps_swapped` swaps the multiplexer inputs of taps 1 and 2. In the CI rehearsal it made the transistors calibrate to code 2 and read 16 bit errors at tt and ff_hot, while the model stayed at code 3, but the model bench stopped at ss_cold and sf_cold, so the fault was not counted as caught ("Model bench without a replica output time under the planted fault" under `doc/failures/`). The read slice was mended after the rehearsal, and the fault was run again alone, as the "Building and checking" section below records. The block runs have since timed every code through the multiplexer, so the model now calibrates as the transistors do under the fault, and the fault is aimed at the model's March C- row instead of its code row. At tt_27 the model then reads 128 errors at code 2 (`signoff sim benches/temperature.toml model_blocks --corner tt_27` on a patched copy, then the model's March bench on its parameter file).
+The planted fault `mux_taps_swapped` swaps the multiplexer inputs of taps 1 and 2. The block runs time every code through the multiplexer, so the model calibrates on the swapped taps as the transistors do, and the fault is caught by the delay line's own row `dl_monotonic`, where code 2 comes out faster than code 1. The planted fault `replica_read_stack` draws and netlists the replica cell's read stack at twice a data cell's width. The block runs carry the fast replica into `t_replica`, and the model's row `replica_lead` (the slowest data column's window need less the replica's, at most a quarter of a delay step) fails on the model's own figures ("Temperature window after calibration" under `doc/`).
 
 ### Calibration logic
 
@@ -135,19 +135,23 @@ The flow times `rep_q` as arriving 7.5 ns after the rising edge, which covers a 
 
 | Run | Corner | Result |
 |---|---|---|
-| DR1: each tap in the first read after a 2 us pause against the read before it (`delay_line`) | all five | at most 0.669% of the code's delay (ss_cold), limit 5% |
-| DR2: shortest step between neighbouring codes, `ibias` 8 to 12 uA (`delay_line`) | ss_cold, sf_cold | 0.248 ns (sf_cold), limit 0.2 ns; every code slower than the one below at all five corners, by at least 0.166 ns (ff_hot) |
+| DR1: each tap in the first read after a 2 us pause against the read before it (`delay_line`) | all five | at most 0.681% of the code's delay (ss_cold), limit 5% |
+| DR2: shortest step between neighbouring codes, `ibias` 8 to 12 uA (`delay_line`) | ss_cold, sf_cold | 0.229 ns (sf_cold), limit 0.2 ns; every code slower than the one below at all five corners, by at least 0.183 ns (tt) |
 | DR3: highest level of any unaddressed word line (`macro`) | all five | 19.9 mV (ff_hot), limit 300 mV |
-| DR4: far-end `wl` closed before either write bitline has fallen 10% (`write`) | all five | 128.6 ps to spare (ff_hot) |
+| DR4: far-end `wl` closed before either write bitline has fallen 10% (`write`) | all five | 114.8 ps to spare (ff_hot) |
 | DR5 and R3-3: both sense margins after calibration, as the latch decides (`macro`) | all five | '0' side 131.5 mV (fs_hot), limit 60 mV; '1' side 259.8 mV (ss_cold) |
-| DR6: start with the read latch set, `rep_q` at 0 and `rst_n` released 20 ps before an edge (`upset`) | tt, ss_cold, sf_cold | same code as a clean reset (3), 0 bit errors at tt; ss_cold and sf_cold not run yet |
+| DR6: start with the read latch set, `rep_q` at 0 and `rst_n` released 20 ps before an edge (`upset`) | tt, ss_cold, sf_cold | same code as a clean reset and 0 bit errors at tt and ss_cold; SF_UPSET |
 | DR7: reset 0.5 ns into a write, and a cycle with `we` and `re` (`reset_write`; `timing`) | tt; all five | 0 bit errors; 0 mode-gate errors |
-| DR12: the model's code against the transistors' (`model`, row `model_code`) | all five | the same code at every corner, access within 1.66% (ff_hot); the planted `mux_taps_swapped` is caught |
-| DR13: `sae` to precharge on again (`timing`) | ss_cold | 1.219 ns, limit 1.0 ns (twice the latch's 499 ps resolution at ss_cold) |
-| R2-1 and R3-4: calibration and writes at 1.95 V, reads after the supply settles at 1.6 V, every source following the supply (`supply_step_lower`, `supply_step_upper`) | ss_cold | 0 bit errors, code 3, '0' margin 94.2 mV and 95.6 mV in the two halves, limit 60 mV |
+| DR12: the model's code against the transistors' (`model`, row `model_code`) | all five | the same code at every corner, access within 1.76% (ff_hot) |
+| DR13: `sae` to precharge on again (`timing`) | ss_cold | 1.221 ns, limit 1.0 ns (twice the latch's 499 ps resolution at ss_cold) |
+| R2-1 and R3-4: calibration and writes at 1.95 V, reads after the supply settles at 1.6 V, every source following the supply (`supply_step_lower`, `supply_step_upper`) | ss_cold | 0 bit errors, '0' margin 167.9 mV and 169.2 mV in the two halves, limit 60 mV |
 | R3-1 and R3-5: latch threshold and decisions with the bitline at its extracted value and 30% either side (`latch`) | all five | within 6.2 mV of `vref`, every decision right |
-| R3-2: data read slice against the replica's on one `sae`, 30 fixed-seed samples (`read_slice`) | all five | sigma 0.073 (ff_hot) to 0.150 (fs_hot) delay steps, limit 0.25; mean plus three sigma at most 0.405 (fs_hot), limit 0.75 |
+| R3-2: data read slice against the replica's on one `sae`, 30 fixed-seed samples (`read_slice`) | all five | READ_SLICE |
 | R3-7 and R3-9: replica latch on the data `sae`, calibration time (`macro`) | all five | 0 bit errors, `cal_done` 6.05 cycles after release |
+| R4-1: the read slice with one more read at the code that a -40 C calibration picks on fs (code 3), placed after `ren` as the timing control places it (`make read_slice_code`, 30 samples) | fs_hot | 7 of 30 samples read the stored '0' as '1' on the 60 kOhm line (commit 134d318); none on the present line, with at least 251 ps to spare |
+| R4-1 and R5-5: the model calibrated at each of (-40 C, 125 C) x (1.6 V, 1.95 V) and read at every other (`model`, rows `temperature_window`, `temperature_march`) | all five processes | least window left 0.149 ns (tt) to 0.209 ns (fs), and 0.053 ns on sf against 0.114 ns, open; 0 March C- errors |
+| R4-2: the model's replica lead over the slowest data column (`model`, row `replica_lead`) | all five | 0 step or less; the planted `replica_read_stack` gives 0.516 step (ss_cold) and 0.715 step (fs_hot) against 0.25 |
+| R4-4: a real sense latch started at 'pass' on `clr_rep_n` (`timing`, rows `replica_control`, `replica_clear`) | all five | 0 errors, the clear ends 0.290 ns (ff_hot) to 0.494 ns (ss_cold) before `sae` |
 | R4-3: a fallback to ngspice's transient operating point voids a command bench's run, and the upset bench, the read slice and the model slice check their `.ic` start states (`standby`, `read_slice` with 2 samples, `model_blocks` of `benches/temperature.toml`) | tt | no fallback in these runs' logs; the read slice's figures the same as before the change, standby 0.00246 uA and `t_replica` 0.552 ns as in the CI rehearsal; each check stops a copy of its deck with one start state flipped; the upset bench's check was run on a small deck of the timing control and the replica latch, not on the whole bench |
 | R4-7: every measure in a control loop set to -1 first and checked (`delay_line`, `delay_line_mismatch`, `latch`, `latch_mismatch`, `retention`, `timing`, `read_slice`), and the access measurement's tests with a worse first and a worse second read | tt | the same figures as before the change; a copy of each deck with one edge taken away stops with a message |
 
@@ -184,7 +188,7 @@ The last whole `.ci/run`, the rehearsal of ac91d93, passed all 48 spec items of 
 
 ## Run times
 
-All times are from the CI rehearsal of ac91d93, in a fresh clone with an empty HOME on the 8-core machine, with `signoff run -j 9` (`SIGNOFF_JOBS` in the Makefile). A run of the whole macro holds 3.5 GiB and one of the array alone 1.8 GiB, so every such run goes through `scripts/run_deck.tcl` or the model bench, which wait for one of five lock files (one for the array) under `/tmp/faintleak-sram-locks` and run ngspice above the short benches in priority. The short benches hold up to 0.8 GiB each, so nine jobs is as many as the memory takes ("A CI run out of memory with twelve jobs" under `doc/failures/`). Wall times are those of each run's folder, with everything else running beside it, and a run that waits for a lock counts its wait.
+The table below is from the CI rehearsal of ac91d93, before the delay line's new bias and the temperature pairs, in a fresh clone with an empty HOME on the 8-core machine, with `signoff run -j 9` (`SIGNOFF_JOBS` in the Makefile). A run of the whole macro holds 3.5 GiB and one of the array alone 1.8 GiB, so every such run goes through `scripts/run_deck.tcl` or the model bench, which wait for one of five lock files (one for the array) under `/tmp/faintleak-sram-locks` and run ngspice above the short benches in priority. The short benches hold up to 0.8 GiB each, so nine jobs is as many as the memory takes ("A CI run out of memory with twelve jobs" under `doc/failures/`). Wall times are those of each run's folder, with everything else running beside it, and a run that waits for a lock counts its wait.
 
 | Run | Wall time each | Time in all |
 |---|---|---|
@@ -203,7 +207,7 @@ All times are from the CI rehearsal of ac91d93, in a fresh clone with an empty H
 | `signoff run signoff/faintleak.toml`, planted faults | 475 s (8 min), of which the model fault's five model-bench runs take most | |
 | `.ci/run` whole, from a fresh clone | 4030 s (67 min), 427 min of CPU; it stopped after the first configuration | |
 
-The five corner runs of the macro start first. The locked rows of the model come next in the order of the rows, so the model bench's five runs are dispatched about eight minutes in, do their block runs and then wait for the corner runs to end while they hold four of the nine jobs. About three cores stand idle for those 15 minutes, and short benches queue behind them. The whole-macro sequences follow the short rows, and the read slice's and the delay line's mismatch samples run beside them. Device bypass and the 1 ns step cap brought the macro's corner runs from 31.9 to 39.5 minutes in the CI run before down to 25.4 to 30.6 minutes, inside the 35 minutes of the budget of faintleak-sram architecture, section Benches and corners. The whole run, at 67 minutes, and the read slice, at 49 s a sample, miss that budget's 60 minutes and 20 s, and they stand on the pending list (`run_budget`) with what was tried.
+The five corner runs of the macro start first. The locked rows of the model come next in the order of the rows, so the model bench's five runs are dispatched early and then wait for the corner runs to free a whole-macro slot. In the rehearsal of ac91d93 they waited about 15 minutes holding four of the nine jobs, while about three cores stood idle. The model bench now spends that wait on its block runs at the four ends of the temperature and supply range and the model's 16 pairs. In the rehearsal of e2f39d5 a model bench run took 134 s to 221 s of CPU in its block runs at the corner, 521 s to 680 s in the block runs and pairs of the temperature and supply range, and 337 s to 431 s in its macro run. That rehearsal shared the machine with whole-macro runs made by hand, so its wall times are not the design's, and no whole `.ci/run` of the present design has been timed alone. The budget of 60 minutes for a whole run and 20 s for a read-slice sample stands on the pending list (`run_budget`).
 
 ## Layout of the repository
 
