@@ -54,7 +54,7 @@ Fast devices at 1.6 V and 125 C leak 0.0647 uA, a little less than at 1.95 V (0.
 
 ## Delay line
 
-`delay_line` bench, three lines at 8, 10 and 12 uA of `ibias` (schematic `xschem/delay_line.sch`). The line's bias now takes a leg from `vdd` through a `res_high_po_0p35` resistor, so that the strobe tracks the supply, and the passive crossings move it through the resistor's corner. The first table is of that line:
+`delay_line` bench, three lines at 8, 10 and 12 uA of `ibias` (schematic `xschem/delay_line.sch`). The tables below are of the line with a leg from `vdd` through a `res_high_po_0p35` resistor, which has since been replaced by a copy of the read stack ("A code from a cold start that misreads at the hot end" under `doc/failures/`). On the present line only ss_hot and ff_hot_low have been run, in the review of that change: shortest step 0.297 ns and 0.221 ns, `sae` between reads at most 0.34 mV. The other crossings have not been repeated. That line's bias took a leg from `vdd` through a `res_high_po_0p35` resistor, so that the strobe tracks the supply, and the passive crossings move it through the resistor's corner. The first table is of that line:
 
 ```
 signoff sim benches/crossings.toml delay_line --corner ss_hot,ff_cold,ff_hot_low,ff_rc_high,ss_rc_low --samples 0 -j 1

@@ -15,3 +15,7 @@ The lock lets five whole-macro runs go at once, 3.5 GiB each, and we had counted
 ## Runs
 
 The killed `.ci/run` in a fresh clone of 20829f9, the kernel's log of the kill, and `ps` on the running jobs ten minutes in.
+
+## Again, with runs by hand
+
+While the delay line's new bias was checked, runs made by hand in several run folders (whole-macro benches, the model bench's temperature pairs and the five-temperature study with its standby array runs) went beside each other outside any job limit. The kernel stopped a whole-macro run at tt. The lock files held the whole-macro runs to five, but nothing held the short runs beside them. We stopped the five-temperature study and kept the hand runs to two at a time from then on. A later CI rehearsal beside such runs lost two whole-macro corner runs to their 50-minute limit, because the hand runs held slots that the rehearsal's runs waited for.

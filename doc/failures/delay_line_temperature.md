@@ -23,3 +23,5 @@ Each try was a study deck, not kept in the project: a copy of the delay line's n
 ## Fix
 
 The line now runs on `ibias` and the read-stack copy, each through a diode of its own and a starving device of its own in every stage, with `ibias` setting 6% to 17% of each stage's current (10% at tt), with the low-threshold PMOS in each plain inverter. The model's figures for this design are in the `temperature` bench (row `temperature_window`).
+
+The first build of this line did not recover between back-to-back reads at ss_cold and fs_hot: `sae` stayed at 1.65 V between reads in the `delay_line` bench and the long codes of fs_hot gave no delay. The low-threshold plain inverter trips late on a rising starved node, which the P side must then pull almost to `vdd`. Doubling the P-side starving devices to 9.9 um fixed it without any more static current, and the line now rests at under 1 mV at every corner.
