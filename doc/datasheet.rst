@@ -161,13 +161,12 @@ Supply steps
    The code fits the supply at the time of calibration. A code chosen at
    1.95 V was run with reads after the supply had settled at 1.6 V, without a
    new reset, at ss_cold. Both halves of that case (``supply_step_lower`` and
-   ``supply_step_upper``, extracted array, CI rehearsal of ac91d93) read with
-   zero bit errors at code 3 and '0' margins of 94.2 mV and 95.6 mV, against
+   ``supply_step_upper``, extracted array, CI rehearsal of e2f39d5) read with
+   zero bit errors at code 4 and '0' margins of 167.9 mV and 169.2 mV, against
    60 mV of latch offset at four sigma. The opposite step, calibration at
-   1.6 V and reads at 1.95 V, calibrates to code 4 and only costs access time
-   (zero bit errors, '0' margin 417.5 mV, access 2.635 ns,
-   ``supply_step_lower`` with ``--at vdd=1.95 --at cal_vdd=1.6``, run outside
-   CI at ss_cold only, and not repeated with the present solver settings).
+   1.6 V and reads at 1.95 V, was last run on the 60 kOhm line, where it
+   calibrated to code 4 and only cost access time (``supply_step_lower`` with
+   ``--at vdd=1.95 --at cal_vdd=1.6``, outside CI, at ss_cold only).
 
 Temperature
    The code chosen at any temperature reads correctly at any other. ngspice
@@ -253,7 +252,7 @@ repeats any row.
      - 125
      - low
 
-.. list-table:: Whole macro at each corner, extracted array, ``macro`` bench, CI rehearsal of ac91d93
+.. list-table:: Whole macro at each corner, extracted array, ``macro`` bench, CI rehearsal of e2f39d5 (ss_cold and ff_hot run alone)
    :header-rows: 1
    :widths: 11 9 11 8 12 14 21 11
 
@@ -267,44 +266,44 @@ repeats any row.
      - Power (mW)
    * - tt
      - 0
-     - 2.3729
+     - 2.3402
      - 3
      - 6.05
-     - 212.1 / 266.8
-     - 1.2465 / 1.3867 / 2.0491
-     - 0.480
+     - 187.0 / 266.8
+     - 1.2462 / 1.3861 / 2.0159
+     - 0.550
    * - ss_cold
      - 0
-     - 3.9576
+     - 3.9101
      - 4
      - 6.05
-     - 178.7 / 259.8
-     - 2.0525 / 2.2647 / 3.4780
-     - 0.365
+     - 168.3 / 259.8
+     - 2.0514 / 2.2648 / 3.4280
+     - 0.397
    * - ff_hot
      - 0
-     - 1.9480
+     - 2.0168
      - 3
      - 6.05
-     - 302.6 / 274.7
-     - 0.9634 / 1.0777 / 1.6731
-     - 0.800
+     - 376.8 / 274.8
+     - 0.9628 / 1.0771 / 1.7414
+     - 0.920
    * - sf_cold
      - 0
-     - 3.5790
+     - 3.3949
      - 4
      - 6.05
-     - 173.6 / 261.6
-     - 1.8997 / 2.0862 / 3.1753
-     - 0.354
+     - 122.3 / 261.7
+     - 1.8992 / 2.0887 / 2.9891
+     - 0.399
    * - fs_hot
      - 0
-     - 3.0014
-     - 4
+     - 3.0817
+     - 3
      - 6.05
-     - 131.5 / 268.2
-     - 1.4863 / 1.6614 / 2.5510
-     - 0.437
+     - 179.5 / 268.2
+     - 1.4856 / 1.6635 / 2.6309
+     - 0.494
 
 The macro bench calibrates, writes the checkerboard to every word, reads each
 word before writing its inverse over it, and reads all 16 words back at
@@ -342,7 +341,7 @@ corner kept its code.
      - ``macro``, five corners
    * - Read access after calibration
      - at most 5 ns, stretch 3.5 ns at tt
-     - 3.958 ns (ss_cold), 2.373 ns (tt)
+     - 3.910 ns (ss_cold), 2.340 ns (tt)
      - extracted
      - ``macro``, five corners
    * - ``cal_done`` after the release of ``rst_n``
@@ -352,17 +351,17 @@ corner kept its code.
      - ``macro``, five corners
    * - Worst '0' sense margin
      - at least 60 mV
-     - 131.5 mV (fs_hot)
+     - 122.3 mV (sf_cold)
      - extracted
      - ``macro``, five corners
    * - Supply power, 50 MHz, alternating reads and writes
      - at most 0.6 mW at tt
-     - 0.480 mW
+     - 0.550 mW
      - extracted
      - ``macro``, tt
    * - Highest unaddressed word line
      - at most 300 mV
-     - 19.9 mV (ff_hot)
+     - 20.1 mV (ff_hot)
      - extracted
      - ``macro``, five corners
    * - Array standby current, the larger of all '0' and all '1'
@@ -372,7 +371,7 @@ corner kept its code.
      - ``standby``, five corners
    * - Code and reads after a start with the read latch set
      - same code as a clean reset
-     - the same code and 0 bit errors at tt and ss_cold
+     - the same code and 0 bit errors at all three
      - extracted
      - ``upset``, tt, ss_cold and sf_cold
    * - Bit errors after a reset 0.5 ns into a write, and ``we`` with ``re``
@@ -427,17 +426,18 @@ corner kept its code.
      - ``delay_line``, five corners
    * - Shortest delay step, worst of 30 mismatch samples
      - at least 0.05 ns
-     - 0.132 ns (fs_hot)
+     - 0.159 ns (tt; the other corners were left out of the rehearsal by a
+       dropped corner list, since restored)
      - schematic
      - ``delay_line_mismatch``, five corners
    * - Data column's sense time after the replica's, sigma of 30 samples
      - at most 0.25 step
-     - 0.088 step (fs_hot)
+     - 0.102 step (sf_cold)
      - schematic
      - ``read_slice``, five corners
    * - The same, mean plus three sigma
      - at most 0.75 step
-     - 0.237 step (fs_hot)
+     - 0.271 step (sf_cold)
      - schematic
      - ``read_slice``, five corners
    * - ``sae`` to precharge on again
@@ -639,7 +639,7 @@ with that run's.
      - The array at standby, as the ``standby`` bench holds it
      - extracted
 
-.. list-table:: Model against the short macro run at each corner, ``model`` bench, CI rehearsal of ac91d93
+.. list-table:: Model against the short macro run at each corner, ``model`` bench, CI rehearsal of e2f39d5
    :header-rows: 1
    :widths: 12 14 22 12 12 14 14
 
@@ -652,39 +652,39 @@ with that run's.
      - ``leak_ua`` (uA)
    * - tt
      - 3 / 3
-     - 2.3469 / 2.3622
-     - 0.648
+     - 2.3162 / 2.3404
+     - 1.034
      - 0
      - 0.552
-     - 0.00247
+     - 0.00251
    * - ss_cold
      - 4 / 4
-     - 3.9184 / 3.9212
-     - 0.071
+     - 3.8671 / 3.8910
+     - 0.614
      - 0
      - 0.874
-     - 0.00185
+     - 0.00187
    * - ff_hot
      - 3 / 3
-     - 1.9132 / 1.9455
-     - 1.660
+     - 1.9728 / 2.0081
+     - 1.758
      - 0
-     - 0.438
-     - 0.0867
+     - 0.437
+     - 0.0907
    * - sf_cold
      - 4 / 4
-     - 3.5426 / 3.5813
-     - 1.081
+     - 3.3546 / 3.3747
+     - 0.596
      - 0
-     - 0.767
-     - 0.00186
+     - 0.768
+     - 0.0019
    * - fs_hot
-     - 4 / 4
-     - 2.9555 / 2.9900
-     - 1.154
+     - 3 / 3
+     - 3.0444 / 3.0709
+     - 0.863
      - 0
-     - 0.795
-     - 0.0520
+     - 0.796
+     - 0.0524
 
 The model's access is the latest of its March C- reads, and the macro's the
 latest of the short run's two reads. The model's ``cal_done`` comes 6.00
@@ -693,13 +693,12 @@ model's logic has no gate delays.
 
 The limit on access is 15% at each corner. The code must be the same, because
 one delay step is 15% to 18% of the access time at the fast corners, so a
-model one code off would miss the access row on that alone. The planted
-fault ``mux_taps_swapped`` swaps the multiplexer inputs of taps 1 and 2. In
-the CI rehearsal the transistors then calibrated to code 2 at tt and ff_hot
-and read 16 bit errors, while the model stayed at code 3, so the code row
-failed there. At ss_cold and sf_cold the model bench stopped without a value,
-so the fault was not counted as caught in the rehearsal. The bench was mended
-and the fault run again alone (section Results).
+model one code off would miss the access row on that alone. The block runs
+time every code through the multiplexer, so the planted fault
+``mux_taps_swapped`` now moves the model's code as it moves the transistors',
+and the delay line's own row ``dl_monotonic`` catches it. The planted fault
+``replica_read_stack`` is caught by the model's row ``replica_lead`` (section
+Results).
 
 Calibration logic
 -----------------

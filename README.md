@@ -47,12 +47,12 @@ The `macro` bench resets the macro and lets it calibrate. It then writes the che
 | Corner | Bit errors | Access (ns) | Code | `cal_done` after release (cycles) | '0' margin (mV) | '1' margin (mV) | clk to ren / rwl / sae (ns) | Unaddressed word line (mV) |
 |---|---|---|---|---|---|---|---|---|
 | tt | 0 | 2.3402 | 3 | 6.05 | 187.0 | 266.8 | 1.2462 / 1.3861 / 2.0159 | 12.7 |
-| ss_cold | 0 | 3.9576 | 4 | 6.05 | 178.7 | 259.8 | 2.0525 / 2.2647 / 3.4780 | 7.0 |
-| ff_hot | 0 | 1.9480 | 3 | 6.05 | 302.6 | 274.7 | 0.9634 / 1.0777 / 1.6731 | 19.9 |
+| ss_cold | 0 | 3.9101 | 4 | 6.05 | 168.3 | 259.8 | 2.0514 / 2.2648 / 3.4280 | 7.0 |
+| ff_hot | 0 | 2.0168 | 3 | 6.05 | 376.8 | 274.8 | 0.9628 / 1.0771 / 1.7414 | 20.1 |
 | sf_cold | 0 | 3.3949 | 4 | 6.05 | 122.3 | 261.7 | 1.8992 / 2.0887 / 2.9891 | 6.8 |
 | fs_hot | 0 | 3.0817 | 3 | 6.05 | 179.5 | 268.2 | 1.4856 / 1.6635 / 2.6309 | 15.0 |
 
-Supply power over the 30 strictly alternating cycles at tt is 0.480 mW (limit 0.6 mW). The specification sets power at typical only. The same bench prints 0.800 mW at ff_hot (1.95 V, 125 C), 0.437 mW at fs_hot, 0.365 mW at ss_cold and 0.354 mW at sf_cold. The worst access, 3.958 ns at ss_cold, is inside the 5 ns limit, and access at tt (2.37 ns) meets the 3.5 ns stretch. The worst '0' margin is 131.5 mV at fs_hot. It covers four sigma of the latch's own offset (24.0 mV from the 6.01 mV sigma at tt below, 22.4 mV from 5.60 mV at fs_hot) with room to spare.
+Supply power over the 30 strictly alternating cycles at tt is 0.550 mW (limit 0.6 mW), 0.070 mW more than with the 60 kOhm line, because the read-stack copy and its mirror draw about 54 uA from `vdd`. The specification sets power at typical only. The same bench prints 0.920 mW at ff_hot (1.95 V, 125 C), 0.494 mW at fs_hot, 0.397 mW at ss_cold and 0.399 mW at sf_cold. The worst access, 3.910 ns at ss_cold, is inside the 5 ns limit, and access at tt (2.34 ns) meets the 3.5 ns stretch. The worst '0' margin is 122.3 mV at sf_cold. It covers four sigma of the latch's own offset (24.0 mV from the 6.01 mV sigma at tt below, 22.4 mV from 5.60 mV at fs_hot) with room to spare.
 
 The macro-level decks run with device bypass, a 1 ns step cap and a truncation tolerance of 2 for the XSPICE bridges (the `upset` deck without bypass). On the model bench's short sequence at ss_cold this setting read access 27 ps faster than the 500 ps cap without bypass, and the margins within 3 mV. The 500 ps cap had read 38 ps slow against a 200 ps cap at tolerance 1 on the macro bench's first 600 ns, so the present setting is estimated to lie within about 11 ps of that tighter run ("Whole-macro runs too slow, and a looser time step that read wrong" under `doc/failures/`). Against the previous CI run, which used the 500 ps cap without bypass, the figures above moved by at most 6.1 ps of access and 1.1 mV of margin, and the codes did not move.
 
@@ -73,14 +73,14 @@ The table is from the CI rehearsal of e2f39d5, with the benches' bitline loads t
 | Latch threshold, sigma of 50 mismatch samples (mV) | at most 15 | 6.01 | 5.84 | | | 5.60 |
 | Latch resolution time (ps) | | 343 | 499 | 295 | 425 | 468 |
 | Shortest delay step, `ibias` 8 to 12 uA (ns) | at least 0.2 at ss_cold and sf_cold, at least 0.05 at all five | 0.183 | 0.267 | 0.186 | 0.229 | 0.266 |
-| Shortest delay step, worst of 30 mismatch samples, 10 uA (ns) | at least 0.05 | 0.162 | 0.220 | 0.147 | | 0.132 |
+| Shortest delay step, worst of 30 mismatch samples, 10 uA (ns) | at least 0.05 | 0.159 | | | | |
 | First read after a 2 us pause, worst tap (% of its delay) | at most 5 | 0.112 | 0.681 | 0.041 | 0.003 | 0.390 |
 | `sae` level between reads (mV) | at most 100 | 0.13 | 0.06 | 0.57 | 0.09 | 0.17 |
 | `sae` to precharge on again (ns) | at least 1.0 at ss_cold | 0.808 | 1.221 | 0.671 | 1.129 | 1.035 |
-| Read slice, data column's earliest start after the replica's, sigma of 30 samples (delay steps) | at most 0.25 | 0.077 | 0.101 | 0.073 | 0.108 | 0.150 |
-| Read slice, mean plus three sigma (delay steps) | at most 0.75 | 0.207 | 0.271 | 0.194 | 0.298 | 0.405 |
+| Read slice, data column's earliest start after the replica's, sigma of 30 samples (delay steps) | at most 0.25 | 0.071 | 0.087 | 0.052 | 0.102 | 0.087 |
+| Read slice, mean plus three sigma (delay steps) | at most 0.75 | 0.178 | 0.232 | 0.135 | 0.271 | 0.236 |
 
-A blank cell is a corner the row does not run at. `signoff` draws the hold mismatch samples at tt, the write mismatch samples at ss_cold (slow, 1.6 V and -40 C, as the specification sets write margin) and the latch's mismatch samples at tt, ss_cold and fs_hot (where the macro's '0' margin is smallest), and it runs retention at tt (the specification sets it at 27 C). The write bench prints its nominal margin at every corner, but only the mismatch figure at ss_cold is judged. The latch rows hold at every corner with the read bitline at its extracted value (15.78 fF of wiring and about 3 fF of unselected read drains) and 30% either side. The step row holds 0.2 ns at the slow corners, where the single guard code must cover the read-time spread. The precharge row is twice the latch's resolution time at ss_cold.
+A blank cell is a corner the row does not run at. The delay line's mismatch row ran at tt only in that rehearsal, because its list of corners had been dropped by mistake; the list of all five is back for the next run. `signoff` draws the hold mismatch samples at tt, the write mismatch samples at ss_cold (slow, 1.6 V and -40 C, as the specification sets write margin) and the latch's mismatch samples at tt, ss_cold and fs_hot (where the macro's '0' margin is smallest), and it runs retention at tt (the specification sets it at 27 C). The write bench prints its nominal margin at every corner, but only the mismatch figure at ss_cold is judged. The latch rows hold at every corner with the read bitline at its extracted value (15.78 fF of wiring and about 3 fF of unselected read drains) and 30% either side. The step row holds 0.2 ns at the slow corners, where the single guard code must cover the read-time spread. The precharge row is twice the latch's resolution time at ss_cold.
 
 The read slice puts one data column and the replica, each with its latch, on one `sae` from the delay line, on the extracted bitline wiring, and finds the earliest start at which each latch reads the discharge. With the sigma row, the mean-plus-three-sigma row holds mean plus four sigma under the one step that the guard code leaves. `make read_slice_code` adds one read at a fixed code, placed after `ren` as the timing control places it, and counts the samples that read the stored '0' as '1' (R4-1 in the table below). The runs at 8 uA and 12 uA of `ibias` (`make read_slice_bias`) were last made on the 60 kOhm line and have not been repeated on the present one.
 
@@ -137,16 +137,16 @@ The flow times `rep_q` as arriving 7.5 ns after the rising edge, which covers a 
 |---|---|---|
 | DR1: each tap in the first read after a 2 us pause against the read before it (`delay_line`) | all five | at most 0.681% of the code's delay (ss_cold), limit 5% |
 | DR2: shortest step between neighbouring codes, `ibias` 8 to 12 uA (`delay_line`) | ss_cold, sf_cold | 0.229 ns (sf_cold), limit 0.2 ns; every code slower than the one below at all five corners, by at least 0.183 ns (tt) |
-| DR3: highest level of any unaddressed word line (`macro`) | all five | 19.9 mV (ff_hot), limit 300 mV |
+| DR3: highest level of any unaddressed word line (`macro`) | all five | 20.1 mV (ff_hot), limit 300 mV |
 | DR4: far-end `wl` closed before either write bitline has fallen 10% (`write`) | all five | 114.8 ps to spare (ff_hot) |
-| DR5 and R3-3: both sense margins after calibration, as the latch decides (`macro`) | all five | '0' side 131.5 mV (fs_hot), limit 60 mV; '1' side 259.8 mV (ss_cold) |
-| DR6: start with the read latch set, `rep_q` at 0 and `rst_n` released 20 ps before an edge (`upset`) | tt, ss_cold, sf_cold | same code as a clean reset and 0 bit errors at tt and ss_cold; SF_UPSET |
+| DR5 and R3-3: both sense margins after calibration, as the latch decides (`macro`) | all five | '0' side 122.3 mV (sf_cold), limit 60 mV; '1' side 259.8 mV (ss_cold) |
+| DR6: start with the read latch set, `rep_q` at 0 and `rst_n` released 20 ps before an edge (`upset`) | tt, ss_cold, sf_cold | same code as a clean reset and 0 bit errors at all three |
 | DR7: reset 0.5 ns into a write, and a cycle with `we` and `re` (`reset_write`; `timing`) | tt; all five | 0 bit errors; 0 mode-gate errors |
 | DR12: the model's code against the transistors' (`model`, row `model_code`) | all five | the same code at every corner, access within 1.76% (ff_hot) |
 | DR13: `sae` to precharge on again (`timing`) | ss_cold | 1.221 ns, limit 1.0 ns (twice the latch's 499 ps resolution at ss_cold) |
 | R2-1 and R3-4: calibration and writes at 1.95 V, reads after the supply settles at 1.6 V, every source following the supply (`supply_step_lower`, `supply_step_upper`) | ss_cold | 0 bit errors, '0' margin 167.9 mV and 169.2 mV in the two halves, limit 60 mV |
 | R3-1 and R3-5: latch threshold and decisions with the bitline at its extracted value and 30% either side (`latch`) | all five | within 6.2 mV of `vref`, every decision right |
-| R3-2: data read slice against the replica's on one `sae`, 30 fixed-seed samples (`read_slice`) | all five | READ_SLICE |
+| R3-2: data read slice against the replica's on one `sae`, 30 fixed-seed samples (`read_slice`) | all five | sigma 0.052 (ff_hot) to 0.102 (sf_cold) delay steps, limit 0.25; mean plus three sigma at most 0.271 (sf_cold), limit 0.75 |
 | R3-7 and R3-9: replica latch on the data `sae`, calibration time (`macro`) | all five | 0 bit errors, `cal_done` 6.05 cycles after release |
 | R4-1: the read slice with one more read at the code that a -40 C calibration picks on fs (code 3), placed after `ren` as the timing control places it (`make read_slice_code`, 30 samples) | fs_hot | 7 of 30 samples read the stored '0' as '1' on the 60 kOhm line (commit 134d318); none on the present line, with at least 251 ps to spare |
 | R4-1 and R5-5: the model calibrated at each of (-40 C, 125 C) x (1.6 V, 1.95 V) and read at every other (`model`, rows `temperature_window`, `temperature_march`) | all five processes | least window left 0.149 ns (tt) to 0.209 ns (fs), and 0.053 ns on sf against 0.114 ns, open; 0 March C- errors |
@@ -184,7 +184,7 @@ The project needs these tools on `PATH`: xschem, ngspice 45 with the `ivlng` cod
 
 `signoff` builds nothing. It runs the benches of `signoff/faintleak.toml` at every corner and holds each figure to the limits in `signoff/faintleak.limits.toml`. It checks the drawn array (DRC, LVS, extraction, the standby row on the extraction, the layout fault) against `signoff/faintleak_array.limits.toml`. Both limits files are copied unchanged from the project's locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-The last whole `.ci/run`, the rehearsal of ac91d93, passed all 48 spec items of `signoff/faintleak.toml`, and two of its three planted faults were caught. It ended `SIGNOFF FAIL faintleak` after 4030 s, because the model bench stopped at ss_cold and sf_cold under the fault `mux_taps_swapped`, and `make check` then stopped before `signoff/faintleak_array.toml`. The read slice of the model bench was mended after it (the replica latch starts at 'fail', commit 79961f7). Since then, `signoff sim signoff/faintleak.toml model -j 5` gave the same figures at all five corners as the rehearsal, and `signoff run signoff/faintleak.toml --only faults -j 5` was run on the mended bench: with the fault applied the transistors calibrate to code 2 at tt and ff_hot while the model stays at code 3, and every corner gives a value. That run was stopped before its verdict, once its clean copy went on to rerun the macro's corner runs, so the catch is read from the fault run's figures, not from a signoff verdict. No whole `.ci/run` has been made on the commits after ac91d93. They also leave the access figure out of a macro run in which no output bit moves, where it read 0 before, and add `flock` and `nice` to the tools that `.ci/run` checks for.
+The last whole `.ci/run` to end was the rehearsal of ac91d93, on the 60 kOhm line, which ended `SIGNOFF FAIL faintleak` on its planted model fault (mended since). The rehearsal of e2f39d5, on the present line, shared the machine with runs made by hand and had not ended when this was written. It lost its macro runs at ss_cold and ff_hot to their 50-minute limit while they waited for whole-macro slots that the hand runs held (those corners were then run alone), and every other row that it reached was met except `temperature_window`, which stands in `signoff/pending`. With that row open and everything else met, `signoff run` ends `SIGNOFF OPEN faintleak`, which is not a sign-off. The planted faults were run on patched copies outside it, as "faintleak-sram datasheet", section Results, records. The commits after e2f39d5 change no circuit: the temperature pairs' figures are picked by a tested procedure, and the documents follow the runs.
 
 ## Run times
 
