@@ -501,15 +501,16 @@ corner kept its code.
      - logic
      - ``flow``
 
-The planted faults were not reached in that rehearsal. Each was run on a
-patched copy outside it: ``mux_taps_swapped`` makes code 2 faster than code 1
-(shortest step -0.205 ns at tt and -0.285 ns at ss_cold, row
-``dl_monotonic``, ``delay_line`` bench), and ``replica_read_stack`` gives a
-replica lead of 0.516 step at ss_cold and 0.715 step at fs_hot (row
-``replica_lead``, worked out from the parameter files of the model bench's
-block runs on the patched copy, whose macro runs were stopped).
-``ppn_stack_gate`` and ``ctrl_no_guard`` touch nothing that this change
-touched, and the layout fault of the array is unchanged.
+In the rehearsal's run of the planted faults, ``ppn_stack_gate`` failed the
+hold row (96.3 mV at ff_hot), ``ctrl_no_guard`` the logic bench (19
+failures) and ``mux_taps_swapped`` the row ``dl_monotonic`` (code 2 faster
+than code 1 at every corner, by up to 0.285 ns at ss_cold). The run of
+``replica_read_stack`` had not ended when this was written. On a patched copy
+outside the rehearsal it gives a replica lead of 0.516 step at ss_cold and
+0.715 step at fs_hot (row ``replica_lead``, worked out from the parameter
+files of the model bench's block runs, whose macro runs were stopped). The
+layout fault of the array is unchanged, and the array's configuration had
+not run when this was written.
 
 .. figure:: access_corners.png
 
