@@ -220,7 +220,7 @@ The five corner runs of the macro start first. The locked rows of the model come
 | `flow/` | The stock OpenROAD flow's settings, constraints and script for the calibration logic |
 | `model/` | The real-number model of the macro and its March C- and logic benches |
 | `benches/` | ngspice decks; the macro sequences and their schedules are typed by `stimulus.tcl`; `crossings.toml` adds the crossing corners for `make crossings`, `temperature.toml` the temperatures of `make temperature_window`, and `plots.toml` the datasheet's timing diagram for `make plot_runs` |
-| `scripts/` | Measurements (`snm.tcl`, `macro_measure.tcl`), the model bench (`model_bench.tcl`, `temperature_window.tcl`), the deck writer and lock of the command benches (`deck.tcl`, `run_deck.tcl`) and schematic generators |
+| `scripts/` | Measurements (`snm.tcl`, `macro_measure.tcl`), the model bench (`model_bench.tcl` with `temperature_points.tcl`, and `temperature_window.tcl`), the deck writer and lock of the command benches (`deck.tcl`, `run_deck.tcl`) and schematic generators |
 | `tests/` | tcltest tests of the measurements, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | Sign-off configurations, locked limits and the pending list |
 | `doc/` | The datasheet with its plots and their script, the design review table, the crossings record, the layout picture and a note on each design failure met |
