@@ -505,10 +505,11 @@ In the rehearsal's run of the planted faults, ``ppn_stack_gate`` failed the
 hold row (96.3 mV at ff_hot), ``ctrl_no_guard`` the logic bench (19
 failures) and ``mux_taps_swapped`` the row ``dl_monotonic`` (code 2 faster
 than code 1 at every corner, by up to 0.285 ns at ss_cold). The run of
-``replica_read_stack`` had not ended when this was written. On a patched copy
-outside the rehearsal it gives a replica lead of 0.516 step at ss_cold and
-0.715 step at fs_hot (row ``replica_lead``, worked out from the parameter
-files of the model bench's block runs, whose macro runs were stopped). The
+``replica_read_stack`` had not ended when this was written. Its model bench
+runs at tt and ss_cold gave a replica lead of 0.529 step and 0.516 step
+against 0.25 (row ``replica_lead``), and on a patched copy outside the
+rehearsal fs_hot gave 0.715 step (worked out from the parameter files of the
+model bench's block runs, whose macro runs were stopped). The
 layout fault of the array is unchanged, and the array's configuration had
 not run when this was written.
 

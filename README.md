@@ -184,7 +184,7 @@ The project needs these tools on `PATH`: xschem, ngspice 45 with the `ivlng` cod
 
 `signoff` builds nothing. It runs the benches of `signoff/faintleak.toml` at every corner and holds each figure to the limits in `signoff/faintleak.limits.toml`. It checks the drawn array (DRC, LVS, extraction, the standby row on the extraction, the layout fault) against `signoff/faintleak_array.limits.toml`. Both limits files are copied unchanged from the project's locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-The last whole `.ci/run` to end was the rehearsal of ac91d93, on the 60 kOhm line, which ended `SIGNOFF FAIL faintleak` on its planted model fault (mended since). The rehearsal of e2f39d5, on the present line, shared the machine with runs made by hand and had not ended when this was written. It lost its macro runs at ss_cold and ff_hot to their 50-minute limit while they waited for whole-macro slots that the hand runs held (those corners were then run alone), and every other row that it reached was met except `temperature_window`, which stands in `signoff/pending`. With that row open and everything else met, `signoff run` ends `SIGNOFF OPEN faintleak`, which is not a sign-off. In its run of the planted faults, `ppn_stack_gate`, `ctrl_no_guard` and `mux_taps_swapped` failed their rows, and `replica_read_stack` had not ended; "faintleak-sram datasheet", section Results, records the figures and the patched copy on which the last was run outside it. The commits after e2f39d5 change no circuit: the temperature pairs' figures are picked by a tested procedure, and the documents follow the runs.
+The last whole `.ci/run` to end was the rehearsal of ac91d93, on the 60 kOhm line, which ended `SIGNOFF FAIL faintleak` on its planted model fault (mended since). The rehearsal of e2f39d5, on the present line, shared the machine with runs made by hand and had not ended when this was written. It lost its macro runs at ss_cold and ff_hot to their 50-minute limit while they waited for whole-macro slots that the hand runs held (those corners were then run alone), and every other row that it reached was met except `temperature_window`, which stands in `signoff/pending`. With that row open and everything else met, `signoff run` ends `SIGNOFF OPEN faintleak`, which is not a sign-off. In its run of the planted faults, `ppn_stack_gate`, `ctrl_no_guard` and `mux_taps_swapped` failed their rows, and `replica_read_stack` had not ended, with a replica lead of 0.529 and 0.516 step against 0.25 at the two corners it had run (tt, ss_cold); "faintleak-sram datasheet", section Results, records the figures and the patched copy on which the last was run outside it. The commits after e2f39d5 change no circuit: the temperature pairs' figures are picked by a tested procedure, and the documents follow the runs.
 
 ## Run times
 
