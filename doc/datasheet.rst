@@ -699,8 +699,9 @@ model one code off would miss the access row on that alone. The block runs
 time every code through the multiplexer, so the planted fault
 ``mux_taps_swapped`` now moves the model's code as it moves the transistors',
 and the delay line's own row ``dl_monotonic`` catches it. The planted fault
-``replica_read_stack`` is caught by the model's row ``replica_lead`` (section
-Results).
+``replica_read_stack`` is caught by the row ``replica_lead`` of the
+``model_lead`` bench, which repeats the block runs without the standby run and
+runs the model's March C- on them (section Results).
 
 Calibration logic
 -----------------

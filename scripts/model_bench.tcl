@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # The model bench: block runs at the corner, the model's March C- on their figures, and a short macro run beside it.
-# Usage: tclsh scripts/model_bench.tcl [blocks]   (from the project root, as the command of a signoff bench;
-# with "blocks" only the block runs and the parameter file)
+# Usage: tclsh scripts/model_bench.tcl [blocks|lead]   (from the project root, as the command of a signoff bench;
+# with "blocks" only the block runs and the parameter file, with "lead" the block runs and the model's code)
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root layout bitline_cap.tcl]
@@ -263,14 +263,16 @@ proc run_model {image log params_path {after_path ""}} {
 
 proc main {mode} {
     global root env block_names
-    if {$mode ni {all blocks}} { error "usage: tclsh scripts/model_bench.tcl \[blocks\]" }
+    if {$mode ni {all blocks lead}} { error "usage: tclsh scripts/model_bench.tcl \[blocks|lead\]" }
     foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_TEMP} {
         if {![info exists env($name)] || $env($name) eq ""} { error "$name is not set: run this as a signoff command bench" }
     }
     set dir $env(SIGNOFF_DIR)
 
+    # The replica's lead needs no standby run, and stands alone so that its
+    # planted fault reruns a few minutes a corner and not the whole bench
     set start [child_cpu]
-    set params [block_runs]
+    set params [block_runs [expr {$mode ne "lead"}]]
     set params_path [file join $dir model.params]
     write_params $params_path $params
     set block_cpu [expr {[child_cpu] - $start}]
@@ -284,6 +286,15 @@ proc main {mode} {
 
     set image [compile_model $dir]
     set model [run_model $image [file join $dir march.log] $params_path]
+    if {$mode eq "lead"} {
+        puts [format "replica_lead_steps = %.4f" [replica_lead_steps $params [dict get $model model_code]]]
+        puts "model_code = [dict get $model model_code]"
+        foreach name {t_replica t_data} {
+            puts [format "%s = %.6g" $name [dict get $params $name]]
+        }
+        puts [format "block_cpu_s = %.1f" $block_cpu]
+        return
+    }
 
     # Block runs at the ends of the temperature and supply range, and the model
     # on every pair of them. They run ahead of the macro run, which often waits
@@ -315,7 +326,6 @@ proc main {mode} {
         puts stderr "model_bench: no output bit moved in the macro run's reads, so there is no transistor access to compare with"
     }
     lappend lines "march_errors = [dict get $model march_errors]"
-    lappend lines [format "replica_lead_steps = %.4f" [replica_lead_steps $params [dict get $model model_code]]]
     lappend lines "code_difference = [expr {abs([dict get $model model_code] - [dict get $macro cal_code])}]"
     lappend lines "model_access_ns = [dict get $model model_access_ns]"
     if {$measured} { lappend lines "macro_access_ns = [dict get $macro access_ns]" }
@@ -336,7 +346,7 @@ proc main {mode} {
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] > 1} {
-        puts stderr "usage: tclsh scripts/model_bench.tcl \[blocks\]"
+        puts stderr "usage: tclsh scripts/model_bench.tcl \[blocks|lead\]"
         exit 2
     }
     if {[catch {main [expr {[llength $argv] ? [lindex $argv 0] : "all"}]} message]} {

@@ -102,7 +102,7 @@ The estimate in `netlist/faintleak_array.spice` put 28.8 fF of wiring on each re
 
 ### Model against the transistors
 
-The real-number model (`model/faintleak_model.sv`) times every read from parameters that the `model` bench measures in block runs at the same corner, and the bench holds it to a short macro run with the extracted array (calibration, two writes, two reads). The block runs are the timing control with its mode registers, the decoder replica and the core's loads (clk to `ren` and `start`, every delay-line tap), the delay line alone at codes 0 to 15 in turn (each code's tap to `sae` through the multiplexer and output buffer), a read slice on the extraction's own cells of row 0, data column 15 and the replica column (the earliest `sae` at which the replica and the data column pass, the latch outputs), and the extracted array at standby for the leakage. The model then runs March C- on those parameters, and on every ordered pair of the block runs at (-40 C, 125 C) x (1.6 V, 1.95 V) at the corner's process ("Temperature window after calibration" under `doc/`). Figures from the `model` bench in the CI rehearsal:
+The real-number model (`model/faintleak_model.sv`) times every read from parameters that the `model` bench measures in block runs at the same corner, and the bench holds it to a short macro run with the extracted array (calibration, two writes, two reads). The block runs are the timing control with its mode registers, the decoder replica and the core's loads (clk to `ren` and `start`, every delay-line tap), the delay line alone at codes 0 to 15 in turn (each code's tap to `sae` through the multiplexer and output buffer), a read slice on the extraction's own cells of row 0, data column 15 and the replica column (the earliest `sae` at which the replica and the data column pass, the latch outputs), and the extracted array at standby for the leakage. The model then runs March C- on those parameters, and on every ordered pair of the block runs at (-40 C, 125 C) x (1.6 V, 1.95 V) at the corner's process ("Temperature window after calibration" under `doc/`). The `model_lead` bench repeats the block runs without the standby run and gives the replica's lead over the slowest data column at the code the model calibrates to, so its planted fault reruns a few minutes a corner and not the whole model bench. Figures from the `model` bench in the CI rehearsal:
 
 | Corner | Code, model / macro | Access, model / macro (ns) | Access error (%) | March C- errors | `t_replica` / `t_data` (ns) | Replica lead (steps) | Least window over the temperature and supply pairs (ns) | CPU, block runs / pairs / macro run (s) |
 |---|---|---|---|---|---|---|---|---|
@@ -150,7 +150,7 @@ The flow times `rep_q` as arriving 7.5 ns after the rising edge, which covers a 
 | R3-7 and R3-9: replica latch on the data `sae`, calibration time (`macro`) | all five | 0 bit errors, `cal_done` 6.05 cycles after release |
 | R4-1: the read slice with one more read at the code that a -40 C calibration picks on fs (code 3), placed after `ren` as the timing control places it (`make read_slice_code`, 30 samples) | fs_hot | 7 of 30 samples read the stored '0' as '1' on the 60 kOhm line (commit 134d318); none on the present line, with at least 251 ps to spare |
 | R4-1 and R5-5: the model calibrated at each of (-40 C, 125 C) x (1.6 V, 1.95 V) and read at every other (`model`, rows `temperature_window`, `temperature_march`) | all five processes | least window left 0.149 ns (tt) to 0.209 ns (fs), and 0.053 ns on sf against 0.114 ns, open; 0 March C- errors |
-| R4-2: the model's replica lead over the slowest data column (`model`, row `replica_lead`) | all five | 0 step or less; the planted `replica_read_stack` gives 0.516 step (ss_cold) and 0.715 step (fs_hot) against 0.25 |
+| R4-2: the model's replica lead over the slowest data column (`model_lead`, row `replica_lead`) | all five | 0 step or less; the planted `replica_read_stack` gives 0.516 step (ss_cold) and 0.715 step (fs_hot) against 0.25 |
 | R4-4: a real sense latch started at 'pass' on `clr_rep_n` (`timing`, rows `replica_control`, `replica_clear`) | all five | 0 errors, the clear ends 0.290 ns (ff_hot) to 0.494 ns (ss_cold) before `sae` |
 | R4-3: a fallback to ngspice's transient operating point voids a command bench's run, and the upset bench, the read slice and the model slice check their `.ic` start states (`standby`, `read_slice` with 2 samples, `model_blocks` of `benches/temperature.toml`) | tt | no fallback in these runs' logs; the read slice's figures the same as before the change, standby 0.00246 uA and `t_replica` 0.552 ns as in the CI rehearsal; each check stops a copy of its deck with one start state flipped; the upset bench's check was run on a small deck of the timing control and the replica latch, not on the whole bench |
 | R4-7: every measure in a control loop set to -1 first and checked (`delay_line`, `delay_line_mismatch`, `latch`, `latch_mismatch`, `retention`, `timing`, `read_slice`), and the access measurement's tests with a worse first and a worse second read | tt | the same figures as before the change; a copy of each deck with one edge taken away stops with a message |
