@@ -126,6 +126,20 @@ xp15 0 0 0 vdd rbl_rep vdd 0 ppn10t_replica
 + v(xr0c0.q)=0 v(xr0c1.q)=0 v(xr0c2.q)=0 v(xr0c3.q)=0 v(xr0c4.q)=0 v(xr0c5.q)=0 v(xr0c6.q)=0 v(xr0c7.q)=0
 + v(xr0c8.q)=0 v(xr0c9.q)=0 v(xr0c10.q)=0 v(xr0c11.q)=0 v(xr0c12.q)=0 v(xr0c13.q)=0 v(xr0c14.q)=0
 
+* Hints for the initial solution, each true at the start of every run: with
+* start low, every starved stage of the delay line high and sae low, and both
+* latches' outputs at 'fail' (x low, q high). Without the line's hints plain
+* Newton fails in many mismatch samples and the initial solution falls back to
+* gmin stepping, at 6 to 17 times the iterations. The data latch's output has
+* no clear, so its hint sets the state that a read must overturn. Left at
+* 'pass', a probe near the edge could end at 'pass' without the output ever
+* changing.
+.nodeset v(xdl.stage0_mid)={vdd} v(xdl.stage1_mid)={vdd} v(xdl.stage2_mid)={vdd} v(xdl.stage3_mid)={vdd}
++ v(xdl.stage4_mid)={vdd} v(xdl.stage5_mid)={vdd} v(xdl.stage6_mid)={vdd} v(xdl.stage7_mid)={vdd}
++ v(xdl.stage8_mid)={vdd} v(xdl.stage9_mid)={vdd} v(xdl.stage10_mid)={vdd} v(xdl.stage11_mid)={vdd}
++ v(xdl.stage12_mid)={vdd} v(xdl.stage13_mid)={vdd} v(xdl.stage14_mid)={vdd} v(xdl.stage15_mid)={vdd}
++ v(sae)=0 v(xsd.x)=0 v(xsr.x)=0
+
 * Read bitline wiring as extracted from the drawn array (make bitlines): the
 * largest data column's 15.78 fF (columns 0 to 14, where column 15 has 15.50 fF)
 * and the replica's 15.41 fF, between static tracks. The read drains come with
@@ -251,27 +265,47 @@ set low_rep = $&early
 set high_rep = $&late
 
 * Earliest start at which each latch reads the discharge. Both latches sit on
-* the one sae, so every run tests one start for both: the first two runs check
-* that the window's ends give the expected decisions, and each run after them
-* halves the wider of the two brackets and narrows the other where it can.
+* the one sae, so every run tests one start for both: each run halves the wider
+* of the two brackets and narrows the other where it can.
 * Each search closes to 8 ps, under 5% of the shortest step at any corner; the
 * rounding adds about 3 ps rms to the difference, which raises its sigma by under 1%.
+* The window's ends are run last, and only where a closed bracket still reaches
+* one, since a latch that failed or passed inside the window already shows its
+* decision at that end. Both latches must fail at the early end and pass at the
+* late end, so a window in the wrong place still stops the run.
+set low_end = $low_data
+set high_end = $high_data
+set low_done = 0
+set high_done = 0
 set probe = 0
 while $probe < 24
-  if $probe eq 0
-    set t = $low_data
-  end
-  if $probe eq 1
-    set t = $high_data
-  end
-  if $probe gt 1
-    let width_data = $high_data - $low_data
-    let width_rep = $high_rep - $low_rep
-    if width_data lt 8e-12
-      if width_rep lt 8e-12
-        break
+  let width_data = $high_data - $low_data
+  let width_rep = $high_rep - $low_rep
+  set end_probe = 0
+  if (width_data lt 8e-12) & (width_rep lt 8e-12)
+    if $low_done eq 0
+      if ($low_data eq $low_end) | ($low_rep eq $low_end)
+        set end_probe = 1
       end
     end
+    if $end_probe eq 0
+      if $high_done eq 0
+        if ($high_data eq $high_end) | ($high_rep eq $high_end)
+          set end_probe = 2
+        end
+      end
+    end
+    if $end_probe eq 0
+      break
+    end
+  end
+  if $end_probe eq 1
+    set t = $low_end
+  end
+  if $end_probe eq 2
+    set t = $high_end
+  end
+  if $end_probe eq 0
     if width_data ge width_rep
       let mid = ($low_data + $high_data) / 2
     else
@@ -309,8 +343,8 @@ while $probe < 24
   end
   let data_pass = data_decided lt $half
   let rep_pass = rep_decided lt $half
-  if $probe lt 2
-    let wanted = ($probe eq 1)
+  if $end_probe gt 0
+    let wanted = ($end_probe eq 2)
     if data_pass ne wanted
       echo "read_slice: the data latch gives the wrong decision at an end of its search window"
       quit 1
@@ -318,6 +352,11 @@ while $probe < 24
     if rep_pass ne wanted
       echo "read_slice: the replica latch gives the wrong decision at an end of its search window"
       quit 1
+    end
+    if $end_probe eq 1
+      set low_done = 1
+    else
+      set high_done = 1
     end
   else
     if $t gt $low_data

@@ -37,4 +37,59 @@ Samples 1 and 2 at sf_cold (sample 2 needs gmin stepping in every initial soluti
 | True gmin stepping alone (`gminsteps=10`) | sample 2's search did not close |
 | A 60 ps step cap on every transient | at tt the data column's earliest start moved by 10 ps and the step by 13 ps, and at sf_cold by 34 ps, with no saving at tt |
 
-The deck stays as it is. The CPU per sample is on the pending list (`run_budget`).
+The deck was left as it was after these tries, and the CPU per sample went on the pending list (`run_budget`).
+
+## The nodes behind gmin stepping
+
+A profile of sample 2 at sf_cold with `rusage` showed where a probe's CPU went: about 4.1 s in the initial solution (570 iterations of gmin stepping at 7 ms each, on 4,502 equations) against 1.3 s for a 2.4 ns transient, and 2.7 s once for parsing. When every node was given its solved value as a `.nodeset`, plain Newton converged in 8 iterations. Halving the set of hinted nodes from run to run left `sae` at sf_cold, but at ss_cold and ff_hot `sae` alone did not help, and at fs_hot it made plain Newton fail where it had not before. There the delay line's nodes were the ones that mattered. Hinting every starved stage's output high (`xdl.stage0_mid` to `xdl.stage15_mid`) with `sae` low gave plain Newton in 25 to 40 iterations in the seven samples tried, against 210 to 570 with gmin stepping. In the 16 samples below no initial solution of the new deck needed gmin stepping, where the old deck needed it in 9 of them (in most of their runs in 8 of those, in one run in the ninth). Each hint is a logic level that holds at the start of every run at every code, since `start` is low then.
+
+The same runs showed a second fault. The data latch's output (`dout`) has no clear, and the initial solution left it at 'pass' in some runs and at 'fail' in others, even between the probes of one sample. At ff_hot, gmin stepping left both latches' output stages half way (`x` at 0.86 V and 0.91 V with a 1.95 V supply). The start state moves the latch's decision near its edge, so where a decisive probe started at 'pass' the data column's earliest start came out one step of the search (about 5 ps) earlier. The replica latch is cleared to 'fail' before every read, as in the core. The data latch is now hinted to 'fail' as well (`.nodeset v(xsd.x)=0`), which is the state that a read of the stored '0' must overturn, and the replica latch's hint keeps its start the same in every run.
+
+A control run with only `sae` hinted and the data latch hinted to 'pass' (samples 1 to 3 at sf_cold, where the old deck's decisive probes started at 'pass') gave the old figures to within 0.01 ps.
+
+## Window ends run last
+
+The two runs at the ends of the search window used to come first. They now run only after both searches have closed, and only where a bracket still reaches that end. Both latches must still fail at the early end and pass at the late end. A bracket that never moved off an end shows that every run inside gave one decision, so a window in the wrong place still ends at an end run and stops the deck. Copies of the tt sample 1 deck with the window moved 0.4 ns late and 0.4 ns early both stopped with "the data latch gives the wrong decision at an end of its search window". Every probe sits at a midpoint of the same window, so the closed brackets, and the figures, do not depend on the order as long as each latch's decision changes once across the window. This saves two runs in most samples.
+
+## Figures before and after
+
+Samples 1 to 4 at tt, ss_cold and sf_cold and 1 to 2 at ff_hot and fs_hot, with the CI seed (`signoff sim signoff/faintleak.toml read_slice --corner C --samples N`, schematic). Each cell gives the old deck's value, then the new one's.
+
+| Corner, sample | `data_ps` | `replica_ps` | `step_ps` | `difference_steps` | Runs of the search |
+|---|---|---|---|---|---|
+| tt 1 | 765.037 / 769.812 | 765.037 / 765.037 | 206.432 / 206.432 | 0.0000 / 0.0231 | 8 / 6 |
+| tt 2 | 802.168 / 807.056 | 807.058 / 807.056 | 195.816 / 195.816 | -0.0250 / 0.0000 | 10 / 6 |
+| tt 3 | 788.743 / 793.544 | 793.546 / 793.544 | 194.111 / 194.111 | -0.0247 / 0.0000 | 10 / 6 |
+| tt 4 | 732.969 / 732.968 | 742.548 / 742.547 | 182.819 / 182.819 | -0.0524 / -0.0524 | 9 / 7 |
+| ss_cold 1 | 578.873 / 578.868 | 563.918 / 563.912 | 298.484 / 298.484 | 0.0501 / 0.0501 | 10 / 8 |
+| ss_cold 2 | 644.622 / 639.427 | 649.812 / 649.808 | 281.332 / 281.332 | -0.0185 / -0.0369 | 8 / 9 |
+| ss_cold 3 | 623.84 / 623.84 | 628.75 / 628.75 | 281.783 / 281.783 | -0.0174 / -0.0174 | 8 / 6 |
+| ss_cold 4 | 515.412 / 520.183 | 524.953 / 524.953 | 262.246 / 262.246 | -0.0364 / -0.0182 | 9 / 6 |
+| sf_cold 1 | 739.105 / 744.189 | 718.743 / 718.737 | 257.583 / 257.583 | 0.0791 / 0.0988 | 10 / 8 |
+| sf_cold 2 | 778.595 / 783.783 | 788.979 / 788.975 | 239.369 / 239.359 | -0.0434 / -0.0217 | 11 / 6 |
+| sf_cold 3 | 762.501 / 767.323 | 767.329 / 767.323 | 232.283 / 232.283 | -0.0208 / 0.0000 | 8 / 6 |
+| sf_cold 4 | 689.026 / 693.791 | 689.026 / 689.021 | 222.685 / 222.685 | 0.0000 / 0.0214 | 8 / 6 |
+| ff_hot 1 | 753.768 / 753.768 | 753.768 / 753.768 | 202.635 / 202.635 | 0.0000 / 0.0000 | 8 / 6 |
+| ff_hot 2 | 792.564 / 792.564 | 792.564 / 792.564 | 190.052 / 190.052 | 0.0000 / 0.0000 | 8 / 6 |
+| fs_hot 1 | 651.885 / 651.885 | 651.885 / 651.885 | 286.159 / 286.159 | 0.0000 / 0.0000 | 8 / 6 |
+| fs_hot 2 | 719.413 / 719.411 | 724.47 / 724.467 | 280.082 / 280.082 | -0.0181 / -0.0181 | 10 / 8 |
+
+`replica_ps` and `step_ps` agree to within 0.01 ps in every sample. `data_ps` agrees where the old deck's data latch started its decisive probes at 'fail'. In the eight samples where they started at 'pass' it moves one step of the search later, which raises `difference_steps` by 0.018 to 0.025. In sample 2 at ss_cold both decks started every probe at 'fail', and the new one's third probe passed where the old one's failed, at the same start time. That start lies on the data column's edge to within the solver's tolerance (the old deck reached its initial solution by gmin stepping, the new one by plain Newton), so the sample moves one step earlier and neither figure is the better one. The one step is the rounding of the 8 ps search.
+
+A fixed-code read (`--at check_code=3 --at start_after_ren=-0.486`, samples 1 and 2 at fs_hot) passed in both latches with 279 ps and 352 ps of margin.
+
+## CPU
+
+Each old deck and new deck of one sample ran side by side as copies of the run folders above, with ngspice and signoff's start-up file, under `/usr/bin/time`. The machine was shared with other work (load 5 to 7 on 8 cores), so the times are longer than they would be alone, but each pair saw the same load.
+
+| Sample | CPU, old deck (s) | CPU, new deck (s) | Saving |
+|---|---|---|---|
+| tt 1 | 53.6 | 42.2 | 21% |
+| ss_cold 1 | 79.1 | 52.8 | 33% |
+| sf_cold 2 | 150.3 | 43.4 | 71% |
+| ff_hot 1 | 66.2 | 33.1 | 50% |
+| fs_hot 1 | 54.1 | 41.2 | 24% |
+
+Over the five pairs the CPU fell from 403 s to 213 s. The whole 16-sample runs of the table took 1,184 s of CPU with the old deck and 718 s with the new one, under heavier and unequal load. In the new deck the transients take almost all of it. In tt sample 1, 40 s of its 46 s went into 1,796 time points at 3.4 iterations each, held at the 20 ps step cap, 4 s into the nine initial solutions and 3.8 s into parsing. A sample is therefore still above the 20 s of the run-time budget, and `run_budget` stays on the pending list.
+
+Ending each probe sooner after `sae` was considered and dropped. In sample 1 at sf_cold the replica latch's output crossed half the supply up to 0.79 ns after `sae` in probes near its edge, against the 1.2 ns that a probe runs on.
