@@ -2,8 +2,10 @@ delay line under mismatch: every code once in a row at 10 uA
 
 * Tighter truncation-error limit than the nominal bench, because one line has no other
 * edges to keep the steps short. At tt every step between codes comes within 5 ps of a
-* run with 10 ps steps, where trtol=1 left them up to 40 ps off.
+* run with 10 ps steps, where trtol=1 left them up to 40 ps off. At ss_cold (sample 1)
+* they come within 15 ps.
 .options trtol=0.5
+.options klu
 
 Vdd vdd 0 {vdd}
 
