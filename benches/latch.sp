@@ -120,8 +120,10 @@ Cq16 q16 0 10f
 save rbl vref sae q vdd start xdut.rbl_s xdut.vref_s xdut.sae_d
 set tstop = 10n
 
-* Discharge rate, and sae against start, with the edges where the deck puts them
-tran 10p $tstop
+* Discharge rate, and sae against start, with the edges where the deck puts them.
+* The run ends once the deck's second read has stopped discharging rbl, because
+* nothing later is measured.
+tran 10p 6.6n
 meas tran vdd_v find v(vdd) at=0.1n
 let half = vdd_v / 2
 let tenth = vdd_v / 10
@@ -242,18 +244,24 @@ print resolve_ps resolve0_ps resolve1_ps q0_ok q1_ok clr_ok switch_off_mv kick_m
 * Offset: the level of the floating rbl against vref at which cycle 2 turns from '1'
 * to '0', by bisection on the end of the discharge. The last runs bound the level
 * from both sides. A first run 100 mV lower must decide '0'.
+* These runs end 1 ns after sae has fallen again and read q just before, since
+* q only has to hold the decision. The placement run above still reads q at 9.9 ns.
 set t_high = $t1_last
 set level_high = $in1_last
 let t_low = $t1_last + 0.1 / $slope1
 set t_low = $&t_low
 alterparam trwl1 = $t_low
+let t_search = $t_low + $lag + 2.2n
+let t_hold = t_search - 0.1n
+set t_search = $&t_search
+set t_hold = $&t_hold
 reset
-tran 10p $tstop
+tran 10p $t_search
 let input = v(rbl) - v(vref)
 let level = -1
 let q1 = -1
 meas tran level find input when v(sae)=$tenth rise=2
-meas tran q1 find v(q) at=9.9n
+meas tran q1 find v(q) at=$t_hold
 if (level eq -1) | (q1 eq -1)
   echo "latch: no second sae edge or no output in the offset search's first run"
   quit 1
@@ -265,13 +273,17 @@ repeat 8
   let t1 = ($t_high + $t_low) / 2
   set t1 = $&t1
   alterparam trwl1 = $t1
+  let t_search = $t1 + $lag + 2.2n
+  let t_hold = t_search - 0.1n
+  set t_search = $&t_search
+  set t_hold = $&t_hold
   reset
-  tran 10p $tstop
+  tran 10p $t_search
   let input = v(rbl) - v(vref)
   let level = -1
   let q1 = -1
   meas tran level find input when v(sae)=$tenth rise=2
-  meas tran q1 find v(q) at=9.9n
+  meas tran q1 find v(q) at=$t_hold
   if (level eq -1) | (q1 eq -1)
     echo "latch: no second sae edge or no output in an offset run"
     quit 1
