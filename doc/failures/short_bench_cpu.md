@@ -1,0 +1,56 @@
+# Delay line mismatch and latch benches heavy on CI's CPU
+
+## What failed
+
+`delay_line_mismatch` (150 samples) and `latch` (15 runs) took about 100 and 67 core-minutes of a CI run under load. We looked for changes that keep every figure within 2 ps or 0.3 mV and keep the circuits, corners, samples and rows.
+
+## Cause
+
+Both benches spend their time in device evaluation on switching edges, which the measurement needs.
+
+A `delay_line_mismatch` sample at ss_cold (sample 1) spends 22.8 s of 24 s in its one transient: 7,599 time points (2,196 of them rejected) and 30,162 Newton iterations, of which device load takes 15.7 s, factoring 3.5 s and solving 1.35 s. Within each 25 ns read, 45% of the accepted points fall on the falling edge of `start`, 45% on the rising edge up to `sae`, 7% on the code change and 3% on the rest. Reading the delays needs the rising edge, and the back-to-back reads need the falling edge and the code change.
+
+A `latch` run is 13 transients (the first run, three placement runs at tt, the 100 mV lower run and eight bisection runs) of about 1,080 points each at the 10 ps cap, with 3.3 Newton iterations a point. Each takes 16 s to 19 s, mostly device load, and each `reset` takes about 1 s. The deck already used KLU.
+
+## Fix
+
+`delay_line_mismatch` uses KLU. Its figures move by at most 0.003 ps.
+
+In `latch`, the first run stops at 6.6 ns, once the deck's second read has stopped discharging `rbl`. The 100 mV lower run and the bisection runs stop 2.2 ns after their own `start` edge plus the measured lag, which is 1 ns after `sae` has fallen again, and read `q` 0.1 ns before that. The placement runs keep the 10 ns span, so the final '1' read is still held to 9.9 ns. Every run keeps its 10 ps step, and the time points up to the new end are the same as before. The run has 10% fewer time points (12,623 against 14,070 at tt).
+
+## Results
+
+Samples 1 to 3 at ss_cold, sf_cold and ff_hot for `delay_line_mismatch`, and the 19 fF bitline at tt, ss_cold and ff_hot for `latch`, were run before and after the change. The mismatch figures are the same within 0.003 ps, and the latch's figures are unchanged except `q1` of the search runs. That one is now read about 1 ns after `sae` falls instead of at 9.9 ns, so at ss_cold it sits up to 1.3 mV from its rail, and every run gives the same decision as before. A copy of the new latch deck whose search runs end before the second `sae` edge stops with its message and exit code 1.
+
+CPU in user seconds from `/usr/bin/time -v`, on a machine shared with other work:
+
+| Run | Before | After |
+|---|---|---|
+| `delay_line_mismatch` ss_cold, samples 1 to 3 | 83.5 | 77.3 |
+| `delay_line_mismatch` sf_cold, samples 1 to 3 | 70.7 | 64.4 |
+| `delay_line_mismatch` ff_hot, samples 1 to 3 | 90.8 | 74.6 |
+| `delay_line_mismatch` ss_cold sample 1, both decks at once | 34.1 | 25.6 |
+| `delay_line_mismatch` ss_cold sample 2, both decks at once | 31.9 | 19.6 |
+| `delay_line_mismatch` sf_cold sample 1, both decks at once | 25.9 | 26.7 |
+| `delay_line_mismatch` ff_hot sample 1, both decks at once | 29.3 | 24.4 |
+| `latch` tt 19 fF | 191.1 | 252.7 |
+| `latch` ss_cold 19 fF | 246.6 | 265.6 |
+| `latch` ff_hot 19 fF | 250.0 | 223.6 |
+| `latch` tt 19 fF, both decks at once | 239.5 | 232.8 |
+
+The load changed from run to run, and even the pairs run side by side spread widely. The part that KLU changes is factoring and solving, which fell from 4.9 s to 3.2 s of a 24 s sample at ss_cold, so we expect about 7% to 10% less CPU for the mismatch bench. We take the larger savings of some pairs to be load. The latch saving is about 3%, because the points that were cut lie in quiet stretches that converge in few iterations.
+
+## What was tried and not kept
+
+- Looser `trtol` outside each read of the delay line, switched by `stop` and `resume`. The `option` command only takes effect at the next analysis, so the steps did not change.
+- `bypass=1` in the delay line moved `tap15_ns` by 5.7 ps at ss_cold.
+- `method=gear` in the delay line took 37 s instead of 26 s and moved `step_min_ns` by 8 ps.
+- A 20 ps step in the latch's search runs moved the levels by about 1 mV.
+
+Reading each code of the delay line from rest in a short transient of its own would drop most of the falling edges, but it would no longer check that the line recovers between back-to-back reads, so it was not tried. Setting the latch's sources with `alter` instead of `alterparam` and `reset` would save about 1 s a run, but was not tried.
+
+A run with a 10 ps maximum step at ss_cold (sample 1) gave steps up to 15 ps from those of the bench and a shortest step of 0.2686 ns against 0.2578 ns. The bench's `trtol=0.5` is within 5 ps of such a run at tt only.
+
+## Runs
+
+`signoff sim signoff/faintleak.toml delay_line_mismatch --corner C --samples 3` at ss_cold, sf_cold and ff_hot, and `signoff sim signoff/faintleak.toml latch --corner C --at cbl=19f` at tt, ss_cold and ff_hot, each before and after. The profiles, the side-by-side pairs and the variants not kept were hand-run ngspice copies of the decks that those runs generated (not kept).
