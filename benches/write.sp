@@ -108,6 +108,13 @@ c_rwl16 rwl_far vss 1f
 ck16 wl_far rwl_far 0.25f
 .ends
 
+* Solver
+* Device bypass skips the release circuit through the whole margin run and the
+* margin circuit through the release run, where their nodes hold still. Bypass
+* can settle an initial solution falsely, so the written cell's start state is
+* checked before its first write.
+.options klu bypass=1
+
 vdd vdd 0 {vdd}
 vss vss 0 0
 vhigh high 0 {vdd}
@@ -190,11 +197,12 @@ meas tran wblb_falls when v(wblb)=tenth fall=1 from=10n
 let wl_release_ps = 1e12 * min(wbl_falls - wl_closed_1, wblb_falls - wl_closed_0)
 print wl_release_ps
 
-* both words must stay written after the release
+* start state, and both words after the release
 let half = v(vdd)[0] / 2
+meas tran q_start find v(xcell.q) at=0.5n
 meas tran q_after_1 find v(xcell.q) at=7n
 meas tran q_after_0 find v(xcell.q) at=14n
-let write_errors = (q_after_1 lt half) + (q_after_0 gt half)
+let write_errors = (q_start gt half) + (q_after_1 lt half) + (q_after_0 gt half)
 print write_errors
 
 * margin
