@@ -36,7 +36,7 @@ Each run folder of `signoff sim signoff/faintleak.toml write --corner ss_cold --
 | tt, nominal | 52.7 | 33.9 | -0.025 | +0.000 |
 | ff_hot, nominal | 47.2 | 28.8 | -0.099 | +0.006 |
 
-Every other printed level moved by at most 0.1 mV and every time by at most 0.21 ps. The CPU falls by 43% over these seven runs, and by 45% a mismatch sample at ss_cold, which is where most of the bench's CPU goes.
+Every other printed level moved by at most 0.1 mV and every time by at most 0.21 ps. The nominal runs at sf_cold and fs_hot and samples 5 to 10 at ss_cold, from `signoff sim` with the new deck and rerun with the old solver settings, agreed within 0.031 mV and 0.28 ps. The CPU falls by 43% over these seven runs, and by 45% a mismatch sample at ss_cold, which is where most of the bench's CPU goes.
 
 ## Further tries, not kept
 
