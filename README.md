@@ -165,7 +165,7 @@ The delay line once took a leg from `vdd` through a 60 kOhm resistor into its bi
 
 The opposite step, calibration at 1.6 V and reads after the supply has risen to 1.95 V, was run outside CI with `signoff sim signoff/faintleak.toml supply_step_lower --corner ss_cold --at vdd=1.95 --at cal_vdd=1.6` (extracted array). It calibrates to code 4, one code later than a calibration at 1.95 V picks, and reads its eight words with zero bit errors, a '0' margin of 417.5 mV and 2.635 ns of access. So a rising supply only costs access time. The opposite step has not been run at the other corners.
 
-A temperature change after calibration cannot be simulated on transistors, because ngspice holds one temperature for a whole run, so the model covers it. The model bench makes its block runs at -40 C and 125 C, each at 1.6 V and 1.95 V, at the corner's process, and the model calibrates at each point and runs March C- at every other (rows `temperature_window` and `temperature_march`, in CI). No system reset is needed after a change of temperature. The one case still short is on sf, a calibration at 125 C and 1.95 V read at -40 C and 1.6 V, where a falling supply slows the read more than the line, and it stands in `signoff/pending`. On transistors, the read slice at fs_hot with the code that a -40 C calibration picks (`make read_slice_code`) read the stored '0' as '1' in 7 of 30 samples with the 60 kOhm leg and in none with the present line. The tables and the runs are in "Temperature window after calibration" under `doc/`.
+A temperature change after calibration cannot be simulated on transistors, because ngspice holds one temperature for a whole run, so the model covers it. The model bench makes its block runs at -40 C and 125 C, each at 1.6 V and 1.95 V, at the corner's process, and the model calibrates at each point and runs March C- at every other (rows `temperature_window` and `temperature_march`, in CI). No system reset is needed after a change of temperature. At each process's own supply, the five-temperature study (`make temperature_window`, model, commit 7dc5403) leaves at least 0.150 ns (ff) over the slowest data column's need for a calibration at any of -40 C, 0 C, 27 C, 85 C and 125 C read at any other. The one case still short is on sf, a calibration at 125 C and 1.95 V read at -40 C and 1.6 V, where a falling supply slows the read more than the line, and it stands in `signoff/pending`. On transistors, the read slice at fs_hot with the code that a -40 C calibration picks (`make read_slice_code`) read the stored '0' as '1' in 7 of 30 samples with the 60 kOhm leg and in none with the present line. The tables and the runs are in "Temperature window after calibration" under `doc/`.
 
 ## Crossings
 
