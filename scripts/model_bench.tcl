@@ -300,7 +300,7 @@ proc main {mode} {
     # on every pair of them. They run ahead of the macro run, which often waits
     # for the macro's corner runs to free a slot.
     set start [child_cpu]
-    set temperature [temperature_pairs $image]
+    set temperature [temperature_pairs $image $params_path]
     set temperature_cpu [expr {[child_cpu] - $start}]
 
     # Short macro run: calibration, two writes and two reads on transistors

@@ -70,13 +70,27 @@ proc pair_figures {pairs} {
     return [concat [list [format "window_left_ns = %.4f" $least] "pair_march_errors = $errors"] $lines]
 }
 
+# Whether a point is the corner's own temperature and supply
+proc own_point {point temp vdd} {
+    lassign $point point_temp point_vdd
+    foreach value [list $point_temp $point_vdd $temp $vdd] {
+        if {![string is double -strict $value]} { error "temperature or supply '$value' is not a number" }
+    }
+    return [expr {abs($point_temp - $temp) < 1e-9 && abs($point_vdd - $vdd) < 1e-9}]
+}
+
 # Block runs at every point, then the model on every ordered pair, the
-# calibration point's own included
-proc temperature_pairs {image} {
+# calibration point's own included. A point that is the corner's own takes the
+# corner's block runs, which are the same runs.
+proc temperature_pairs {image own_params} {
     global env temperature_points
     set files [dict create]
     foreach point $temperature_points {
-        dict set files [point_name $point] [point_params $point]
+        if {[own_point $point $env(SIGNOFF_TEMP) $env(SIGNOFF_VDD)]} {
+            dict set files [point_name $point] $own_params
+        } else {
+            dict set files [point_name $point] [point_params $point]
+        }
     }
 
     set pairs {}

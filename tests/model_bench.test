@@ -416,6 +416,14 @@ test point-1 {point names} -body {
     list [point_name {-40 1.6}] [point_name {125 1.95}]
 } -result {m40_1p6v 125_1p95v}
 
+test own-point-1 {the corner's own point, and points that differ in temperature or supply alone} -body {
+    list [own_point {-40 1.6} -40 1.6] [own_point {-40 1.6} 125 1.6] [own_point {125 1.95} 125 1.6] [own_point {125 1.6} 125.0 1.60]
+} -result {1 0 0 1}
+
+test own-point-2 {a corner temperature that is not a number fails} -body {
+    own_point {-40 1.6} {} 1.6
+} -returnCodes error -match glob -result {*is not a number*}
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]
