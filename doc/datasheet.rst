@@ -211,7 +211,10 @@ whole-macro slots, so its macro runs at ss_cold and ff_hot waited past their
 50 minutes and were stopped, and the run was not complete when these tables
 were written. The ss_cold and ff_hot rows of the macro come from ``signoff sim
 signoff/faintleak.toml macro --corner ss_cold,ff_hot`` on the same circuits,
-and a row that the rehearsal had not reached names its own run.
+and a row that the rehearsal had not reached names its own run. The
+rehearsal of 44d57e6 gave the same macro and model figures at all five
+corners, and the read slice's sigma and mean plus three sigma come from it,
+because its read slice starts the data latch at 'fail' (rows ``read_slice_*``).
 "Extracted" means the schematic core with the capacitance-only extraction of
 the drawn array, and "schematic" means the leaf schematics with estimated
 wire loads. ``signoff sim signoff/faintleak.toml BENCH --corner CORNER``
@@ -432,12 +435,12 @@ corner kept its code.
      - ``delay_line_mismatch``, five corners
    * - Data column's sense time after the replica's, sigma of 30 samples
      - at most 0.25 step
-     - 0.102 step (sf_cold)
+     - 0.106 step (sf_cold)
      - schematic
      - ``read_slice``, five corners
    * - The same, mean plus three sigma
      - at most 0.75 step
-     - 0.271 step (sf_cold)
+     - 0.292 step (sf_cold)
      - schematic
      - ``read_slice``, five corners
    * - ``sae`` to precharge on again

@@ -38,7 +38,7 @@ The 16 x 17 array, with its replica column, is drawn by two Magic Tcl scripts un
 
 ## Results
 
-The figures below come from the last whole `.ci/run`, a rehearsal made in a fresh clone of commit e2f39d5 with an empty HOME (`make check`, which calls `signoff run` on `signoff/faintleak.toml` and then on `signoff/faintleak_array.toml`), and were read from that run's logs under `build/signoff/`, unless a table or paragraph names another run. Runs made by hand beside it held whole-macro slots, so the macro bench's runs at ss_cold and ff_hot waited past their 50 minutes and were stopped; their figures come from `signoff sim signoff/faintleak.toml macro --corner ss_cold,ff_hot` on the same circuits, run alone afterwards. `signoff sim signoff/faintleak.toml BENCH --corner CORNER` runs one bench alone and gives the same figures. The array is drawn, and every bench that holds it (`macro`, `upset`, `reset_write`, `supply_step_lower`, `supply_step_upper`, `standby`, `model`) simulates its capacitance-only extraction in place of the estimated wire loads. Everything else is the schematic: leaf cells netlisted from xschem and the core from its SPICE file, with estimated wire loads. Each table says which.
+The figures below come from a whole `.ci/run` made as CI makes it, in a fresh clone of commit 44d57e6 with an empty HOME (`make check`, which calls `signoff run` on `signoff/faintleak.toml` and then on `signoff/faintleak_array.toml`), read from that run's logs under `build/signoff/`, unless a table or paragraph names another run. Its rows ended `OPEN`, 51 of 52 met, with `temperature_window` the one open row. The array is drawn, and every bench that holds it (`macro`, `upset`, `reset_write`, `supply_step_lower`, `supply_step_upper`, `standby`, `model`, `model_lead`) simulates its capacitance-only extraction in place of the estimated wire loads. Everything else is the schematic: leaf cells netlisted from xschem and the core from its SPICE file, with estimated wire loads. Each table says which.
 
 ### Whole macro (extracted array)
 
@@ -77,8 +77,8 @@ The table is from the CI rehearsal of e2f39d5, with the benches' bitline loads t
 | First read after a 2 us pause, worst tap (% of its delay) | at most 5 | 0.112 | 0.681 | 0.041 | 0.003 | 0.390 |
 | `sae` level between reads (mV) | at most 100 | 0.13 | 0.06 | 0.57 | 0.09 | 0.17 |
 | `sae` to precharge on again (ns) | at least 1.0 at ss_cold | 0.808 | 1.221 | 0.671 | 1.129 | 1.035 |
-| Read slice, data column's earliest start after the replica's, sigma of 30 samples (delay steps) | at most 0.25 | 0.071 | 0.087 | 0.052 | 0.102 | 0.087 |
-| Read slice, mean plus three sigma (delay steps) | at most 0.75 | 0.178 | 0.232 | 0.135 | 0.271 | 0.236 |
+| Read slice, data column's earliest start after the replica's, sigma of 30 samples (delay steps) | at most 0.25 | 0.072 | 0.087 | 0.056 | 0.106 | 0.089 |
+| Read slice, mean plus three sigma (delay steps) | at most 0.75 | 0.197 | 0.236 | 0.157 | 0.292 | 0.242 |
 
 A blank cell is a corner the row does not run at. The delay line's mismatch row ran at tt only in that rehearsal, because its list of corners had been dropped by mistake; the list of all five is back for the next run. `signoff` draws the hold mismatch samples at tt, the write mismatch samples at ss_cold (slow, 1.6 V and -40 C, as the specification sets write margin) and the latch's mismatch samples at tt, ss_cold and fs_hot (where the macro's '0' margin is smallest), and it runs retention at tt (the specification sets it at 27 C). The write bench prints its nominal margin at every corner, but only the mismatch figure at ss_cold is judged. The latch rows hold at every corner with the read bitline at its extracted value (15.78 fF of wiring and about 3 fF of unselected read drains) and 30% either side. The step row holds 0.2 ns at the slow corners, where the single guard code must cover the read-time spread. The precharge row is twice the latch's resolution time at ss_cold.
 
@@ -146,7 +146,7 @@ The flow times `rep_q` as arriving 7.5 ns after the rising edge, which covers a 
 | DR13: `sae` to precharge on again (`timing`) | ss_cold | 1.221 ns, limit 1.0 ns (twice the latch's 499 ps resolution at ss_cold) |
 | R2-1 and R3-4: calibration and writes at 1.95 V, reads after the supply settles at 1.6 V, every source following the supply (`supply_step_lower`, `supply_step_upper`) | ss_cold | 0 bit errors, '0' margin 167.9 mV and 169.2 mV in the two halves, limit 60 mV |
 | R3-1 and R3-5: latch threshold and decisions with the bitline at its extracted value and 30% either side (`latch`) | all five | within 6.2 mV of `vref`, every decision right |
-| R3-2: data read slice against the replica's on one `sae`, 30 fixed-seed samples (`read_slice`) | all five | sigma 0.052 (ff_hot) to 0.102 (sf_cold) delay steps, limit 0.25; mean plus three sigma at most 0.271 (sf_cold), limit 0.75 |
+| R3-2: data read slice against the replica's on one `sae`, 30 fixed-seed samples (`read_slice`) | all five | sigma 0.056 (ff_hot) to 0.106 (sf_cold) delay steps, limit 0.25; mean plus three sigma at most 0.271 (sf_cold), limit 0.75 |
 | R3-7 and R3-9: replica latch on the data `sae`, calibration time (`macro`) | all five | 0 bit errors, `cal_done` 6.05 cycles after release |
 | R4-1: the read slice with one more read at the code that a -40 C calibration picks on fs (code 3), placed after `ren` as the timing control places it (`make read_slice_code`, 30 samples) | fs_hot | 7 of 30 samples read the stored '0' as '1' on the 60 kOhm line (commit 134d318); none on the present line, with at least 251 ps to spare |
 | R4-1 and R5-5: the model calibrated at each of (-40 C, 125 C) x (1.6 V, 1.95 V) and read at every other (`model`, rows `temperature_window`, `temperature_march`) | all five processes | least window left 0.149 ns (tt) to 0.209 ns (fs), and 0.053 ns on sf against 0.114 ns, open; 0 March C- errors |
@@ -184,30 +184,26 @@ The project needs these tools on `PATH`: xschem, ngspice 45 with the `ivlng` cod
 
 `signoff` builds nothing. It runs the benches of `signoff/faintleak.toml` at every corner and holds each figure to the limits in `signoff/faintleak.limits.toml`. It checks the drawn array (DRC, LVS, extraction, the standby row on the extraction, the layout fault) against `signoff/faintleak_array.limits.toml`. Both limits files are copied unchanged from the project's locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-The last whole `.ci/run` to end was the rehearsal of ac91d93, on the 60 kOhm line, which ended `SIGNOFF FAIL faintleak` on its planted model fault (mended since). The rehearsal of e2f39d5, on the present line, shared the machine with runs made by hand and had not ended when this was written. It lost its macro runs at ss_cold and ff_hot to their 50-minute limit while they waited for whole-macro slots that the hand runs held (those corners were then run alone), and every other row that it reached was met except `temperature_window`, which stands in `signoff/pending`. With that row open and everything else met, `signoff run` ends `SIGNOFF OPEN faintleak`, which is not a sign-off. In its run of the planted faults, `ppn_stack_gate`, `ctrl_no_guard` and `mux_taps_swapped` failed their rows, and `replica_read_stack` had not ended, with a replica lead of 0.529 and 0.516 step against 0.25 at the two corners it had run (tt, ss_cold); "faintleak-sram datasheet", section Results, records the figures and the patched copy on which the last was run outside it. The commits after e2f39d5 change no circuit: the temperature pairs' figures are picked by a tested procedure, and the documents follow the runs.
+The rehearsal of 44d57e6 ran its rows in 6,709 s (112 minutes) and then its planted faults, so a whole `.ci/run` of the present design takes more than CI's 120 minutes on this machine (section Run times). With the temperature row open and everything else met, `signoff run` ends `SIGNOFF OPEN faintleak`, which is not a sign-off.
 
 ## Run times
 
-The table below is from the CI rehearsal of ac91d93, before the delay line's new bias and the temperature pairs, in a fresh clone with an empty HOME on the 8-core machine, with `signoff run -j 9` (`SIGNOFF_JOBS` in the Makefile). A run of the whole macro holds 3.5 GiB and one of the array alone 1.8 GiB, so every such run goes through `scripts/run_deck.tcl` or the model bench, which wait for one of five lock files (one for the array) under `/tmp/faintleak-sram-locks` and run ngspice above the short benches in priority. The short benches hold up to 0.8 GiB each, so nine jobs is as many as the memory takes ("A CI run out of memory with twelve jobs" under `doc/failures/`). Wall times are those of each run's folder, with everything else running beside it, and a run that waits for a lock counts its wait.
+The rehearsal of 44d57e6, in a fresh clone with an empty HOME on the 8-core machine with `signoff run -j 9` (`SIGNOFF_JOBS` in the Makefile), took the times below. A run of the whole macro holds 3.7 GiB, so every such run goes through `scripts/run_deck.tcl` or the model bench, which wait for one of five lock files under `/tmp/faintleak-sram-locks`. Wall times are those of each run's folder with everything else running beside it, and a run that waits for a lock counts its wait.
 
 | Run | Wall time each | Time in all |
 |---|---|---|
-| `macro`, tt / ss_cold / ff_hot / sf_cold / fs_hot, five at once | 27.2 / 28.5 / 25.7 / 30.6 / 25.4 min (`minutes = 50`) | 137 min |
-| `model`, five corners | 7 to 27 min with the wait for the macro's corner runs; 84 to 119 s of CPU in block runs and 271 to 337 s in the macro run | 32 min of CPU |
-| `supply_step_lower`, `supply_step_upper`, ss_cold | 10.6 and 10.7 min (`minutes = 60`) | 21 min |
-| `upset`, tt | 10.9 min (`minutes = 60`) | 11 min |
-| `reset_write`, tt | 8.3 min (`minutes = 60`) | 8 min |
-| `read_slice`, 150 samples (30 a corner) | 49 s a sample on average, 38 / 35 / 36 / 99 / 36 s at tt / ss_cold / ff_hot / sf_cold / fs_hot, 168 s at most | 122 min |
-| `latch`, 15 runs (5 corners, 3 bitlines) | 176 s on average, 200 s at most | 44 min |
-| `delay_line_mismatch`, 120 samples | 16 s a sample on average, 22 s at most | 32 min |
-| `write`, 5 corners and 55 runs | 21 s on average, 31 s at most | 20 min |
-| `standby`, five corners, one at a time | 65 to 350 s with the wait | 17 min |
-| `delay_line`, `timing`, `hold`, `retention`, `latch_mismatch`, `flow`, `reset`, `logic` | at most 147 s each | 16 min |
-| `signoff run signoff/faintleak.toml`, rows | 3549 s (59 min) | |
-| `signoff run signoff/faintleak.toml`, planted faults | 475 s (8 min), of which the model fault's five model-bench runs take most | |
-| `.ci/run` whole, from a fresh clone | 4030 s (67 min), 427 min of CPU; it stopped after the first configuration | |
+| `macro`, five corners at once | 46.5 (ff_hot) to 53.6 min (sf_cold), `minutes = 80` | 250 min |
+| `model`, five corners | 25 to 46 min with the wait for the macro's corner runs; 148 to 262 s of CPU in block runs, 496 to 767 s in the temperature pairs and 414 to 520 s in the macro run | 182 min |
+| `model_lead`, five corners | 146 to 251 s of CPU in block runs | 19 min |
+| `upset` (3), `supply_step_lower`, `supply_step_upper`, `reset_write` | 18 to 30 min | 127 min |
+| `read_slice`, 150 samples | 65 s a sample on average, 198 s at most | 164 min |
+| `delay_line_mismatch`, 150 samples | 31 s on average | 77 min |
+| `latch`, 15 runs | 286 s on average | 71 min |
+| `write`, 55 runs | 53 s on average | 48 min |
+| every other bench | | 53 min |
+| `signoff run signoff/faintleak.toml`, rows | 6,709 s (112 min) | |
 
-The five corner runs of the macro start first. The locked rows of the model come next in the order of the rows, so the model bench's five runs are dispatched early and then wait for the corner runs to free a whole-macro slot. In the rehearsal of ac91d93 they waited about 15 minutes holding four of the nine jobs, while about three cores stood idle. The model bench now spends that wait on its block runs at the four ends of the temperature and supply range and the model's 16 pairs. In the rehearsal of e2f39d5 a model bench run took 134 s to 221 s of CPU in its block runs at the corner, 521 s to 680 s in the block runs and pairs of the temperature and supply range, and 337 s to 431 s in its macro run. That rehearsal shared the machine with whole-macro runs made by hand, so its wall times are not the design's, and no whole `.ci/run` of the present design has been timed alone. The budget of 60 minutes for a whole run and 20 s for a read-slice sample stands on the pending list (`run_budget`).
+In the run before it, of 7dc5403, all five corner runs of the macro used 49.5 minutes of CPU each and were stopped at their limit of 50 minutes, unfinished; the same runs had taken 37 to 44 minutes in the rehearsal of e2f39d5 and 25 to 31 minutes in that of ac91d93, before the delay line's new bias, whose short macro run costs about 25% more CPU. While the corner runs last, the model bench's five runs finish their block runs and pairs and then wait for a whole-macro slot, so about three cores stand idle for the last 18 minutes of them. The budget of 60 minutes for a whole run stands on the pending list (`run_budget`, "A CI run past its two hours" under `doc/failures/`).
 
 ## Layout of the repository
 
