@@ -21,4 +21,4 @@ The macro's corner runs had taken 37 to 44 minutes with five at once in the rehe
 
 ## Runs
 
-The rehearsal of 7dc5403 (stopped at 51 minutes, macro runs at their limit), then the rehearsal of 44d57e6 with the fixes above: its macro runs took 46.5 to 53.6 minutes, its rows 6,709 s (112 minutes, `OPEN`, 51 of 52 met), and its planted faults started after that, so the whole run is still past CI's 120 minutes on this machine. The budget stays open (`run_budget`). What is left is the macro-level runs' own cost (about 250 core-minutes for the five corner runs) and the idle cores while the model bench waits for a whole-macro slot.
+The rehearsal of 7dc5403 (stopped at 51 minutes, macro runs at their limit), then the rehearsal of 44d57e6 with the fixes above: its macro runs took 46.5 to 53.6 minutes, its rows 6,709 s (112 minutes, `OPEN`, 51 of 52 met), its four planted faults were caught in 616 s, and the whole run exited 0 after 7,439 s (124 minutes), still 4 minutes past CI's 120 on this machine. The budget stays open (`run_budget`). What is left is the macro-level runs' own cost (about 250 core-minutes for the five corner runs) and the idle cores while the model bench waits for a whole-macro slot.
