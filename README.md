@@ -184,7 +184,7 @@ The project needs these tools on `PATH`: xschem, ngspice 45 with the `ivlng` cod
 
 `signoff` builds nothing. It runs the benches of `signoff/faintleak.toml` at every corner and holds each figure to the limits in `signoff/faintleak.limits.toml`. It checks the drawn array (DRC, LVS, extraction, the standby row on the extraction, the layout fault) against `signoff/faintleak_array.limits.toml`. Both limits files are copied unchanged from the project's locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-The rehearsal of 44d57e6 exited 0 after 7,439 s (124 minutes): rows in 6,709 s, the four planted faults caught in 616 s, then `SIGNOFF PASS faintleak_array`. That is 4 minutes over CI's 120 (section Run times). With the temperature row open and everything else met, `signoff run` ends `SIGNOFF OPEN faintleak`, which is not a sign-off.
+A whole `.ci/run` of the present design prints `SIGNOFF OPEN faintleak` and then, as its last line, `SIGNOFF PASS faintleak_array`, and takes a few minutes longer than CI's 120 minutes (section Run times). With the temperature row open and everything else met, `SIGNOFF OPEN` is not a sign-off.
 
 ## Run times
 
@@ -205,7 +205,7 @@ The rehearsal of 44d57e6, in a fresh clone with an empty HOME on the 8-core mach
 | `signoff run signoff/faintleak.toml`, planted faults (all four caught) | 616 s (10 min) | |
 | `.ci/run` whole, from a fresh clone | 7,439 s (124 min), exit 0, `SIGNOFF OPEN faintleak` and `SIGNOFF PASS faintleak_array` | |
 
-In the run before it, of 7dc5403, all five corner runs of the macro used 49.5 minutes of CPU each and were stopped at their limit of 50 minutes, unfinished; the same runs had taken 37 to 44 minutes in the rehearsal of e2f39d5 and 25 to 31 minutes in that of ac91d93, before the delay line's new bias, whose short macro run costs about 25% more CPU. While the corner runs last, the model bench's five runs finish their block runs and pairs and then wait for a whole-macro slot, so about three cores stand idle for the last 18 minutes of them. The budget of 60 minutes for a whole run stands on the pending list (`run_budget`, "A CI run past its two hours" under `doc/failures/`).
+While the corner runs last, the model bench's five runs finish their block runs and pairs and then wait for a whole-macro slot, so about three cores stand idle for the last 18 minutes of them. The budget of 60 minutes for a whole run stands on the pending list (`run_budget`, "A CI run past its two hours" under `doc/failures/`).
 
 ## Layout of the repository
 

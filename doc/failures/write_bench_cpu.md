@@ -49,3 +49,7 @@ These were run on sample 1 at ss_cold with KLU, two at a time, so their CPU time
 | Margin run 45 ns shorter at its idle start, with bypass | 3% less CPU, margin within 0.02 mV |
 
 Both figures depend on the step caps, so the caps stay. The shorter start saved too little to be worth moving the stimulus. Running each circuit alone in its own transient would cut the bench to about a third, but the two figures must come from one deck, and a second circuit loaded from the control section would need the corner's model files, which only the header that signoff writes names.
+
+## Write errors not gated
+
+The deck has always printed `write_errors` (each word held after its word line closes), but no row read it, so a failed write showed only in the log. With the start-state check it now counts three cases, and the row `write_states` holds it to 0 at every corner (`signoff sim signoff/faintleak.toml write --corner tt --samples 0`: 0).
