@@ -10,7 +10,7 @@ A rehearsal of the next commit, 7dc5403, in a fresh clone with an empty HOME, th
 
 The planted fault `replica_read_stack` failed the row `replica_lead`, whose figure the model bench printed. signoff plants a fault in a copy and reruns the rows it names at their corners, two runs at a time, so this fault reran the whole model bench at five corners: the block runs at the corner, the block runs at the four ends of the temperature and supply range with the 16 pairs, and the short macro run, about 20 minutes each, in three waves. That alone is about an hour after the rows.
 
-The macro's corner runs had taken 37 to 44 minutes with five at once in the rehearsal of e2f39d5. In the rehearsal of 7dc5403 they ran beside the model bench's block runs for the temperature pairs and were slower still. Nothing in the macro's netlist or deck had changed between the two.
+The macro's corner runs had taken 37 to 44 minutes with five at once in the rehearsal of e2f39d5. In the rehearsal of 7dc5403 they ran beside the model bench's block runs for the temperature pairs and were slower still. Nothing in the macro's netlist or deck had changed between the two. In the rehearsal of ac91d93, before the delay line's new bias, they had taken 25 to 31 minutes, and the new bias costs about 25% more CPU in the model bench's short macro run.
 
 ## Fix
 
