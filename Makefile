@@ -93,7 +93,7 @@ check: netlists layout rtl test
 # Outside CI: each block's shortest bench at the crossings of the specification's
 # ranges, and the read slice at the ends of the ibias range; logs in build/crossings
 CROSSING_CORNERS := ss_hot ff_cold ff_hot_low ff_rc_high ss_rc_low
-CROSSING_BENCHES := hold write standby latch delay_line timing read_slice
+CROSSING_BENCHES := hold write write_release standby latch delay_line timing read_slice
 crossings: netlists layout rtl
 	@mkdir -p build/crossings
 	@for bench in $(CROSSING_BENCHES); do \

@@ -72,6 +72,8 @@ lappend lines \
     "* through both runs and each current had settled to 1% or 1 nA. At the cold" \
     "* corners and tt the currents are a few nanoamps and still drift by a few" \
     "* percent after 1 us, which is far below anything the limit could notice."
+lappend lines "* KLU solves the array about five times faster than the default solver and" \
+    "* reads the same currents to 0.5%" ".options klu"
 lappend lines ".control"
 lappend lines "save v(vdd) i(vdd) i(vread) i(vwrite) i(vwrite_bar)"
 for {set row 0} {$row < $rows} {incr row} {

@@ -1,4 +1,4 @@
-bitline write margin and word line release of one ppn10t
+bitline write margin of one ppn10t
 
 * One row of load
 * Sixteen cells on the same ladder as a row of faintleak_array (5 Ohm and
@@ -109,10 +109,9 @@ ck16 wl_far rwl_far 0.25f
 .ends
 
 * Solver
-* Device bypass skips the release circuit through the whole margin run and the
-* margin circuit through the release run, where their nodes hold still. Bypass
-* can settle an initial solution falsely, so the written cell's start state is
-* checked before its first write.
+* Device bypass skips the row load while only the cell under test moves. A
+* false initial solution cannot pass unseen, because a cell that starts at 0
+* never falls through half and its measure then fails.
 .options klu bypass=1
 
 vdd vdd 0 {vdd}
@@ -138,72 +137,8 @@ vwblb_m wblb_m_src 0 pwl(0 {vdd} 180n {vdd} 280n 0)
 rwblb_m wblb_m wblb_m_src 1k
 .ic v(xmargin.q)={vdd} v(xmargin.qb)=0
 
-* Release
-* A real row and the dummy row that times the write drivers, both driven
-* from the same wen. The cell under test sits at the far end of the real row,
-* and each bitline carries what a bitline of faintleak_array does (extracted
-* wiring and the other cells' access devices). Here wl_rep drives one write
-* driver against sixteen in the core, so its edge is faster and the bitlines
-* let go earlier than in the core, which leaves the figure on the safe side.
-vwen_r wen_r_src 0 pwl(0 0 2n 0 2.1n {vdd} 4n {vdd} 4.1n 0 8n 0 8.1n {vdd} 10n {vdd} 10.1n 0)
-rwen_r wen_r wen_r_src 1k
-vd_r d_r_src 0 pwl(0 0 1n 0 1.1n {vdd} 6n {vdd} 6.1n 0)
-rd_r d_r d_r_src 1k
-rpa_r pa_r high 1k
-rpb_r pb_r high 1k
-rren_r ren_r vss 1k
-xrow_r pa_r pb_r wen_r ren_r wl_r rwl_r vdd vss row_driver
-xload_r wl_r rwl_r wl_far rwl_far vdd vss row_load
-xcell wl_far rwl_far wbl wblb rbl_r vdd vss ppn10t
-rrbl_r rbl_r high 1k
-xrow_d pa_r pb_r wen_r ren_r wl_d rwl_d vdd vss row_driver
-xload_d wl_d rwl_d wl_rep rwl_rep vdd vss row_load
-xdummy wl_rep rwl_rep vss vss vdd vdd vss ppn10t
-xwrite d_r wen_r wl_rep wbl wblb vdd vss write_driver
-* Bitline wiring of the drawn array's extraction, which make bitlines gives as
-* wbl 13.38 to 13.50 fF and wblb 22.31 to 23.03 fF a column. The lower figures
-* are taken, as a lighter bitline falls sooner after the word line. The column's
-* 15 other cells, word lines low, bring their access drains.
-cwbl wbl vss 13.38f
-cwblb wblb vss 22.31f
-xcolumn1 vss vss wbl wblb rbl_r vdd vss ppn10t
-xcolumn2 vss vss wbl wblb rbl_r vdd vss ppn10t
-xcolumn3 vss vss wbl wblb rbl_r vdd vss ppn10t
-xcolumn4 vss vss wbl wblb rbl_r vdd vss ppn10t
-xcolumn5 vss vss wbl wblb rbl_r vdd vss ppn10t
-xcolumn6 vss vss wbl wblb rbl_r vdd vss ppn10t
-xcolumn7 vss vss wbl wblb rbl_r vdd vss ppn10t
-xcolumn8 vss vss wbl wblb rbl_r vdd vss ppn10t
-xcolumn9 vss vss wbl wblb rbl_r vdd vss ppn10t
-xcolumn10 vss vss wbl wblb rbl_r vdd vss ppn10t
-xcolumn11 vss vss wbl wblb rbl_r vdd vss ppn10t
-xcolumn12 vss vss wbl wblb rbl_r vdd vss ppn10t
-xcolumn13 vss vss wbl wblb rbl_r vdd vss ppn10t
-xcolumn14 vss vss wbl wblb rbl_r vdd vss ppn10t
-xcolumn15 vss vss wbl wblb rbl_r vdd vss ppn10t
-.ic v(xcell.q)=0 v(xcell.qb)={vdd}
-
 .control
-save v(vdd) v(wl_far) v(wbl) v(wblb) v(xcell.q) v(wbl_m) v(wblb_m) v(xmargin.q) v(xmargin.qb)
-
-* release, on fine steps
-tran 20p 14n
-let low = 0.3
-let tenth = 0.9 * v(vdd)[0]
-meas tran wl_closed_1 when v(wl_far)=low fall=1
-meas tran wbl_falls when v(wbl)=tenth fall=1 from=4n
-meas tran wl_closed_0 when v(wl_far)=low fall=2
-meas tran wblb_falls when v(wblb)=tenth fall=1 from=10n
-let wl_release_ps = 1e12 * min(wbl_falls - wl_closed_1, wblb_falls - wl_closed_0)
-print wl_release_ps
-
-* start state, and both words after the release
-let half = v(vdd)[0] / 2
-meas tran q_start find v(xcell.q) at=0.5n
-meas tran q_after_1 find v(xcell.q) at=7n
-meas tran q_after_0 find v(xcell.q) at=14n
-let write_errors = (q_start gt half) + (q_after_1 lt half) + (q_after_0 gt half)
-print write_errors
+save v(vdd) v(wbl_m) v(wblb_m) v(xmargin.q) v(xmargin.qb)
 
 * margin
 * Each search starts where the word line opens, because a weak sample can

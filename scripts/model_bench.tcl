@@ -221,10 +221,9 @@ proc block_runs {{standby 1}} {
     set names {t_replica t_data t_sae_dout t_sae_rep}
     set params [dict merge $params [figures [deck::run model_slice] $names model_slice.log]]
 
-    # The array at standby, as the standby bench holds it. KLU solves its 2,700
-    # devices about five times faster and reads the same current to 0.5%.
+    # The array at standby, as the standby bench holds it
     if {$standby} {
-        deck::write model_standby benches/standby.sp [list ".options klu"]
+        deck::write model_standby benches/standby.sp
         dict set params leak_ua [dict get [figures [deck::run model_standby array 1] array_ua model_standby.log] array_ua]
     } else {
         dict set params leak_ua 0

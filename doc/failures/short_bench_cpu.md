@@ -54,3 +54,7 @@ A run with a 10 ps maximum step at ss_cold (sample 1) gave steps up to 15 ps fro
 ## Runs
 
 `signoff sim signoff/faintleak.toml delay_line_mismatch --corner C --samples 3` at ss_cold, sf_cold and ff_hot, and `signoff sim signoff/faintleak.toml latch --corner C --at cbl=19f` at tt, ss_cold and ff_hot, each before and after. The profiles, the side-by-side pairs and the variants not kept were hand-run ngspice copies of the decks that those runs generated (not kept).
+
+## Standby bench
+
+The standby bench ran on ngspice's default solver, 1.5 to 6.8 minutes a corner in the last whole CI run, while the model bench already ran the same deck on KLU. Its runs of the array alone take turns, one at a time. The deck now uses KLU. With `signoff sim signoff/faintleak.toml standby --corner ss_cold,ff_hot -j 2` the runs took 21 s and 29 s, and `array_ua` was 0.0018731 and 0.090688 uA against 0.0018724 and 0.090688 uA in the CI run.

@@ -48,7 +48,13 @@ These were run on sample 1 at ss_cold with KLU, two at a time, so their CPU time
 | Release run at a 100 ps cap, margin run at a 0.5 ns cap | about 45% less CPU, but `wl_release_ps` moved by -42 ps and the margin by -0.35 mV |
 | Margin run 45 ns shorter at its idle start, with bypass | 3% less CPU, margin within 0.02 mV |
 
-Both figures depend on the step caps, so the caps stay. The shorter start saved too little to be worth moving the stimulus. Running each circuit alone in its own transient would cut the bench to about a third, but the two figures must come from one deck, and a second circuit loaded from the control section would need the corner's model files, which only the header that signoff writes names.
+Both figures depend on the step caps, so the caps stay. The shorter start saved too little to be worth moving the stimulus.
+
+## Two benches
+
+Only the margin is read on the 50 mismatch samples (row `write_margin`). The release and the write errors are read at the five corners alone (rows `wl_release` and `write_states`), yet every sample also ran the release circuit. The release circuit now has a deck of its own, `benches/write_release.sp` (bench `write_release`), and `benches/write.sp` holds the margin circuit alone.
+
+With `signoff sim signoff/faintleak.toml write --corner ss_cold --samples 3 -j 2`, a sample now takes about 2.3 s, where it took about 50 s of CPU in the last whole CI run. The margins of samples 1 to 3 (617.15, 619.15 and 654.05 mV) are those of that CI run to within 0.05 mV. `write_release` at ss_cold and tt gives the CI run's `wl_release_ps` (379.69 and 190.80 ps) and `write_errors` (0) to every printed digit. These are schematic runs.
 
 ## Write errors not gated
 
