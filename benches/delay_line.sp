@@ -2,13 +2,15 @@ delay line: every code in back-to-back reads, the first read at rest and after a
 
 * A tighter truncation-error limit keeps the steps short on the sae edges, where the
 * default put the 50% point up to 0.1 ns off. Idle stretches still take long steps.
-.options trtol=1
+* KLU gives the same time points and figures as the default solver in less time.
+.options trtol=1 klu
 
 Vdd vdd 0 {vdd}
 
 * Reads: one at rest (code 0), sixteen at 50 MHz for codes 0 to 15, and after 2 us of rest
 * one more at code 15. start stays high for 8 ns, past the longest tap, as the read latch
-* holds it until after sae.
+* holds it until after sae. The run ends as start falls after the last read, because
+* read 17 has already taken the line back to rest from code 15.
 Vstart start 0 pwl(0 0 5n 0 5.1n {vdd} 13.1n {vdd} 13.2n 0
 + 25n 0 25.1n {vdd} 33.1n {vdd} 33.2n 0 45n 0 45.1n {vdd} 53.1n {vdd} 53.2n 0
 + 65n 0 65.1n {vdd} 73.1n {vdd} 73.2n 0 85n 0 85.1n {vdd} 93.1n {vdd} 93.2n 0
@@ -56,7 +58,7 @@ foreach name low nominal high
     let tap = tap + 1
   end
 end
-tran 1n 2365n 0 100n
+tran 1n 2353n 0 100n
 let half = v(vdd)[0] / 2
 let reads = 18
 

@@ -54,3 +54,21 @@ A run with a 10 ps maximum step at ss_cold (sample 1) gave steps up to 15 ps fro
 ## Runs
 
 `signoff sim signoff/faintleak.toml delay_line_mismatch --corner C --samples 3` at ss_cold, sf_cold and ff_hot, and `signoff sim signoff/faintleak.toml latch --corner C --at cbl=19f` at tt, ss_cold and ff_hot, each before and after. The profiles, the side-by-side pairs and the variants not kept were hand-run ngspice copies of the decks that those runs generated (not kept).
+
+## The delay line bench
+
+`delay_line` took 4 to 6 minutes of CPU a corner, and the planted fault `mux_taps_swapped` reruns it at five corners after the rows, so its length sets the fault phase of a CI run.
+
+A hand-run copy of the ss_cold deck spent 179 s in its one transient: 5,060 accepted and 1,742 rejected time points and 29,266 Newton iterations, of which device load took 127 s, factoring 29 s and solving 8 s. Within each 20 ns read about 125 accepted points fall on the rising edge of `start`, 130 on its falling edge and 22 on the code change. The 2 us pause takes 22 points, and the falling edge of the last read, after every figure has been measured, takes 149. The pause, the span between reads and the three bias currents are not where the time goes.
+
+The deck now uses KLU and ends at 2353 ns, as `start` falls after the last read. That read is code 15, whose return to rest read 17 already shows. Every time point up to the new end is the same as before.
+
+| Run | CPU before (s) | CPU after (s) | Largest change of a printed figure |
+|---|---|---|---|
+| `delay_line` ss_cold | 207.5 | 154.9 | none to the printed digits |
+| `delay_line` sf_cold | 158.2 | 108.4 | `sae_rest_mv` by 1.4 nV, others none |
+| `delay_line` ff_hot | 145.0 | 135.5 | none to the printed digits |
+
+Each pair was run side by side: the new deck through `signoff sim signoff/faintleak.toml delay_line --corner C`, and beside it the same generated deck with the old solver options and end, by hand with ngspice. CPU is user plus system time from `/usr/bin/time -v`. KLU alone (a hand-run copy at ss_cold) cut factoring and solving from 38 s to 12 s with the same time points and iterations. The saving over the three pairs is 25%, 31% and 7%, and the ff_hot pair is the least certain, since the load of the machine changed while it ran.
+
+The bench's figures depend strongly on the time points, so nothing that moves them was kept. With KLU at ss_cold, `trtol=1.3` took 8% fewer accepted points and moved the steady delays by up to 54 ps, `tap15_ns` by 42 ps and `first_tap_error_pct` from 0.68% to 0.23%. `trtol=1.6` took 23% fewer points and moved the delays by up to 53 ps. The figures printed at `trtol=1` therefore carry an integration error of some tens of picoseconds, and a change of step control can only be held to the old figures within 2 ps if it keeps the time points. Device bypass was not retried, as it moved `tap15_ns` by 5.7 ps before.
