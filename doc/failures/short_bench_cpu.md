@@ -69,6 +69,6 @@ The deck now uses KLU and ends at 2353 ns, as `start` falls after the last read.
 | `delay_line` sf_cold | 158.2 | 108.4 | `sae_rest_mv` by 1.4 nV, others none |
 | `delay_line` ff_hot | 145.0 | 135.5 | none to the printed digits |
 
-Each pair was run side by side: the new deck through `signoff sim signoff/faintleak.toml delay_line --corner C`, and beside it the same generated deck with the old solver options and end, by hand with ngspice. CPU is user plus system time from `/usr/bin/time -v`. KLU alone (a hand-run copy at ss_cold) cut factoring and solving from 38 s to 12 s with the same time points and iterations. The saving over the three pairs is 25%, 31% and 7%, and the ff_hot pair is the least certain, since the load of the machine changed while it ran.
+Each pair was run side by side: the new deck through `signoff sim signoff/faintleak.toml delay_line --corner C`, and beside it the same generated deck with the old solver options and end, by hand with ngspice. CPU is user plus system time from `/usr/bin/time -v`. KLU alone (a hand-run copy at ss_cold) cut factoring and solving from 38 s to 12 s with the same time points and iterations. The saving over the three pairs is 25%, 31% and 7%. We have not found why ff_hot gains so much less, and did not profile it.
 
 The bench's figures depend strongly on the time points, so nothing that moves them was kept. With KLU at ss_cold, `trtol=1.3` took 8% fewer accepted points and moved the steady delays by up to 54 ps, `tap15_ns` by 42 ps and `first_tap_error_pct` from 0.68% to 0.23%. `trtol=1.6` took 23% fewer points and moved the delays by up to 53 ps. The figures printed at `trtol=1` therefore carry an integration error of some tens of picoseconds, and a change of step control can only be held to the old figures within 2 ps if it keeps the time points. Device bypass was not retried, as it moved `tap15_ns` by 5.7 ps before.
