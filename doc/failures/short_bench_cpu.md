@@ -61,7 +61,7 @@ A run with a 10 ps maximum step at ss_cold (sample 1) gave steps up to 15 ps fro
 
 A hand-run copy of the ss_cold deck spent 179 s in its one transient: 5,060 accepted and 1,742 rejected time points and 29,266 Newton iterations, of which device load took 127 s, factoring 29 s and solving 8 s. Within each 20 ns read about 125 accepted points fall on the rising edge of `start`, 130 on its falling edge and 22 on the code change. The 2 us pause takes 22 points, and the falling edge of the last read, after every figure has been measured, takes 149. The pause, the span between reads and the three bias currents are not where the time goes.
 
-The deck now uses KLU and ends at 2353 ns, as `start` falls after the last read. That read is code 15, whose return to rest read 17 already shows. Every time point up to the new end is the same as before.
+The deck now uses KLU and ends at 2353 ns, as `start` falls after the last read. That read is code 15, whose return to rest read 17 already shows. Every time point up to the new end is the same as before. A copy of the new ff_hot deck that ends at 2346 ns, before the last read is over, stops with "39 of the measures found no edge" and exit code 1.
 
 | Run | CPU before (s) | CPU after (s) | Largest change of a printed figure |
 |---|---|---|---|
@@ -72,3 +72,5 @@ The deck now uses KLU and ends at 2353 ns, as `start` falls after the last read.
 Each pair was run side by side: the new deck through `signoff sim signoff/faintleak.toml delay_line --corner C`, and beside it the same generated deck with the old solver options and end, by hand with ngspice. CPU is user plus system time from `/usr/bin/time -v`. KLU alone (a hand-run copy at ss_cold) cut factoring and solving from 38 s to 12 s with the same time points and iterations. The saving over the three pairs is 25%, 31% and 7%. We have not found why ff_hot gains so much less, and did not profile it.
 
 The bench's figures depend strongly on the time points, so nothing that moves them was kept. With KLU at ss_cold, `trtol=1.3` took 8% fewer accepted points and moved the steady delays by up to 54 ps, `tap15_ns` by 42 ps and `first_tap_error_pct` from 0.68% to 0.23%. `trtol=1.6` took 23% fewer points and moved the delays by up to 53 ps. The figures printed at `trtol=1` therefore carry an integration error of some tens of picoseconds, and a change of step control can only be held to the old figures within 2 ps if it keeps the time points. Device bypass was not retried, as it moved `tap15_ns` by 5.7 ps before.
+
+Device bypass in `latch` (`.options klu bypass=1`) was tried on the 19 fF bitline at tt, beside the present deck: 179.2 s of CPU against 202.1 s. It needed a fourth placement run, so `in0_mv` moved from -49.50 mV to -50.09 mV and `switch_off_mv` by 0.30 mV, while `offset_mv` moved by 0.06 mV and `resolve_ps` by 0.4 ps. It was not kept. The `write` bench was not changed.
