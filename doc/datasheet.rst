@@ -406,7 +406,7 @@ corner kept its code.
      - at least 0 ps
      - 114.8 ps (ff_hot)
      - schematic
-     - ``write``, five corners
+     - ``write_release``, five corners
    * - Data retention voltage
      - stretch, at most 900 mV
      - 228.5 mV

@@ -138,7 +138,7 @@ The flow times `rep_q` as arriving 7.5 ns after the rising edge, which covers a 
 | DR1: each tap in the first read after a 2 us pause against the read before it (`delay_line`) | all five | at most 0.681% of the code's delay (ss_cold), limit 5% |
 | DR2: shortest step between neighbouring codes, `ibias` 8 to 12 uA (`delay_line`) | ss_cold, sf_cold | 0.229 ns (sf_cold), limit 0.2 ns; every code slower than the one below at all five corners, by at least 0.183 ns (tt) |
 | DR3: highest level of any unaddressed word line (`macro`) | all five | 20.1 mV (ff_hot), limit 300 mV |
-| DR4: far-end `wl` closed before either write bitline has fallen 10% (`write`) | all five | 114.8 ps to spare (ff_hot) |
+| DR4: far-end `wl` closed before either write bitline has fallen 10% (`write_release`) | all five | 114.8 ps to spare (ff_hot) |
 | DR5 and R3-3: both sense margins after calibration, as the latch decides (`macro`) | all five | '0' side 122.3 mV (sf_cold), limit 60 mV; '1' side 259.8 mV (ss_cold) |
 | DR6: start with the read latch set, `rep_q` at 0 and `rst_n` released 20 ps before an edge (`upset`) | tt, ss_cold, sf_cold | same code as a clean reset and 0 bit errors at all three |
 | DR7: reset 0.5 ns into a write, and a cycle with `we` and `re` (`reset_write`; `timing`) | tt; all five | 0 bit errors; 0 mode-gate errors |

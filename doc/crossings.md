@@ -40,7 +40,7 @@ with BENCH one of `hold`, `write`, `standby`, `delay_line` and `delay_line_misma
 | `wl_release_ps` | `wl_release`, at least 0 ps | 289.3, met | 153.6, met | 194.4, met | 128.6, met | 397.9, met |
 | `write_errors` | none | 0 | 0 | 0 | 0 | 0 |
 
-The write margin row is judged on mismatch samples only, so these nominal margins are compared with its bound by hand. The lowest, 635.2 mV at ss_rc_low, is the ss_cold figure again.
+The write margin row is judged on mismatch samples only, so these nominal margins are compared with its bound by hand. The lowest, 635.2 mV at ss_rc_low, is the ss_cold figure again. These runs were made while the margin and release circuits shared one deck. They are now two benches, `write` (margin) and `write_release` (release and write errors, row `write_states` at most 0), with the same circuits and figures.
 
 ## Array
 

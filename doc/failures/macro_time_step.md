@@ -57,3 +57,9 @@ The model bench and its planted fault add ten short whole-macro runs to every CI
 The macro-level decks now use device bypass and a 1 ns cap, which cost 21% to 28% less CPU. At ss_cold access reads 27 ps faster than with the 500 ps cap, which brings it back to within about 11 ps of the 200 ps cap at tolerance 1 in the table above. A looser `reltol` moved `clk` to `ren` by 26 ps at tt and was dropped.
 
 Bypass has one hazard. In a read-slice sample at sf_cold whose initial solution needs gmin stepping, bypass let that solution settle falsely (the addressed word line at 0.64 V and `vref` 140 mV high), and the search stopped. The macro-level decks settle without gmin stepping, and the reset at power-up clears every node that matters, except in the `upset` deck, whose power-up state is its subject. That deck turns bypass off again. The read slice keeps it off.
+
+## The upset deck
+
+The `upset` deck ran its whole 520 ns without device bypass, because its power-up state is the case and bypass can settle an initial solution falsely. Only the initial solution needs that care. The deck now solves it and runs the first nanosecond without bypass, then pauses on a stop condition, turns bypass on and resumes. `deck::errors` accepts the interruption that such a pause prints only where the resumed run reaches its end (tests `errors-5` to `errors-7` in `tests/deck.test`, on the logs of two small decks in `tests/cases/`).
+
+`signoff sim signoff/faintleak.toml upset --corner tt`, with three other workers on the machine, ran its transient in 14.2 minutes, against 19.9 minutes in the rehearsal of 44d57e6. Its figures against that rehearsal's: access 2.3378 ns (2.3366), '0' margin 188.2 mV (187.1), clock to `sae` 2.0137 ns (2.0151), code 3 and no bit errors in both, and the power-up check passed. A 120 ns copy of the model bench's macro deck at tt took 140 s of CPU without bypass, 126 s with the pause at 5 ns and 124 s with bypass throughout, and its calibration steps fell at the same times, so the option takes effect when the run resumes.
