@@ -185,7 +185,9 @@ crep rep_q 0 5f
 * and reset, so the netlist is parsed once.
 .options klu
 .control
-save rbl rbl_rep ren sae dout rep_q vdd start xsd.rbl_s xsd.vref_s xsr.rbl_s xsr.vref_s
+set saved = ( rbl rbl_rep ren sae dout rep_q vdd start xsd.rbl_s xsd.vref_s xsr.rbl_s xsr.vref_s
++ xsd.outa xsd.outb xsr.outa xsr.outb )
+save $saved
 set stretch = $&stretch
 set vdd_level = $&vdd_level
 set check_code = $&check_code
@@ -201,11 +203,19 @@ save $held
 * Step between codes 1 and 2 and between 2 and 3, each from a start early in a
 * short run with no read. Figures are kept in variables, as each run below
 * starts a plot of its own.
+* Each code run stops once sae is high, as nothing after it is measured. A stop
+* leaves every point before it as in a whole run. 'delete all' clears the saves
+* along with the stop, so the saves are given again after it.
+let sae_high = 0.9 * $vdd_level
+set sae_high = $&sae_high
 alter @vstart[pwl] = [ 0 0 0.25n 0 0.35n $vdd_level ]
 alter vcode0 dc = $vdd_level
 alter vcode1 dc = 0
 let run_end = 3e-9 * $stretch
+stop when v(sae) > $sae_high
 tran 20p $&run_end
+delete all
+save $saved $held
 meas tran vdd_v find v(vdd) at=0.1n
 let half = vdd_v / 2
 set half = $&half
@@ -215,7 +225,10 @@ meas tran delay1 trig v(start) val=$half rise=1 targ v(sae) val=$half rise=1
 set delay1 = $&delay1
 alter vcode0 dc = $vdd_level
 alter vcode1 dc = $vdd_level
+stop when v(sae) > $sae_high
 tran 20p $&run_end
+delete all
+save $saved $held
 meas tran delay3 trig v(start) val=$half rise=1 targ v(sae) val=$half rise=1
 set delay3 = $&delay3
 
@@ -226,7 +239,10 @@ alter @vstart[pwl] = [ 0 0 2.95n 0 3.05n $vdd_level ]
 alter vcode0 dc = 0
 alter vcode1 dc = $vdd_level
 let run_end = 5.5e-9 * $stretch
+stop when v(sae) > $sae_high
 tran 20p $&run_end
+delete all
+save $saved $held
 let held_q = 0 * v(vdd)
 foreach node $held
   let held_q = held_q + v($node)
@@ -259,10 +275,15 @@ end
 if replica_at gt data_at
   let late = replica_at - delay2 + 0.15e-9
 end
-set low_data = $&early
-set high_data = $&late
-set low_rep = $&early
-set high_rep = $&late
+set low_end = $&early
+set high_end = $&late
+
+* Guess at each latch's earliest start. In 16 samples at the five corners it lay
+* 8 to 67 ps after the sampled crossing, about 0.15 of a step on average.
+let guess_data = data_at - delay2 + 0.15 * step
+let guess_rep = replica_at - delay2 + 0.15 * step
+set guess_data = $&guess_data
+set guess_rep = $&guess_rep
 
 * Earliest start at which each latch reads the discharge. Both latches sit on
 * the one sae, so every run tests one start for both: each run halves the wider
@@ -273,52 +294,285 @@ set high_rep = $&late
 * one, since a latch that failed or passed inside the window already shows its
 * decision at that end. Both latches must fail at the early end and pass at the
 * late end, so a window in the wrong place still stops the run.
-set low_end = $low_data
-set high_end = $high_data
-set low_done = 0
-set high_done = 0
+
+* Runs far from the guess are skipped. The search is replayed from the window
+* after every run, with each start that was run taken from its run and every
+* other start decided by the guess where it lies more than 20 ps from it, and a
+* run is made at the first start that is neither. Once the brackets close, each
+* end of a bracket inside the window must come from a run, so an end that was
+* guessed is run next. With both ends of every bracket run, a latch whose
+* decision changes once across the window gives exactly the brackets of the
+* plain search, whatever the guess.
+set pass_data = ( -1 )
+set fail_data = ( -1 )
+set pass_rep = ( -1 )
+set fail_rep = ( -1 )
+set guess_data_used = 1
+set guess_rep_used = 1
 set probe = 0
+set repeated_runs = 0
+set split_time = 0
+set search_done = 0
 while $probe < 24
-  let width_data = $high_data - $low_data
-  let width_rep = $high_rep - $low_rep
-  set end_probe = 0
-  if (width_data lt 8e-12) & (width_rep lt 8e-12)
-    if $low_done eq 0
-      if ($low_data eq $low_end) | ($low_rep eq $low_end)
-        set end_probe = 1
-      end
-    end
-    if $end_probe eq 0
-      if $high_done eq 0
-        if ($high_data eq $high_end) | ($high_rep eq $high_end)
-          set end_probe = 2
-        end
-      end
-    end
-    if $end_probe eq 0
+
+  * Replay up to the next start that needs a run
+  set low_data = $low_end
+  set high_data = $high_end
+  set low_rep = $low_end
+  set high_rep = $high_end
+  set need = 0
+  set steps = 0
+  while $steps < 24
+    let width_data = $high_data - $low_data
+    let width_rep = $high_rep - $low_rep
+    if (width_data lt 8e-12) & (width_rep lt 8e-12)
       break
     end
-  end
-  if $end_probe eq 1
-    set t = $low_end
-  end
-  if $end_probe eq 2
-    set t = $high_end
-  end
-  if $end_probe eq 0
     if width_data ge width_rep
       let mid = ($low_data + $high_data) / 2
     else
       let mid = ($low_rep + $high_rep) / 2
     end
     set t = $&mid
+    set data_result = -1
+    set rep_result = -1
+    foreach known $pass_data
+      if abs($known - $t) lt 1e-16
+        set data_result = 1
+      end
+    end
+    foreach known $fail_data
+      if abs($known - $t) lt 1e-16
+        set data_result = 0
+      end
+    end
+    foreach known $pass_rep
+      if abs($known - $t) lt 1e-16
+        set rep_result = 1
+      end
+    end
+    foreach known $fail_rep
+      if abs($known - $t) lt 1e-16
+        set rep_result = 0
+      end
+    end
+    if ($data_result eq -1) | ($rep_result eq -1)
+      set near = 0
+      if ($t gt $low_data) & ($t lt $high_data)
+        if ($guess_data_used eq 0) | (abs($t - $guess_data) le 20e-12)
+          set near = 1
+        end
+      end
+      if ($t gt $low_rep) & ($t lt $high_rep)
+        if ($guess_rep_used eq 0) | (abs($t - $guess_rep) le 20e-12)
+          set near = 1
+        end
+      end
+      if $near eq 1
+        set need = $t
+        break
+      end
+      set data_result = 0
+      if $t gt $guess_data
+        set data_result = 1
+      end
+      set rep_result = 0
+      if $t gt $guess_rep
+        set rep_result = 1
+      end
+    end
+    if ($t gt $low_data) & ($t lt $high_data)
+      if $data_result eq 1
+        set high_data = $t
+      else
+        set low_data = $t
+      end
+    end
+    if ($t gt $low_rep) & ($t lt $high_rep)
+      if $rep_result eq 1
+        set high_rep = $t
+      else
+        set low_rep = $t
+      end
+    end
+    let steps = $steps + 1
+    set steps = $&steps
   end
+  if $need eq 0
+    let width_data = $high_data - $low_data
+    let width_rep = $high_rep - $low_rep
+    if width_data ge 8e-12
+      echo "read_slice: the data latch's search did not close within its runs"
+      quit 1
+    end
+    if width_rep ge 8e-12
+      echo "read_slice: the replica latch's search did not close within its runs"
+      quit 1
+    end
+  end
+
+  * Every bracket end inside the window from a run
+  if $need eq 0
+    set known_starts = ( $pass_data $fail_data )
+    foreach bound $low_data $high_data $low_rep $high_rep
+      set bound_known = 0
+      if ($bound eq $low_end) | ($bound eq $high_end)
+        set bound_known = 1
+      end
+      foreach known $known_starts
+        if abs($known - $bound) lt 1e-16
+          set bound_known = 1
+        end
+      end
+      if $bound_known eq 0
+        if $need eq 0
+          set need = $bound
+        end
+      end
+    end
+  end
+
+  * Window ends, once the brackets are settled
+  if $need eq 0
+    foreach end_probe 1 2
+      set end_touched = 0
+      if $end_probe eq 1
+        set end_at = $low_end
+        set end_wanted = 0
+        if ($low_data eq $low_end) | ($low_rep eq $low_end)
+          set end_touched = 1
+        end
+      else
+        set end_at = $high_end
+        set end_wanted = 1
+        if ($high_data eq $high_end) | ($high_rep eq $high_end)
+          set end_touched = 1
+        end
+      end
+      if ($end_touched eq 1) & ($need eq 0)
+        set data_result = -1
+        set rep_result = -1
+        foreach known $pass_data
+          if abs($known - $end_at) lt 1e-16
+            set data_result = 1
+          end
+        end
+        foreach known $fail_data
+          if abs($known - $end_at) lt 1e-16
+            set data_result = 0
+          end
+        end
+        foreach known $pass_rep
+          if abs($known - $end_at) lt 1e-16
+            set rep_result = 1
+          end
+        end
+        foreach known $fail_rep
+          if abs($known - $end_at) lt 1e-16
+            set rep_result = 0
+          end
+        end
+        if ($data_result eq -1) | ($rep_result eq -1)
+          set need = $end_at
+        else
+          if $data_result ne $end_wanted
+            echo "read_slice: the data latch gives the wrong decision at an end of its search window"
+            quit 1
+          end
+          if $rep_result ne $end_wanted
+            echo "read_slice: the replica latch gives the wrong decision at an end of its search window"
+            quit 1
+          end
+        end
+      end
+    end
+  end
+  if $need eq 0
+    set search_done = 1
+    break
+  end
+
+  * One run at the start that is needed. Once the runs have shown how long the
+  * latches take to decide after sae (split_time, the longest yet), a run may
+  * stop at twice that time if it is under 1 ns. Near its edge a latch takes up
+  * to twice as long as far from it (0.33 to 0.9 ns in sf_cold sample 2), and at
+  * ss_cold up to the whole 1.2 ns. The stopped run is used only where both
+  * latches have decided: each StrongARM stage split by half the supply 50 ps
+  * before the sample, and each output at the rail that its split gives.
+  * Otherwise the run is repeated whole, as in the plain search.
+  set t = $need
   let edge_from = $t - 50e-12
   let edge_to = $t + 50e-12
   alter @vstart[pwl] = [ 0 0 $&edge_from 0 $&edge_to $vdd_level ]
-  let last = $t + $delay2 + 1.2e-9
+  let sae_at = $t + $delay2
+  set sae_at = $&sae_at
+  let last = $sae_at + 1.2e-9
   set last = $&last
-  tran 20p $last
+  let sample = $last - 20e-12
+  set sample = $&sample
+  set whole = 1
+  if $split_time gt 0
+    let lead = 2 * $split_time
+    if lead lt 1e-9
+      set whole = 0
+    end
+  end
+  if $whole eq 0
+    let sample = $sae_at + lead
+    set sample = $&sample
+    let split_at = $sample - 50e-12
+    set split_at = $&split_at
+    let stop_at = $sample + 20e-12
+    set stop_at = $&stop_at
+    stop when time > $stop_at
+    tran 20p $last
+    delete all
+    save $saved $held
+    let settled = 0
+    let data_decided = -1
+    let rep_decided = -1
+    let data_outa = -1
+    let data_outb = -1
+    let rep_outa = -1
+    let rep_outb = -1
+    meas tran data_decided find v(dout) at=$sample
+    meas tran rep_decided find v(rep_q) at=$sample
+    meas tran data_outa find v(xsd.outa) at=$split_at
+    meas tran data_outb find v(xsd.outb) at=$split_at
+    meas tran rep_outa find v(xsr.outa) at=$split_at
+    meas tran rep_outb find v(xsr.outb) at=$split_at
+    if (data_decided ne -1) & (rep_decided ne -1) & (data_outa ne -1) & (data_outb ne -1) & (rep_outa ne -1) & (rep_outb ne -1)
+      let data_settled = (((data_outb - data_outa) gt $half) & (data_decided gt ($vdd_level - $tenth))) | (((data_outa - data_outb) gt $half) & (data_decided lt $tenth))
+      let rep_settled = (((rep_outb - rep_outa) gt $half) & (rep_decided gt ($vdd_level - $tenth))) | (((rep_outa - rep_outb) gt $half) & (rep_decided lt $tenth))
+      let settled = data_settled & rep_settled
+    end
+    if settled eq 0
+      set whole = 1
+      let sample = $last - 20e-12
+      set sample = $&sample
+      let repeated_runs = $repeated_runs + 1
+      set repeated_runs = $&repeated_runs
+    end
+  end
+  if $whole eq 1
+    tran 20p $last
+  end
+
+  * Time to decide: the last point after sae where either StrongARM stage is
+  * split by less than half the supply. It is taken from vectors, not by a
+  * measure, as a latch that has not split by the end of the run is a case here
+  * and not a fault. Such a run gives the time of its end, which rules out
+  * stopping any later run.
+  let apart = abs(v(xsd.outb) - v(xsd.outa))
+  let rep_apart = abs(v(xsr.outb) - v(xsr.outa))
+  let rep_closer = rep_apart lt apart
+  let apart = apart + rep_closer * (rep_apart - apart)
+  let undecided = (apart lt $half) * (time gt $sae_at)
+  let slower = maximum(time * undecided) - $sae_at
+  if slower gt $split_time
+    set split_time = $&slower
+  end
+
   let held_q = 0 * v(vdd)
   foreach node $held
     let held_q = held_q + v($node)
@@ -331,8 +585,6 @@ while $probe < 24
   end
 
   * Each decision is set to -1 first, so a measure that finds nothing stops the run
-  let sample = $last - 20e-12
-  set sample = $&sample
   let data_decided = -1
   let rep_decided = -1
   meas tran data_decided find v(dout) at=$sample
@@ -343,52 +595,35 @@ while $probe < 24
   end
   let data_pass = data_decided lt $half
   let rep_pass = rep_decided lt $half
-  if $end_probe gt 0
-    let wanted = ($end_probe eq 2)
-    if data_pass ne wanted
-      echo "read_slice: the data latch gives the wrong decision at an end of its search window"
-      quit 1
-    end
-    if rep_pass ne wanted
-      echo "read_slice: the replica latch gives the wrong decision at an end of its search window"
-      quit 1
-    end
-    if $end_probe eq 1
-      set low_done = 1
-    else
-      set high_done = 1
-    end
+  if data_pass
+    set pass_data = ( $pass_data $t )
   else
-    if $t gt $low_data
-      if $t lt $high_data
-        if data_pass
-          set high_data = $t
-        else
-          set low_data = $t
-        end
-      end
+    set fail_data = ( $fail_data $t )
+  end
+  if rep_pass
+    set pass_rep = ( $pass_rep $t )
+  else
+    set fail_rep = ( $fail_rep $t )
+  end
+
+  * A latch that decides against its guess more than 20 ps from it has a poor
+  * guess, and its search goes on without one. Otherwise each run would move
+  * its bracket by one step of the search.
+  if abs($t - $guess_data) gt 20e-12
+    if data_pass ne ($t gt $guess_data)
+      set guess_data_used = 0
     end
-    if $t gt $low_rep
-      if $t lt $high_rep
-        if rep_pass
-          set high_rep = $t
-        else
-          set low_rep = $t
-        end
-      end
+  end
+  if abs($t - $guess_rep) gt 20e-12
+    if rep_pass ne ($t gt $guess_rep)
+      set guess_rep_used = 0
     end
   end
   let probe = $probe + 1
   set probe = $&probe
 end
-let width_data = $high_data - $low_data
-let width_rep = $high_rep - $low_rep
-if width_data ge 8e-12
-  echo "read_slice: the data latch's search did not close within its runs"
-  quit 1
-end
-if width_rep ge 8e-12
-  echo "read_slice: the replica latch's search did not close within its runs"
+if $search_done eq 0
+  echo "read_slice: the searches did not close within 24 runs"
   quit 1
 end
 
@@ -400,6 +635,7 @@ let difference_ps = data_ps - replica_ps
 let difference_steps = difference_ps / step_ps
 let runs = $probe
 echo "runs = $&runs"
+echo "repeated_runs = $repeated_runs"
 echo "data_ps = $&data_ps"
 echo "replica_ps = $&replica_ps"
 echo "step_ps = $&step_ps"

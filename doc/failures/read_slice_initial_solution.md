@@ -93,3 +93,42 @@ Each old deck and new deck of one sample ran side by side as copies of the run f
 Over the five pairs the CPU fell from 403 s to 213 s. The whole 16-sample runs of the table took 1,184 s of CPU with the old deck and 718 s with the new one, under heavier and unequal load. In the new deck the transients take almost all of it. In tt sample 1, 40 s of its 46 s went into 1,796 time points at 3.4 iterations each, held at the 20 ps step cap, 4 s into the nine initial solutions and 3.8 s into parsing. A sample is therefore still above the 20 s of the run-time budget, and `run_budget` stays on the pending list.
 
 Ending each probe sooner after `sae` was considered and dropped. In sample 1 at sf_cold the replica latch's output crossed half the supply up to 0.79 ns after `sae` in probes near its edge, against the 1.2 ns that a probe runs on.
+
+## Third cut: fewer runs, and runs that stop early
+
+With every initial solution found by plain Newton, a sample's CPU went into the transients: three code runs and six to eleven probes, each a new run from t = 0. Three changes cut it, and each gives the same figures as the plain search.
+
+- Each code run stops once `sae` is high (`stop when`), as nothing after it is measured. ngspice keeps every point before a stop as in a whole run, so `delay1`, `delay2`, `delay3` and the crossings are unchanged. `delete all` clears the saves as well as the stop, so the deck gives the saves again after each stop.
+- A guess at each latch's earliest start, the sampled crossing less `delay2` plus 0.15 of a step, lets the search skip runs. The search is replayed from the window after every run, and a start more than 20 ps from the guess is decided by the guess. A run is made at the first start within 20 ps, and then at every bracket end that was guessed, so each closed bracket has run ends and is the plain search's. A latch that decides against its guess more than 20 ps from it has its guess dropped. Without that rule a poor guess moved the bracket one search step a run, and a copy with the window 0.4 ns late took 24 runs before it stopped.
+- A probe may stop at twice the longest time to decide that the sample's runs have shown, where that is under 1 ns after `sae`. The stopped run is used only if both StrongARM stages are split by half the supply 50 ps before the sample and each output sits at the rail its split gives. Otherwise it is run again whole. The time to decide after `sae` was 0.32 to 0.41 ns at tt (sample 4), 0.40 to 0.65 ns at fs_hot (sample 2), 0.33 to 0.90 ns at sf_cold (sample 2) and 0.50 ns to beyond the 1.2 ns of the run at ss_cold (sample 1), so the stop mostly saves at tt and the hot corners. A fixed stop 0.5 ns after `sae` was tried first and had to run every ss_cold probe again, which cost more than it saved.
+
+Device bypass on the probes only (`option bypass=1` after the code runs) was tried on tt sample 1 and sf_cold sample 2. It saved no CPU at tt and moved `replica_ps` at sf_cold by one search step (5.2 ps), so it was dropped.
+
+### Figures
+
+`signoff sim signoff/faintleak.toml read_slice --corner C --samples N -j 2` (schematic, CI seed) on samples 1 to 4 at tt, ss_cold and sf_cold and 1 to 2 at ff_hot and fs_hot gave the same `data_ps`, `replica_ps`, `step_ps` and `difference_steps` as the deck before, to every printed digit, in all 16 samples, and the same rows. The runs of the search fell from 106 to 80:
+
+| Corner | Runs before, samples 1 to 4 (or 2) | Runs after | Runs made again whole |
+|---|---|---|---|
+| tt | 6, 6, 6, 7 | 4, 4, 4, 5 | 0 |
+| ss_cold | 8, 9, 6, 6 | 6, 7, 4, 4 | 0 |
+| sf_cold | 8, 6, 6, 6 | 9, 6, 4, 4 | 1 (sample 2) |
+| ff_hot | 6, 6 | 4, 4 | 0 |
+| fs_hot | 6, 8 | 3, 8 | 0 |
+
+A fixed-code read (`check_code=3`, `start_after_ren=-0.486`, fs_hot sample 1) gave the same figures with both decks (352.387 ps of margin in each latch). Copies of the new deck with the window and the guesses moved 0.4 ns late and 0.4 ns early (tt sample 1) both stopped with "the data latch gives the wrong decision at an end of its search window". Copies with only the guesses moved by 60 ps (tt sample 1 late, sf_cold sample 1 early) gave the same figures in 7 and 8 runs.
+
+### CPU
+
+Each pair ran side by side as copies of the run folders above, with ngspice and signoff's start-up file, under `/usr/bin/time` (user plus system), on a machine shared with other work.
+
+| Sample | Before (s) | After (s) | Saving |
+|---|---|---|---|
+| tt 1 | 36.9 | 24.4 | 34% |
+| ss_cold 1 | 48.1 | 36.6 | 24% |
+| sf_cold 2 | 38.3 | 38.0 | 1% |
+| ff_hot 1 | 31.3 | 18.6 | 40% |
+| fs_hot 2 | 51.1 | 39.9 | 22% |
+| fs_hot 1, fixed-code read | 47.6 | 31.6 | 34% |
+
+Over the first five pairs the CPU fell from 206 s to 157 s (24%). The two 16-sample runs of the table, made one after the other and not side by side, took 617 s and 441 s (29%). The saving rests on the guess, which was set from these same 16 samples, and is smallest where it misses by more than 20 ps (sf_cold sample 2 and fs_hot sample 2 kept their number of runs, and sf_cold sample 1 took one more). In a profile of ss_cold sample 1 after the change, parsing took about 2 s, the three code runs 9.4 s and each probe 2.7 to 3.8 s.
