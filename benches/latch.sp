@@ -244,61 +244,119 @@ print resolve_ps resolve0_ps resolve1_ps q0_ok q1_ok clr_ok switch_off_mv kick_m
 * Offset: the level of the floating rbl against vref at which cycle 2 turns from '1'
 * to '0', by bisection on the end of the discharge. The last runs bound the level
 * from both sides. A first run 100 mV lower must decide '0'.
+* The decision falls with a later end of the discharge, so one run decides every
+* bisection step on its own side. After the lower run, two runs bound the cell of
+* 1/32 of the bracket that holds the threshold seen so far (4.5 mV), and the
+* bisection runs only the steps that no run has decided yet. It ends on the same
+* times and levels as a full bisection, and a wrong guess costs one run at most.
 * These runs end 1 ns after sae has fallen again and read q just before, since
 * q only has to hold the decision. The placement run above still reads q at 9.9 ns.
 set t_high = $t1_last
 set level_high = $in1_last
 let t_low = $t1_last + 0.1 / $slope1
 set t_low = $&t_low
-alterparam trwl1 = $t_low
-let t_search = $t_low + $lag + 2.2n
-let t_hold = t_search - 0.1n
-set t_search = $&t_search
-set t_hold = $&t_hold
-reset
-tran 10p $t_search
-let input = v(rbl) - v(vref)
-let level = -1
-let q1 = -1
-meas tran level find input when v(sae)=$tenth rise=2
-meas tran q1 find v(q) at=$t_hold
-if (level eq -1) | (q1 eq -1)
-  echo "latch: no second sae edge or no output in the offset search's first run"
+set known_high = $t_high
+set known_level_high = $level_high
+set known_low = 0
+set known_level_low = 0
+set guess_high = 0
+set guess_low = 0
+set steps = 0
+set low_ok = 0
+repeat 12
+
+  * Next run: the lower run, an open end of the guessed cell, or an open step
+  set t1 = 0
+  if $known_low eq 0
+    set t1 = $t_low
+  else
+    if ($guess_high gt $known_high) & ($guess_high lt $known_low)
+      set t1 = $guess_high
+    else
+      if ($guess_low gt $known_high) & ($guess_low lt $known_low)
+        set t1 = $guess_low
+      end
+    end
+  end
+  if $t1 eq 0
+    while ($steps lt 8) & ($t1 eq 0)
+      let t_mid = ($t_high + $t_low) / 2
+      set t_mid = $&t_mid
+      if $t_mid le $known_high
+        set t_high = $t_mid
+        let steps = $steps + 1
+        set steps = $&steps
+      else
+        if $t_mid ge $known_low
+          set t_low = $t_mid
+          let steps = $steps + 1
+          set steps = $&steps
+        else
+          set t1 = $t_mid
+        end
+      end
+    end
+  end
+
+  * Run
+  if $t1 ne 0
+    alterparam trwl1 = $t1
+    let t_search = $t1 + $lag + 2.2n
+    let t_hold = t_search - 0.1n
+    set t_search = $&t_search
+    set t_hold = $&t_hold
+    reset
+    tran 10p $t_search
+    let input = v(rbl) - v(vref)
+    let level = -1
+    let q1 = -1
+    meas tran level find input when v(sae)=$tenth rise=2
+    meas tran q1 find v(q) at=$t_hold
+    if (level eq -1) | (q1 eq -1)
+      echo "latch: no second sae edge or no output in an offset run"
+      quit 1
+    end
+
+    * The lower run closes the bracket whatever it decides, as low_ok reports
+    if $known_low eq 0
+      let low_ok = q1 lt $half
+      set low_ok = $&low_ok
+      set known_low = $t1
+      set known_level_low = $&level
+      if $low_ok eq 1
+        let t_guess = $t_high + ($level_high - 4.5e-3) / ($level_high - $known_level_low) * ($t_low - $t_high)
+        set guess_high = $t_high
+        set guess_low = $t_low
+        repeat 5
+          let t_mid = ($guess_high + $guess_low) / 2
+          set t_mid = $&t_mid
+          if t_guess lt $t_mid
+            set guess_low = $t_mid
+          else
+            set guess_high = $t_mid
+          end
+        end
+      end
+    else
+      if q1 gt $half
+        set known_high = $t1
+        set known_level_high = $&level
+      else
+        set known_low = $t1
+        set known_level_low = $&level
+      end
+    end
+  end
+end
+
+* The bracket's ends must be runs
+if ($steps ne 8) | ($known_high ne $t_high) | ($known_low ne $t_low)
+  echo "latch: the offset search did not close on two runs"
   quit 1
 end
-set level_low = $&level
-let low_ok = q1 lt $half
-set low_ok = $&low_ok
-repeat 8
-  let t1 = ($t_high + $t_low) / 2
-  set t1 = $&t1
-  alterparam trwl1 = $t1
-  let t_search = $t1 + $lag + 2.2n
-  let t_hold = t_search - 0.1n
-  set t_search = $&t_search
-  set t_hold = $&t_hold
-  reset
-  tran 10p $t_search
-  let input = v(rbl) - v(vref)
-  let level = -1
-  let q1 = -1
-  meas tran level find input when v(sae)=$tenth rise=2
-  meas tran q1 find v(q) at=$t_hold
-  if (level eq -1) | (q1 eq -1)
-    echo "latch: no second sae edge or no output in an offset run"
-    quit 1
-  end
-  if q1 gt $half
-    set t_high = $t1
-    set level_high = $&level
-  else
-    set t_low = $t1
-    set level_low = $&level
-  end
-end
 let low_ok = $low_ok
-let offset_mv = ($level_low + $level_high) / 2 * 1000
-let bracket_mv = ($level_high - $level_low) * 1000
+let offset_mv = ($known_level_low + $known_level_high) / 2 * 1000
+let bracket_mv = ($known_level_high - $known_level_low) * 1000
 print offset_mv bracket_mv low_ok
 .endc
 

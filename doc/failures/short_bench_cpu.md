@@ -78,3 +78,18 @@ Device bypass in `latch` (`.options klu bypass=1`) was tried on the 19 fF bitlin
 ## Standby bench
 
 The standby bench ran on ngspice's default solver, 1.5 to 6.8 minutes a corner in the last whole CI run, while the model bench already ran the same deck on KLU. Its runs of the array alone take turns, one at a time. The deck now uses KLU. With `signoff sim signoff/faintleak.toml standby --corner ss_cold,ff_hot -j 2` the runs took 21 s and 29 s, and `array_ua` was 0.0018731 and 0.090688 uA against 0.0018724 and 0.090688 uA in the CI run.
+
+## Latch offset search
+
+The `latch` bench still took 4.2 to 5.8 minutes of CPU a run, 15 runs a CI run, and its eight bisection runs were most of it. At tt on the 19 fF bitline the threshold was 4.64 mV, at ss_cold 3.92 mV and at ff_hot 3.50 mV, and the first bisection steps only confirmed that it lies a few millivolts above zero.
+
+The decision falls with a later end of the discharge, so one run decides every bisection step on its own side. After the 100 mV lower run, the deck now runs the two ends of the bisection cell of 1/32 of the bracket that holds 4.5 mV, and then only the bisection steps that no run has decided. The cell's ends are computed by the same halving as the bisection's, so they are the same times to the digit, and the search ends on the same pair of runs as a full bisection. Both ends are times that the full bisection can reach, so where the threshold lies outside the cell the search costs one run more than before at worst. Where the lower run decides '1', no cell is run and the search is the full bisection, as before, with `low_ok` at 0. The deck stops with a message if the bracket's ends are not both runs.
+
+Shorter search runs were tried and not kept. A copy that ended each search run 1.2 ns after its start edge plus the lag, as `sae` falls, and ran it again to the old end where `q` was not within 10% of a rail, gave the same figures at tt and ss_cold on the 19 fF bitline. At ss_cold the run at 4.11 mV read `q` at 0.18 V, still rising to '1', and only the second run decided it. A decision a little slower still would have shown `q` near 0 V and been read as '0', so the search runs keep their end 1 ns after `sae` falls. Reusing the common first part of the search runs (ngspice's `snsave` and `snload`) was not tried.
+
+| `latch` ff_hot 19 fF | 173.5 | 159.5 | 13 / 10 | the same to every printed digit |
+| `latch` sf_cold 13.3 fF | 277.6 | 244.1 | 15 / 12 | the same to every printed digit |
+| `latch` tt 19 fF, shorter search runs | 191.9 | 140.1 | 13 / 10 | the same to every printed digit |
+| `latch` ss_cold 19 fF, shorter search runs | 177.1 | 201.1 | 15 / 13 | the same to every printed digit |
+
+The runs are `signoff sim signoff/faintleak.toml latch --corner C --at cbl=X`, and CPU is user plus system time from `/usr/bin/time -v`. The last two rows come from the copy with the shorter search runs, whose search is the same as the deck's. The ss_cold one includes the run made again, and it ran beside other work, so it shows no saving. No pair was run side by side, so the CPU figures carry the machine's load. The search itself needs three runs fewer of 13 to 15 at each of the four cases, with the same runs and levels, and each run takes about the same time, so we expect 20% to 23% less CPU.
