@@ -89,6 +89,16 @@ xpcr pre_n rbl_rep vdd precharge
 * to turn the weak holding pair over, and rep_q then never falls.
 .ic v(xsl15.x)=0 v(xsl14.x)={vdd} v(xslr.x)=0
 
+* Hints for the initial solution, true at the start of every run since start
+* is low then: every starved stage of the delay line high and sae low. Without
+* them every run at -40 C falls back to gmin stepping, which took half of the
+* deck's time at sf_cold.
+.nodeset v(xdl.stage0_mid)={vdd} v(xdl.stage1_mid)={vdd} v(xdl.stage2_mid)={vdd} v(xdl.stage3_mid)={vdd}
++ v(xdl.stage4_mid)={vdd} v(xdl.stage5_mid)={vdd} v(xdl.stage6_mid)={vdd} v(xdl.stage7_mid)={vdd}
++ v(xdl.stage8_mid)={vdd} v(xdl.stage9_mid)={vdd} v(xdl.stage10_mid)={vdd} v(xdl.stage11_mid)={vdd}
++ v(xdl.stage12_mid)={vdd} v(xdl.stage13_mid)={vdd} v(xdl.stage14_mid)={vdd} v(xdl.stage15_mid)={vdd}
++ v(sae)=0
+
 * Delay line at code 0, started by a source at the time under test
 iibias vdd ibias 10u
 vstart start_src 0 pwl(0 0 4.95n 0 5.05n {vdd})
@@ -107,35 +117,46 @@ cdout14 dout14 vss 10f
 cdout15 dout15 vss 10f
 crep_q rep_q vss 5f
 
-.options trtol=1 klu
+* Device bypass saves about a sixth of the deck's time and moves no figure by
+* more than 0.2 ps. It once let an initial solution reached by gmin stepping
+* settle falsely, so every run checks its start state below.
+.options trtol=1 klu bypass=1
 .csparam vdd_level={vdd}
 
 * Every run below moves start by alter, so the netlist is parsed once. Times are
 * windows, sae 50% less ren 50%; start is placed from the line's own delay.
 .control
-save ren sae start dout14 dout15 rep_q vdd xsl15.rbl_s xsl15.vref_s xslr.rbl_s xslr.vref_s
+save ren rwl0 vref sae start dout14 dout15 rep_q vdd xsl15.rbl_s xsl15.vref_s xslr.rbl_s xslr.vref_s
 set vdd_level = $&vdd_level
 
 * A late sae: ren, the line's delay, and where each latch's sampled bitline
-* crosses its sampled vref, which starts each search
-alter @vstart[pwl] = [ 0 0 4.95n 0 5.05n $vdd_level ]
-tran 5p 7n 0 20p
+* crosses its sampled vref, which starts each search. The crossings come by
+* 2.3 ns at the slowest point of the model bench (ss, 125 C, 1.6 V), and
+* must come before start.
+alter @vstart[pwl] = [ 0 0 2.95n 0 3.05n $vdd_level ]
+tran 5p 5n 0 20p
 meas tran vdd_v find v(vdd) at=0.1n
 let half = vdd_v / 2
 set half = $&half
+set vdd_volts = $&vdd_v
 
-* The latches' start states from .ic, checked before the clear pulse begins at
-* 50 ps, as an initial solution can lose one with no error: dout15 at '1',
-* dout14 at '0' and rep_q at 'fail'
+* The start state, checked before the clear pulse begins at 50 ps, as an
+* initial solution can lose a latch's .ic state or settle falsely with no
+* error: dout15 at '1', dout14 at '0', rep_q at 'fail', ren and rwl0 low and
+* vref 0.25 V under vdd. The probes and the last run check it again.
 let dout15_start = -1
 let dout14_start = -1
 let rep_q_start = -1
 meas tran dout15_start find v(dout15) at=40p
 meas tran dout14_start find v(dout14) at=40p
 meas tran rep_q_start find v(rep_q) at=40p
+meas tran ren_start find v(ren) at=40p
+meas tran rwl0_start find v(rwl0) at=40p
+meas tran vref_start find v(vref) at=40p
 let wrong = (dout15_start lt 0.9 * vdd_v) + (dout14_start eq -1) + (dout14_start gt 0.1 * vdd_v) + (rep_q_start lt 0.9 * vdd_v)
+let wrong = wrong + (ren_start gt 0.1 * vdd_v) + (rwl0_start gt 0.1 * vdd_v) + (abs(vref_start - vdd_v + 0.25) gt 0.01)
 if wrong gt 0
-  echo "model_slice: a latch does not start in its .ic state"
+  echo "model_slice: the late-sae run does not start from the reset state"
   quit 1
 end
 
@@ -144,6 +165,10 @@ meas tran start_at when v(start)=$half rise=1
 meas tran sae_at when v(sae)=$half rise=1
 meas tran data_cross when v(xsl15.rbl_s)=v(xsl15.vref_s) fall=1
 meas tran replica_cross when v(xslr.rbl_s)=v(xslr.vref_s) fall=1
+if (data_cross ge start_at) | (replica_cross ge start_at)
+  echo "model_slice: a sampled bitline crosses vref after start in the late-sae run"
+  quit 1
+end
 set ren_at = $&ren_at
 let line_delay = sae_at - start_at
 set line_delay = $&line_delay
@@ -197,6 +222,17 @@ while $probe < 24
   let last = $ren_at + $w + 1e-9
   set last = $&last
   tran 5p $last 0 20p
+  meas tran dout15_start find v(dout15) at=40p
+  meas tran rep_q_start find v(rep_q) at=40p
+  meas tran ren_start find v(ren) at=40p
+  meas tran rwl0_start find v(rwl0) at=40p
+  meas tran vref_start find v(vref) at=40p
+  let wrong = (dout15_start lt 0.9 * $vdd_volts) + (rep_q_start lt 0.9 * $vdd_volts) + (ren_start gt 0.1 * $vdd_volts)
+  let wrong = wrong + (rwl0_start gt 0.1 * $vdd_volts) + (abs(vref_start - $vdd_volts + 0.25) gt 0.01)
+  if wrong gt 0
+    echo "model_slice: a probe does not start from the reset state"
+    quit 1
+  end
   meas tran ren_run when v(ren)=$half rise=1
   meas tran sae_run when v(sae)=$half rise=1
   let measured = sae_run - ren_run
@@ -312,6 +348,17 @@ let edge_to = edge + 50e-12
 alter @vstart[pwl] = [ 0 0 $&edge_from 0 $&edge_to $vdd_level ]
 let last = $ren_at + w + 1.5e-9
 tran 5p $&last 0 20p
+meas tran dout15_start find v(dout15) at=40p
+meas tran rep_q_start find v(rep_q) at=40p
+meas tran ren_start find v(ren) at=40p
+meas tran rwl0_start find v(rwl0) at=40p
+meas tran vref_start find v(vref) at=40p
+let wrong = (dout15_start lt 0.9 * $vdd_volts) + (rep_q_start lt 0.9 * $vdd_volts) + (ren_start gt 0.1 * $vdd_volts)
+let wrong = wrong + (rwl0_start gt 0.1 * $vdd_volts) + (abs(vref_start - $vdd_volts + 0.25) gt 0.01)
+if wrong gt 0
+  echo "model_slice: the last run does not start from the reset state"
+  quit 1
+end
 meas tran sae_run when v(sae)=$half rise=1
 meas tran data_out when v(dout15)=$half fall=1
 meas tran one_out when v(dout14)=$half rise=1

@@ -3,8 +3,8 @@ model timing: clk to ren and start, and every delay-line tap, on the core's read
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* Clock as the macro bench drives it: a 100 ps edge through 200 Ohm at 5 ns
-vclk clk_src 0 pwl(0 0 4.95n 0 5.05n {vdd})
+* Clock as the macro bench drives it: a 100 ps edge through 200 Ohm at 3 ns
+vclk clk_src 0 pwl(0 0 2.95n 0 3.05n {vdd})
 rclk clk_src clk 200
 
 * One read after reset, at code 15 so that start stays high until every tap has
@@ -134,8 +134,22 @@ csae_latches sae vss 73f
 iibias vdd ibias 10u
 xdl start code0 code1 code2 code3 ibias sae vdd vss delay_line
 
+* Hints for the initial solution, each true in reset: the control's outputs
+* at rest, sae low and every register holding '0'. Without them most corners
+* fall back to gmin stepping, and the registers settle at random, which moves
+* clk to ren by 1 ps through the clock's load.
+.nodeset v(sae)=0 v(start)=0 v(pre_n)=0 v(rpulse)=0 v(wpulse)=0 v(rd_d)={vdd} v(wr_d)=0
++ v(xrmr.s1)=0 v(xrmr.s2)={vdd} v(xrmw.s1)=0 v(xrmw.s2)={vdd}
++ v(xra0.s1)=0 v(xra0.s2)={vdd} v(xra1.s1)=0 v(xra1.s2)={vdd} v(xra2.s1)=0 v(xra2.s2)={vdd} v(xra3.s1)=0 v(xra3.s2)={vdd}
++ v(xrd0.s1)=0 v(xrd0.s2)={vdd} v(xrd1.s1)=0 v(xrd1.s2)={vdd} v(xrd2.s1)=0 v(xrd2.s2)={vdd} v(xrd3.s1)=0 v(xrd3.s2)={vdd}
++ v(xrd4.s1)=0 v(xrd4.s2)={vdd} v(xrd5.s1)=0 v(xrd5.s2)={vdd} v(xrd6.s1)=0 v(xrd6.s2)={vdd} v(xrd7.s1)=0 v(xrd7.s2)={vdd}
++ v(xrd8.s1)=0 v(xrd8.s2)={vdd} v(xrd9.s1)=0 v(xrd9.s2)={vdd} v(xrd10.s1)=0 v(xrd10.s2)={vdd} v(xrd11.s1)=0 v(xrd11.s2)={vdd}
++ v(xrd12.s1)=0 v(xrd12.s2)={vdd} v(xrd13.s1)=0 v(xrd13.s2)={vdd} v(xrd14.s1)=0 v(xrd14.s2)={vdd} v(xrd15.s1)=0 v(xrd15.s2)={vdd}
+
 * With trtol=1 and a 20 ps step cap every tap lands within 5 ps of a 5 ps cap's,
-* where a 50 ps cap put the last one 22 ps late
+* where a 50 ps cap put the last one 22 ps late. The last tap rises by 6.2 ns
+* after clk at the slowest point of the model bench (ss, 125 C, 1.6 V), so the
+* run ends 9 ns after clk.
 .options trtol=1 klu
 
 .control
@@ -146,7 +160,7 @@ while tap < 16
   save xdl.tap{$t}
   let tap = tap + 1
 end
-tran 5p 16n 0 20p
+tran 5p 12n 0 20p
 meas tran vdd_v find v(vdd) at=1n
 let half = vdd_v / 2
 meas tran ren_delay trig v(clk) val=$&half rise=1 targ v(ren) val=$&half rise=1

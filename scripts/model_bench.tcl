@@ -95,6 +95,11 @@ proc array_slice {path subckt seeds name out} {
     }
     set ground vss
     if {$ground ni $ports} { error "$subckt has no port vss" }
+
+    # Capacitors between the same two nets are written as one, their sum.
+    # The extraction gives about three for every pair of nets, and each costs
+    # time at every step of a transient.
+    set pairs [dict create]
     foreach cap $caps {
         lassign $cap capacitor a b value
         set kept_a [expr {$a in $ports || [dict exists $nets $a]}]
@@ -103,7 +108,18 @@ proc array_slice {path subckt seeds name out} {
         if {!$kept_a} { set a $ground }
         if {!$kept_b} { set b $ground }
         if {$a eq $b} continue
-        lappend lines "$capacitor $a $b $value"
+        set pair [lsort [list $a $b]]
+        if {[dict exists $pairs $pair]} {
+            lassign [dict get $pairs $pair] line farads count
+            dict set pairs $pair [list $line [expr {$farads + [spice_value $value]}] [incr count]]
+        } else {
+            dict set pairs $pair [list "$capacitor $a $b $value" [spice_value $value] 1]
+        }
+    }
+    dict for {pair merged} $pairs {
+        lassign $merged line farads count
+        if {$count > 1} { set line [format "%s %s %s %.6g" [lindex $line 0] {*}[lrange $line 1 2] $farads] }
+        lappend lines $line
     }
     lappend lines ".ends $name"
     set channel [open $out w]

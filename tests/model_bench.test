@@ -39,6 +39,18 @@ test slice-2 {a bitline seed takes the cells on that column} -body {
     lmap line [lindex [slice_lines rbl0] 1] { lindex $line 0 }
 } -result {.subckt X0 X1 X2 X5 X6 C0 C1 C2 C3 C4 C5 .ends}
 
+# C1 to C3 join the same two nets in either order; C5 to C7 meet on rbl0 and
+# ground once the dropped cell's net is taken as ground
+test slice-7 {capacitors between the same two nets are written as their sum} -body {
+    set out [file join [temporaryDirectory] slice.spice]
+    array_slice [file join $cases model_array_parallel.spice] faintleak_array rwl0 slice $out
+    set channel [open $out r]
+    set lines [lrange [split [string trim [read $channel]] \n] 2 end-1]
+    close $channel
+    file delete $out
+    lsearch -all -inline -glob $lines C*
+} -result {{C0 rwl0 vss 10f} {C1 rbl0 xr0c0_mid 7e-15} {C4 rwl1 vss 1f} {C5 rbl0 vss 8.5e-15}}
+
 test slice-3 {a seed that is not a port fails} -body {
     slice_lines xr0c0_qb
 } -returnCodes error -result {faintleak_array has no port xr0c0_qb}
