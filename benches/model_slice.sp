@@ -117,10 +117,10 @@ cdout14 dout14 vss 10f
 cdout15 dout15 vss 10f
 crep_q rep_q vss 5f
 
-* Device bypass saves about a sixth of the deck's time and moves no figure by
-* more than 0.2 ps. It once let an initial solution reached by gmin stepping
-* settle falsely, so every run checks its start state below.
-.options trtol=1 klu bypass=1
+* Every run checks its start state below, as an initial solution reached by
+* gmin stepping can settle falsely with no error. Device bypass made that happen
+* at ff, -40 C and 1.6 V, so it stays off here.
+.options trtol=1 klu
 .csparam vdd_level={vdd}
 
 * Every run below moves start by alter, so the netlist is parsed once. Times are

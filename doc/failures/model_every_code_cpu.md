@@ -32,7 +32,8 @@ A profile of `model_lead` at sf_cold (the three decks of the run folder rerun wi
 - The timing run hints the control's outputs at rest, `sae` low and every register's slave at '0'. With the line's hints alone, gmin stepping stayed, and when only the control was hinted the read register settled at '1' at tt and `t_clk_ren` moved by 1.2 ps. Without hints that state was left to the solver (all registers '0' at tt and sf_cold, all but one '1' at fs_hot). The clock edge moves from 5 ns to 3 ns and the run ends at 12 ns. At ss, 125 C and 1.6 V, the slowest point of the model bench, the last tap rises 6.2 ns after the clock edge.
 - The model bench writes each pair of nets of the array slice as one capacitor, the sum of its parallel ones. At tt this cut the slice from 83 s to 69 s with the same figures to the last digit.
 - The slice's first run places `start` at 3 ns in place of 5 ns and ends at 5 ns. It now fails if a sampled bitline crosses `vref` after `start`. At ss, 125 C and 1.6 V the crossings come by 2.3 ns.
-- The slice runs with device bypass, which cut it from 70 s to 57 s at tt and from 56 s to 47 s at fs_hot and moved no figure by more than 0.2 ps. Because bypass once let a gmin-stepped solution settle falsely (see the note on whole-macro time steps), every run of the slice now checks its start state at 40 ps and stops if one is wrong. The state checked is the latches' `.ic` states, `ren` and `rwl0` low, and `vref` within 10 mV of 0.25 V under `vdd`. A copy with `vref` 0.3 V under `vdd` stopped at its first run.
+- Every run of the slice checks its start state at 40 ps and stops if one is wrong, because an initial solution reached by gmin stepping can settle falsely with no error (see the note on whole-macro time steps). The state checked is the latches' `.ic` states, `ren` and `rwl0` low, and `vref` within 10 mV of 0.25 V under `vdd`. A copy with `vref` 0.3 V under `vdd` stopped at its first run.
+- The slice also ran with device bypass for a while, which cut it from 70 s to 57 s at tt and from 56 s to 47 s at fs_hot and moved no figure by more than 0.2 ps. In `signoff sim signoff/faintleak.toml model` at all five corners, the temperature point of ff_hot at -40 C and 1.6 V then stopped at its first run. Its initial solution, reached by gmin stepping, had `ren` at 0.78 V, `rwl0` at 0.44 V and 0.25 A through the supply. Without bypass the same deck passed and gave `t_replica` 0.556373 ns against 0.556433 ns in the rehearsal of 44d57e6, so bypass is off again.
 
 These were tried and dropped, because each moved a figure by more than 2 ps or saved nothing:
 
