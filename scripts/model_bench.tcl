@@ -200,10 +200,17 @@ proc access_error_pct {model macro} {
     return [expr {100.0 * abs($model - $macro) / $macro}]
 }
 
+# The block decks hold up to 1 GB each. Five model benches reach them at once
+# beside the macro's five corner runs (3.6 GB each), which left about 1 GB of
+# the machine's 24 GB free, so at most two run at once. The benches then wait
+# for a whole-macro slot in any case.
+set block_group blocks
+set block_slots 2
+
 # The block runs of one corner, into a parameter file in the run folder. Returns the parameters.
 # Without the standby run, leak_ua is 0 and must not be read as a figure.
 proc block_runs {{standby 1}} {
-    global env block_names slice_seeds
+    global env block_names slice_seeds block_group block_slots
     set dir $env(SIGNOFF_DIR)
     set params [dict create]
 
@@ -211,7 +218,7 @@ proc block_runs {{standby 1}} {
     deck::write model_timing benches/model_timing.sp
     set names {t_clk_start t_clk_ren}
     for {set tap 0} {$tap < 16} {incr tap} { lappend names stage$tap }
-    set timing [figures [deck::run model_timing] $names model_timing.log]
+    set timing [figures [deck::run model_timing $block_group $block_slots] $names model_timing.log]
     dict set params t_clk_start [dict get $timing t_clk_start]
     dict set params t_clk_ren [dict get $timing t_clk_ren]
 
@@ -219,7 +226,7 @@ proc block_runs {{standby 1}} {
     deck::write model_codes benches/model_codes.sp
     set names {}
     for {set code 0} {$code < 16} {incr code} { lappend names t_tap_sae$code }
-    set codes [figures [deck::run model_codes] $names model_codes.log]
+    set codes [figures [deck::run model_codes $block_group $block_slots] $names model_codes.log]
     set params [dict merge $params [code_delays $timing $codes]]
 
     # Read slice on the extracted cells and wiring of row 0, data column 15 and the replica
@@ -235,7 +242,7 @@ proc block_runs {{standby 1}} {
     lappend extra [format ".csparam t_clk_ren=%.6g" [dict get $params t_clk_ren]]
     deck::write model_slice benches/model_slice.sp $extra
     set names {t_replica t_data t_sae_dout t_sae_rep}
-    set params [dict merge $params [figures [deck::run model_slice] $names model_slice.log]]
+    set params [dict merge $params [figures [deck::run model_slice $block_group $block_slots] $names model_slice.log]]
 
     # The array at standby, as the standby bench holds it
     if {$standby} {
