@@ -13,16 +13,9 @@ vdd vdd 0 {vdd}
 * The power-up state is the case here, so the run stops unless the initial
 * solution holds it. rst_n is low from the start and clears the read latch at
 * once, so the state is checked at the first time point.
-* The initial solution and the first nanosecond run without device bypass, which
-* can settle an initial solution falsely. The run then pauses and goes on with
-* bypass, as the other macro-level decks run.
 .tran 1n {tstop}
 .control
-stop when time > 1n
 run
-option bypass=1
-delete all
-resume
 * wrong stays 1 where a node is missing, as a let that fails leaves it unchanged
 let wrong = 1
 let vdd_start = v(vdd)[0]

@@ -66,24 +66,14 @@ proc deck::write {name bench {extra {}}} {
 # Lines of an ngspice log that void its run. Where gmin and source stepping
 # fail, ngspice takes the end of a short transient from zero as the operating
 # point and says so only in a note; that start can lose an .ic state, so the
-# note voids the run as well. A deck may pause its transient on a stop condition
-# to change an option; that interruption is allowed only where the resumed run
-# then reaches its end.
+# note voids the run as well.
 proc deck::errors {text} {
     set bad {}
-    set paused 0
     foreach line [split $text \n] {
-        if {[regexp -nocase {pause requested} $line]} {
-            set paused 1
-        } elseif {[regexp -nocase {^\s*no\. of data rows} $line]} {
-            set paused 0
-        }
-        if {$paused && [regexp -nocase {simulation interrupted} $line]} continue
         if {[regexp -nocase {^\s*error\y|timestep too small|simulation\(s\) aborted|simulation interrupted|no such vector|transient op started} $line]} {
             lappend bad [string trim $line]
         }
     }
-    if {$paused} { lappend bad "a paused transient was not resumed to its end" }
     return $bad
 }
 

@@ -100,20 +100,6 @@ test errors-4 {an operating point that source stepping reaches does not} -body {
     deck::errors [deck::slurp [file join $root tests cases deck_op_source_stepping.log]]
 } -result {}
 
-# Logs of the two pause decks beside them: one resumes to its end after an
-# option change, the other stops and never resumes
-test errors-5 {a transient paused and resumed to its end does not void a run} -body {
-    deck::errors [deck::slurp [file join $root tests cases deck_pause.log]]
-} -result {}
-
-test errors-6 {a transient stopped and never resumed does} -body {
-    deck::errors [deck::slurp [file join $root tests cases deck_interrupted.log]]
-} -result {{a paused transient was not resumed to its end}}
-
-test errors-7 {an interruption with no stop condition does} -body {
-    deck::errors "Doing analysis at TEMP = 27\nsimulation interrupted\nNo. of Data Rows : 121\n"
-} -result {{simulation interrupted}}
-
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]

@@ -1,14 +1,0 @@
-* deliberate pause: a transient stopped at 10 ns, an option changed and the run resumed to its end
-v1 a 0 pulse(0 1 1n 1n 1n 5n 20n)
-r1 a b 1k
-c1 b 0 1p
-.tran 0.1n 100n
-.control
-stop when time > 10n
-run
-option bypass=1
-delete all
-resume
-print length(time)
-.endc
-.end

@@ -60,6 +60,8 @@ Bypass has one hazard. In a read-slice sample at sf_cold whose initial solution 
 
 ## The upset deck
 
-The `upset` deck ran its whole 520 ns without device bypass, because its power-up state is the case and bypass can settle an initial solution falsely. Only the initial solution needs that care. The deck now solves it and runs the first nanosecond without bypass, then pauses on a stop condition, turns bypass on and resumes. `deck::errors` accepts the interruption that such a pause prints only where the resumed run reaches its end (tests `errors-5` to `errors-7` in `tests/deck.test`, on the logs of two small decks in `tests/cases/`).
+The `upset` deck runs its whole 520 ns without device bypass, because its power-up state is the case and bypass can settle an initial solution falsely. Only the initial solution needs that care, so we tried solving it and the first nanosecond without bypass, pausing the run on a stop condition (`stop when time > 1n`), turning bypass on and resuming.
 
-`signoff sim signoff/faintleak.toml upset --corner tt`, with three other workers on the machine, ran its transient in 14.2 minutes, against 19.9 minutes in the rehearsal of 44d57e6. Its figures against that rehearsal's: access 2.3378 ns (2.3366), '0' margin 188.2 mV (187.1), clock to `sae` 2.0137 ns (2.0151), code 3 and no bit errors in both, and the power-up check passed. A 120 ns copy of the model bench's macro deck at tt took 140 s of CPU without bypass, 126 s with the pause at 5 ns and 124 s with bypass throughout, and its calibration steps fell at the same times, so the option takes effect when the run resumes.
+`signoff sim signoff/faintleak.toml upset --corner tt` ran its transient in 14.2 minutes against 19.9 minutes in the rehearsal of 44d57e6, with access 2.3378 ns (2.3366), '0' margin 188.2 mV (187.1), code 3 and no bit errors. A 120 ns copy of the model bench's macro deck at tt took 140 s of CPU without bypass, 126 s with the pause at 5 ns and 124 s with bypass throughout, so the option takes effect when the run resumes.
+
+It was not kept. In a small deck without XSPICE devices ngspice reports the pause as "doAnalyses: pause requested", but in the macro decks, which hold the calibration logic through `d_cosim`, it reports "doAnalyses: Too many iterations without convergence" before "run simulation interrupted". The deck writer's log check (`deck::errors`) voids a run on the interruption, and we could not show that this message is only the pause, so in the rehearsal of 07deff6 the three `upset` runs were voided and their rows gave no value. The deck runs without bypass again.
