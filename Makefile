@@ -13,9 +13,10 @@ SEQUENCES := macro model reset_write supply_step_lower supply_step_upper upset
 TESTS := $(wildcard tests/*.test)
 # A run of the whole macro holds 3.7 GB, so scripts/run_deck.tcl lets at most five
 # run at once in 24 GB, at a higher priority than the short benches. The short
-# benches hold up to 0.9 GB each, and the array's 1.9 GB, which leaves room for
-# four beside the five. A whole-macro run that waits for its turn holds one of
-# these jobs but no core.
+# benches hold up to 1 GB each (the model bench runs at most two of its block
+# decks at once), and the array's 1.9 GB, which leaves room for four beside the
+# five. A whole-macro run that waits for its turn holds one of these jobs but no
+# core.
 SIGNOFF_JOBS ?= 9
 
 .PHONY: all netlists rtl march logic macro flow reset test check symbols schematics stimulus standby_bench array layout bitlines picture crossings read_slice_bias read_slice_code temperature_window plots plot_runs clean

@@ -201,7 +201,7 @@ proc access_error_pct {model macro} {
 }
 
 # The block decks hold up to 1 GB each. Five model benches reach them at once
-# beside the macro's five corner runs (3.6 GB each), which left about 1 GB of
+# beside the macro's five corner runs (3.7 GB each), which left about 1 GB of
 # the machine's 24 GB free, so at most two run at once. The benches then wait
 # for a whole-macro slot in any case.
 set block_group blocks
