@@ -208,7 +208,7 @@ The rehearsal of 07deff6, in a fresh clone with an empty HOME on the 8-core mach
 
 The rehearsal of 44d57e6 took 7,439 s for the whole `.ci/run` and 844 core-minutes. What changed is in "A CI run past its two hours" under `doc/failures/`.
 
-That rehearsal did not end green. Its `upset` deck ran with device bypass after a pause at 1 ns, and in the macro decks ngspice reports that pause as a convergence failure, so the three `upset` runs were voided and the run stopped after the first configuration (`SIGNOFF FAIL faintleak`). The deck runs without bypass again, as in the rehearsal of 44d57e6, where its three runs took 19.9 to 21.9 minutes. `signoff sim signoff/faintleak.toml upset` at its three corners and `signoff run signoff/faintleak_array.toml` were run on the final tree instead of a second whole rehearsal (section Results). Every other row of that rehearsal gave the figures of the rehearsal of 44d57e6 to within 0.05 mV, 0.1 ps, 0.0002 step and 0.04% of the standby current, and the temperature row 0.0529 ns at sf_cold where it had 0.0527 ns.
+That rehearsal did not end green. Its `upset` deck ran with device bypass after a pause at 1 ns, and in the macro decks ngspice reports that pause as a convergence failure, so the three `upset` runs were voided and the run stopped after the first configuration (`SIGNOFF FAIL faintleak`). The deck runs without bypass again, as in the rehearsal of 44d57e6, where its three runs took 19.9 to 21.9 minutes. In place of a second whole rehearsal, `signoff sim signoff/faintleak.toml upset` on the final tree met both upset rows at tt, ss_cold and sf_cold (code spread 0, no bit errors, tt access 2.3366 ns as in the rehearsal of 44d57e6) in about 19 minutes with the three at once, and `signoff run signoff/faintleak_array.toml` in the rehearsal's clone ended `SIGNOFF PASS faintleak_array` after 50 s. Every other row of that rehearsal gave the figures of the rehearsal of 44d57e6 to within 0.05 mV, 0.1 ps, 0.0002 step and 0.04% of the standby current, and the temperature row 0.0529 ns at sf_cold where it had 0.0527 ns.
 
 While the corner runs last, the model bench's runs finish their block runs and pairs and then wait for a whole-macro slot, so about three cores stand idle from about 15 minutes to 40 minutes into the rows. The budget of 60 minutes for a whole run stands on the pending list (`run_budget`).
 
