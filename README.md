@@ -184,7 +184,7 @@ The project needs these tools on `PATH`: xschem, ngspice 45 with the `ivlng` cod
 
 `signoff` builds nothing. It runs the benches of `signoff/faintleak.toml` at every corner and holds each figure to the limits in `signoff/faintleak.limits.toml`. It checks the drawn array (DRC, LVS, extraction, the standby row on the extraction, the layout fault) against `signoff/faintleak_array.limits.toml`. Both limits files are copied unchanged from the project's locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-A whole `.ci/run` of the present design prints `SIGNOFF OPEN faintleak` and then, as its last line, `SIGNOFF PASS faintleak_array`, and takes about 100 minutes of CI's 120 (section Run times). With the temperature row open and everything else met, `SIGNOFF OPEN` is not a sign-off.
+A whole `.ci/run` of the present design is meant to print `SIGNOFF OPEN faintleak` and then, as its last line, `SIGNOFF PASS faintleak_array`, as the rehearsal of 44d57e6 did. The last whole rehearsal, of 07deff6, ended `SIGNOFF FAIL faintleak` on an `upset` deck that has since been put back as it was, and no whole `.ci/run` of the present tree has been made (section Run times). We expect about 100 minutes of CI's 120. With the temperature row open and everything else met, `SIGNOFF OPEN` is not a sign-off.
 
 ## Run times
 
@@ -200,7 +200,7 @@ The rehearsal of 07deff6, in a fresh clone with an empty HOME on the 8-core mach
 | `delay_line_mismatch`, 150 samples | 33 s on average | 68 |
 | `latch`, 15 runs | 188 s on average | 36 |
 | `write`, 50 samples, and `write_release`, 5 runs | 4 s and 8 s on average | 2 |
-| every other bench | | 17 |
+| every other bench | | 19 |
 | planted faults | | 25 |
 | `signoff run signoff/faintleak.toml`, rows | 5,379 s (90 min) | |
 | `signoff run signoff/faintleak.toml`, planted faults (all four caught) | 479 s (8 min) | |
